@@ -1,0 +1,36 @@
+* refbuf bias distribution
+
+.subckt refbuf_bias vdd vss ibias pd pdb nbias ncas
+
+* input mirror, low-voltage cascode, 0.5 uA/um like every nbias sink
+XMB1 xb1 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB1C ibias ncas xb1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* metal strap from the diode to the nbias line
+Rnb ibias nbias sky130_fd_pr__res_generic_m1 w=0.5 l=2
+
+* 10 uA copy into the pmos mirror
+XMB2 pg nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 ncas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode gate diode
+* W/L of 1/80 of MB1C puts ncas one Vdsat and some margin above the cascode sources
+XMNC ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clamps
+XMS1 ibias pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 ncas pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 pg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pd inverter
+XMI1 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+Cw_nbias nbias vss 40f
+Cw_ncas ncas vss 20f
+Cw_xb1 xb1 vss 2f
+Cw_pg pg vss 3f
+Cw_pdb pdb vss 20f
+.ends refbuf_bias
