@@ -1,0 +1,39 @@
+# mau-refbuffer
+
+CONFIG := signoff/mau_refbuffer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := openloop settle trim offset power macro
+CORNER ?= tt
+VREF ?= 0.8
+
+.PHONY: all typical check test signoff oppoint clean
+
+all: typical
+
+# run every transistor bench at tt and print its table
+typical: | build
+	@for bench in $(TYPICAL); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.log 2>&1 || { cat build/$$bench.tt.log; exit 1; }; \
+	  grep '^row ' build/$$bench.tt.log || { cat build/$$bench.tt.log; exit 1; }; \
+	done
+
+# list the operating point at one corner and reference
+oppoint:
+	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic --at vref=$(VREF)
+
+test:
+	tclsh tests/test_trim.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build
+
+build:
+	mkdir -p build

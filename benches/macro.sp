@@ -1,0 +1,70 @@
+refbuf whole macro
+.include spice/refbuf_amp.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply and bench current
+Vdd vdd 0 {vdd}
+Vbench vdd bench 0
+Ibias bench ibias 10u
+Rbias ibias 0 10meg
+Cbias ibias 0 0.2p
+
+* reference 0.8, 0.9 and 1.0 V through its source impedance
+Vref vsrc 0 pwl(0 0.8 3u 0.8 3.002u 0.9 5u 0.9 5.002u 1.0)
+Rref vsrc vref 5k
+
+* pd released at 1 us, then codes +31 at 7 us and -31 at 9 us, 1 ns edges
+Vpd pd_n 0 pwl(0 0 1u 0 1.001u {vdd})
+Vsign sign_n 0 pwl(0 {vdd} 9u {vdd} 9.001u 0)
+Vmag mag_n 0 pwl(0 {vdd} 7u {vdd} 7.001u 0)
+Xpd pd_n 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+Xsign sign_n 0 0 vdd vdd trim_sign sky130_fd_sc_hd__inv_1
+Xmag4 mag_n 0 0 vdd vdd trim_mag4 sky130_fd_sc_hd__inv_1
+Xmag3 mag_n 0 0 vdd vdd trim_mag3 sky130_fd_sc_hd__inv_1
+Xmag2 mag_n 0 0 vdd vdd trim_mag2 sky130_fd_sc_hd__inv_1
+Xmag1 mag_n 0 0 vdd vdd trim_mag1 sky130_fd_sc_hd__inv_1
+Xmag0 mag_n 0 0 vdd vdd trim_mag0 sky130_fd_sc_hd__inv_1
+
+* unity gain, sensed at the line
+Xamp vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
++ refbuf_amp
+Cline vout 0 2p
+
+* line discharged while powered down
+.ic v(vout)=0
+
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+
+.control
+save v(vout) v(vsrc) i(vdd) i(vbench)
+tran 1n 11u 0 2n
+
+* wake from pd release to within 0.1% of the settled line
+meas tran wake_final find v(vout) at=2.95u
+let wake_error = abs(v(vout) - wake_final)
+meas tran wake_last when wake_error=0.8m cross=last from=1u to=2.95u
+let wake_ns = (wake_last - 1u)*1e9
+
+* copy error at code 0, worst magnitude of three
+meas tran copy_08 find v(vout) at=2.95u
+meas tran copy_09 find v(vout) at=4.95u
+meas tran copy_10 find v(vout) at=6.95u
+let error_08 = abs(copy_08 - 0.8)*1e3
+let error_09 = abs(copy_09 - 0.9)*1e3
+let error_10 = abs(copy_10 - 1.0)*1e3
+let worst_0809 = (error_08 + error_09 + abs(error_08 - error_09))/2
+let copy_error_mv = (worst_0809 + error_10 + abs(worst_0809 - error_10))/2
+
+* codes +31 and -31 must move the line in opposite directions
+meas tran line_p31 find v(vout) at=8.95u
+meas tran line_m31 find v(vout) at=10.95u
+let move_p31_mv = (line_p31 - copy_10)*1e3
+let move_m31_mv = (line_m31 - copy_10)*1e3
+
+* supply current while powered down, bench current left out
+let macro_supply = -i(vdd) - i(vbench)
+meas tran pd_supply_a avg macro_supply from=0.5u to=0.95u
+let pd_current_ua = pd_supply_a*1e6
+print wake_ns copy_error_mv move_p31_mv move_m31_mv pd_current_ua
+.endc
+.end

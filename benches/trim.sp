@@ -1,0 +1,81 @@
+refbuf trim range and polarity
+.include spice/refbuf_amp.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply and bench current
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Rbias ibias 0 10meg
+Cbias ibias 0 0.2p
+
+* reference through its source impedance
+Vref vsrc 0 0.9
+Rref vsrc vref 5k
+
+* code pins, each driven through a kit inverter
+.param sign=0 mag4=0 mag3=0 mag2=0 mag1=0 mag0=0
+Vlow low 0 {vdd}
+Vsign sign_n 0 {vdd*(1-sign)}
+Vmag4 mag4_n 0 {vdd*(1-mag4)}
+Vmag3 mag3_n 0 {vdd*(1-mag3)}
+Vmag2 mag2_n 0 {vdd*(1-mag2)}
+Vmag1 mag1_n 0 {vdd*(1-mag1)}
+Vmag0 mag0_n 0 {vdd*(1-mag0)}
+Xpd low 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+Xsign sign_n 0 0 vdd vdd trim_sign sky130_fd_sc_hd__inv_1
+Xmag4 mag4_n 0 0 vdd vdd trim_mag4 sky130_fd_sc_hd__inv_1
+Xmag3 mag3_n 0 0 vdd vdd trim_mag3 sky130_fd_sc_hd__inv_1
+Xmag2 mag2_n 0 0 vdd vdd trim_mag2 sky130_fd_sc_hd__inv_1
+Xmag1 mag1_n 0 0 vdd vdd trim_mag1 sky130_fd_sc_hd__inv_1
+Xmag0 mag0_n 0 0 vdd vdd trim_mag0 sky130_fd_sc_hd__inv_1
+
+* unity gain, sensed at the line
+Xamp vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
++ refbuf_amp
+Cline vout 0 2p
+
+.options reltol=1e-6 vntol=1e-9
+
+* offset is vout - vref, and a positive code must raise vout
+.control
+op
+let zero = v(vout) - v(vsrc)
+set zero = "$&zero"
+
+alterparam mag4=1
+reset
+op
+let plus16 = v(vout) - v(vsrc)
+set plus16 = "$&plus16"
+
+alterparam sign=1
+reset
+op
+let minus16 = v(vout) - v(vsrc)
+set minus16 = "$&minus16"
+
+alterparam mag3=1
+alterparam mag2=1
+alterparam mag1=1
+alterparam mag0=1
+reset
+op
+let minus31 = v(vout) - v(vsrc)
+set minus31 = "$&minus31"
+
+alterparam sign=0
+reset
+op
+let plus31 = v(vout) - v(vsrc)
+set plus31 = "$&plus31"
+
+* count each sign only in its own direction
+* readings are carried in variables because each op starts a new plot
+let shift_p16_mv = ($plus16 - $zero)*1e3
+let shift_m16_mv = ($minus16 - $zero)*1e3
+let shift_p31_mv = ($plus31 - $zero)*1e3
+let shift_m31_mv = ($minus31 - $zero)*1e3
+let range_mv = (shift_p31_mv - shift_m31_mv - abs(shift_p31_mv + shift_m31_mv))/2
+print shift_p16_mv shift_m16_mv shift_p31_mv shift_m31_mv range_mv
+.endc
+.end

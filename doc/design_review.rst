@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification
+and the plan. They worked cases by hand on the kit's device models and ran no circuit. A second
+reading of the plan added findings 10 and 11. The table keeps every finding with its fix and the
+test or run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With pfet_01v8 (VSG 1.07 V at 10 uA, 10/0.5, tt and 1.17 V at ss, -20 C) the replica stack
+       needs about 2.4 V. The sink pulls vrg to vss, Mz is off and Cc is cut from out1, so the loop
+       has no phase margin.
+     - serious
+     - Every PMOS is pfet_01v8_lvt. Mz and Mr2 are short lvt devices, each in its own n-well tied
+       to its source side. vrg must stay at 0.25 V or more at ss, -20 C.
+     - ``make oppoint`` (bench oppoint) at all five corners and vref 0.8 and 1.0 V lists vrg, the
+       overdrive and Vds of Mz, and k. Then the phase_margin row at every corner.
+   * - 2
+     - With pfet_01v8 loads at ss, -20 C, out1 and mir sit near 0.2 to 0.4 V. At vref 1.0 V the
+       pair is in triode, the loop gain falls to 35 to 45 dB and the copy error grows to 6 to 18 mV.
+     - serious
+     - lvt mirror and M6. Vds minus Vdsat of M1 and M2 must be 0.1 V or more at ss, -20 C and
+       vref 1.0 V.
+     - The dc_gain row at vref 1.0 V on ss_cold, the function row (macro bench) on ss_cold, and
+       ``make oppoint CORNER=ss_cold VREF=1.0`` for the margins of M1, M2 and M5.
+   * - 3
+     - With k = Rz gm6 of 1.2 to 2 and p2 taken as gm6/CL, the zero lands far above the UGB and
+       the full p2 is only about 2 UGB. The margin at ff, -20 C falls below 55 deg once extracted.
+     - serious
+     - p2 and the zero use the full two-stage expressions. k is 2 to 3, set by the Mz to Mr2 ratio,
+       and gm6 is 1.0 mS or more at ff, -20 C.
+     - The phase_margin row at every corner on the schematic, then ff_cold on the extracted core
+       with bandwidth and margin compared before and after extraction.
+   * - 4
+     - The mirror devices set both the mirror pole and the mirror's share of offset. Sized for
+       1.0 mV of offset, the mirror pole costs 10 to 17 deg at ff, -20 C.
+     - serious
+     - Larger Cc and tail together, which raise the mirror pole at the same mirror area. The
+       mirror pole is held at 3 UGB or more and the offset split is 1.0 mV pair and 1.6 mV mirror.
+     - The offset_sigma row (offset bench, 40 samples at tt) and the phase_margin row at ff_cold.
+   * - 5
+     - A trim code held in a register cleared by reset loses the production code at every reset
+       and power-up.
+     - serious
+     - The code is a static pin bus. The only logic is a combinational two's complement to
+       sign and magnitude decoder, with -32 read as -31.
+     - The logic bench over all 64 codes, and the macro bench applying codes on the pins.
+   * - 6
+     - A DAC unit of I_tail/224 gives a trim step of 0.83 mV at 85 C.
+     - minor
+     - A smaller unit, so that the step stays near 0.6 to 0.75 mV with 18 mV or more of range
+       each way at every corner.
+     - The trim_range row at every corner.
+   * - 7
+     - The tail headroom left out the pair's body effect (about 40 mV), which leaves no margin at
+       ss, -20 C and vref 0.8 V.
+     - minor
+     - Body effect counted. The pair runs in weak inversion and the tail's Vdsat is near 0.1 V.
+     - ``make oppoint CORNER=ss_cold VREF=0.8``.
+   * - 8
+     - A linear trim sweep needs about 2,500 ngspice starts in CI.
+     - minor
+     - Successive approximation, 7 readings a sample, one ngspice process a sample.
+     - The CI time of the trimmed_offset row.
+   * - 9
+     - With ibias absent and pd low, out1 has no DC path and the line is undefined.
+     - minor
+     - None in the circuit. ibias must be present whenever pd is low, and the datasheet says so.
+     - None needed.
+   * - 10
+     - The trim polarity was undefined. With the benches making trim_sign themselves, a reversed
+       sign in the shipped decoder passes every row, and a part 5 mV high ends about 10 mV high
+       after trim.
+     - serious
+     - Offset is vout - vref. trim_sign = 1 is a negative code, and a positive code sinks the DAC
+       sum from out1 and raises vout. The trim search stops with an error when a reading moves the
+       wrong way.
+     - Rows trim_sign_plus and trim_sign_minus (signed shift at +16 and -16 on refbuf_amp), rows
+       macro_trim_plus and macro_trim_minus, and the trim procedure's reversed-polarity test. The
+       same check through the decoder waits for refbuf_trimdec.
+   * - 11
+     - An error with a sign passes a row that has only a maximum. A buffer 8 mV low reports -8 mV
+       and passes the function rows, and a model 25% slow passes the model_ugb row.
+     - serious
+     - copy_error_mv is the largest magnitude of the three errors, and ugb_error_pct is a
+       magnitude in percent of the transistor figure.
+     - The planted fault negative_copy_error (the line about 19 mV low) must fail function_typical.
+       The model's row waits for the model.
