@@ -1,0 +1,288 @@
+#!/usr/bin/env tclsh
+# Trim search bench
+
+source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
+
+namespace eval bench {
+    variable channel {}
+    variable log {}
+    variable state {}
+    variable transcript {}
+    variable pending {}
+    variable fault {}
+    variable sequence 0
+
+    # An operating point takes seconds, so a reading this late means ngspice
+    # is stuck and the bench gives up.
+    variable timeout_ms 300000
+
+    variable bits {
+        sign_bit trim_sign
+        mag4 trim_mag4
+        mag3 trim_mag3
+        mag2 trim_mag2
+        mag1 trim_mag1
+        mag0 trim_mag0
+    }
+}
+
+proc bench::note {text} {
+    puts stderr "trim_search: $text"
+}
+
+# Fetch a required setting
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Write the testbench deck
+proc bench::write_deck {path header netlist stdcells amplifier} {
+    variable bits
+
+    set lines [list "* refbuf_amp trim search" \
+        ".include \"$header\"" \
+        ".include \"$netlist\""]
+    if {$stdcells ne ""} {
+        lappend lines ".include \"$stdcells\""
+    }
+    lappend lines ".include \"$amplifier\"" ""
+
+    set params {}
+    foreach {param pin} $bits {
+        lappend params $param=0
+    }
+    lappend lines ".param [join $params]" ""
+
+    lappend lines \
+        "Vdd vdd 0 {vdd}" \
+        "Vref vrefsrc 0 0.9" \
+        "Rref vrefsrc vref 5k" \
+        "Ibias vdd ibias 10u" \
+        "Rbias ibias 0 10meg" \
+        "Cbias ibias 0 0.2p" \
+        "" \
+        "Xpd vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1" \
+        ""
+
+    # Drive each trim bit through an inverter, so the pin equals the param
+    foreach {param pin} $bits {
+        lappend lines \
+            "V$param ${param}_in 0 {vdd*(1-$param)}" \
+            "X$param ${param}_in 0 0 vdd vdd $pin sky130_fd_sc_hd__inv_1"
+    }
+
+    lappend lines "" \
+        "Xdut vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 refbuf_amp" \
+        "Cload vout 0 2p" \
+        "" \
+        "* tight tolerances for sub-millivolt readings" \
+        ".options reltol=1e-6 vntol=1e-9" \
+        ".end"
+
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+}
+
+# Start one ngspice for the whole search
+proc bench::start {deck} {
+    variable channel
+    variable log
+
+    set file [open .spiceinit w]
+    puts $file "set num_threads=1"
+    puts $file "set ngbehavior=hsa"
+    puts $file "set ng_nomodcheck"
+    close $file
+
+    set log [open trim_search.log w]
+
+    # Line-buffer stdout so that a message on stderr never splits a meter line.
+    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
+    chan configure $channel -buffering line -blocking 0
+}
+
+# Collect output up to the marker line
+proc bench::collect {marker} {
+    variable channel
+    variable log
+    variable state
+    variable transcript
+    variable pending
+    variable fault
+
+    # Match the messages ngspice gives for a failed load or analysis
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|Unable to open input file|could not find a valid modelname|Undefined parameter|Cannot compute substitute|Expression err|Formula\(\) error}
+
+    # Split off whole lines and keep the rest for the next call
+    append pending [read $channel]
+    while {[set end [string first \n $pending]] >= 0} {
+        set line [string range $pending 0 [expr {$end - 1}]]
+        set pending [string range $pending [expr {$end + 1}] end]
+        puts $log $line
+        append transcript $line \n
+
+        if {[regexp $pattern $line]} {
+            set fault [string trim $line]
+            set state fault
+            return
+        }
+        if {[string trim $line] eq $marker} {
+            set state done
+            return
+        }
+    }
+
+    # Stop at a y/n prompt, because it would take the next command as its answer
+    if {[string match {*y/n*} $pending]} {
+        set fault [string trim $pending]
+        set state fault
+    } elseif {[eof $channel]} {
+        set state eof
+    }
+}
+
+proc bench::await {marker} {
+    variable channel
+    variable state
+    variable transcript
+    variable fault
+    variable timeout_ms
+
+    set transcript {}
+    set state waiting
+    set timer [after $timeout_ms [list set [namespace current]::state timeout]]
+    chan event $channel readable [list [namespace current]::collect $marker]
+    while {$state eq "waiting"} {
+        vwait [namespace current]::state
+    }
+    after cancel $timer
+    chan event $channel readable {}
+
+    switch $state {
+        done {
+            return $transcript
+        }
+        fault {
+            error "ngspice: $fault"
+        }
+        eof {
+            error "ngspice ended before the reading"
+        }
+        default {
+            error "no reading from ngspice after [expr {$timeout_ms / 1000}] s"
+        }
+    }
+}
+
+# Read the offset at one code
+proc bench::measure {code} {
+    variable channel
+    variable sequence
+
+    # Destroy old plots first, so a failed op cannot leave a stale vout behind
+    set magnitude [expr {abs($code)}]
+    set commands [list "destroy all" "alterparam sign_bit=[expr {$code < 0}]"]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend commands "alterparam mag$bit=[expr {($magnitude >> $bit) & 1}]"
+    }
+
+    # Reset to apply the params, then mark the end of the reading
+    incr sequence
+    set marker "trim-sync $sequence"
+    lappend commands reset op \
+        "let vdiff = v(vout)-v(vrefsrc)" \
+        "echo meter code=$code vdiff=\$&vdiff" \
+        "echo $marker"
+
+    foreach command $commands {
+        puts $channel $command
+    }
+    set text [await $marker]
+
+    set reading [trim::parse_reading $text $code]
+    if {[string match "*Transient op finished*" $text]} {
+        note "code $code converged only through the transient operating point"
+    }
+    note [format "code %d reads %.4f mV" $code $reading]
+    return $reading
+}
+
+# Quit ngspice and check its exit
+proc bench::finish {} {
+    variable channel
+    variable log
+
+    puts $channel quit
+    chan configure $channel -blocking 1
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+    }
+    set failed [catch {close $channel} message]
+    set channel {}
+    close $log
+    if {$failed} {
+        error "ngspice exited with an error: $message"
+    }
+}
+
+# Kill ngspice after a failure
+proc bench::abandon {} {
+    variable channel
+
+    if {$channel ne {}} {
+        foreach id [pid $channel] {
+            catch {exec kill $id}
+        }
+        chan configure $channel -blocking 1
+        catch {close $channel}
+        set channel {}
+    }
+}
+
+proc bench::main {} {
+    set header [file normalize [setting SIGNOFF_HEADER]]
+    set netlist [file normalize [setting SIGNOFF_NETLIST]]
+    set folder [setting SIGNOFF_DIR]
+
+    # Take the amplifier from the project unless a test points elsewhere
+    if {[info exists ::env(REFBUF_AMP)] && $::env(REFBUF_AMP) ne ""} {
+        set amplifier [file normalize $::env(REFBUF_AMP)]
+    } else {
+        set amplifier [file normalize spice/refbuf_amp.spice]
+    }
+    if {![file exists $amplifier]} {
+        error "no amplifier netlist at $amplifier"
+    }
+
+    # Include the standard cells only where the netlist lacks them
+    set stdcells {}
+    if {[info exists ::env(TRIM_STDCELLS)] && $::env(TRIM_STDCELLS) ne ""} {
+        set stdcells [file normalize $::env(TRIM_STDCELLS)]
+    }
+
+    cd $folder
+    write_deck trim_search.sp $header $netlist $stdcells $amplifier
+    if {[info exists ::env(SIGNOFF_VDD)]} {
+        note "searching at vdd $::env(SIGNOFF_VDD) V in [pwd]"
+    }
+
+    start trim_search.sp
+    set result [trim::search [namespace current]::measure]
+    finish
+    note "[dict get $result readings] readings"
+
+    puts "within = [dict get $result within]"
+    puts [format "offset_mv = %.4f" [dict get $result offset_mv]]
+    puts [format "residual_mv = %.4f" [dict get $result residual_mv]]
+    puts "code = [dict get $result code]"
+}
+
+if {[catch {bench::main} message]} {
+    bench::abandon
+    puts stderr "trim_search failed: $message"
+    exit 1
+}
