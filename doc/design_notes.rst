@@ -9,9 +9,9 @@ Pair bias against tail headroom
 
 The planned pair bias (gm/Id near 12, gm1 about 250 uS) needs about 0.1 V more VGS than the tail
 can give at ss, -20 C and vref 0.8 V. The pair was made wide (60/1 a side) so that it runs in weak
-inversion, which gives gm1 of 0.42 mS. To hold the UGB near 20 MHz, Cc went up to 3.2 pF (four
-20 x 20 um MIM plates), and the DAC unit went up to I_tail/144 so that the trim step in mV stays
-near 0.65 mV. Slew into Cc is then 12 V/us, below the planned 15 V/us, which costs about 5 ns of
+inversion, which gives gm1 of 0.42 mS. To hold the UGB near 20 MHz, Cc went up to 3.6 pF (four
+21 x 21 um MIM plates), and the DAC unit went up to I_tail/144 so that the trim step in mV stays
+near 0.65 mV. Slew into Cc is then 11 V/us, below the planned 15 V/us, which costs about 5 ns of
 the settling time.
 
 Zero too close to the UGB
@@ -34,3 +34,20 @@ Power-down current with the wrong sign
 The first macro bench took the power-down current as the supply current minus the bench source,
 with the sign of the ammeter reversed, and reported 20 uA. The bench source now has its own
 ammeter, and its current is subtracted with the sign that the supply current has.
+
+UGB above its first-cut target at vref 1.0 V
+--------------------------------------------
+
+With four 20 x 20 um plates (3.2 pF) the UGB at tt was 21.8 MHz at vref 0.8 V and 23.1 MHz at
+1.0 V, above the 22 MHz target. The plates were grown to 21 x 21 um, which gives 19.9 and 21.2 MHz
+with 89 deg of phase margin (run: openloop, tt).
+
+Replica headroom and k at the corners
+-------------------------------------
+
+The operating-point listing (``make oppoint``, all five corners, vref 0.8 and 1.0 V) shows the
+replica short of its budgets at the extremes. At ss, -20 C vrg is 0.23 V against the 0.25 V
+budget, Mz has only 40 mV of overdrive and k rises to 3.6 to 3.7. At ff, 85 C k falls to 1.9.
+Every row is still met on the schematic at every corner (phase margin 75.7 deg or more), but the
+UGB at ss, -20 C reaches 42 MHz because the zero moves down. This is not fixed yet. The likely fix
+is a wider Mr2, which lowers the replica's VSG and lifts vrg, with Mz scaled to keep k.

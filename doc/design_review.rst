@@ -69,7 +69,8 @@ test or run that covers it. No limit of the specification was eased.
    * - 8
      - A linear trim sweep needs about 2,500 ngspice starts in CI.
      - minor
-     - Successive approximation, 7 readings a sample, one ngspice process a sample.
+     - Successive approximation, six readings a sample (seven allowed), one ngspice process a
+       sample.
      - The CI time of the trimmed_offset row.
    * - 9
      - With ibias absent and pd low, out1 has no DC path and the line is undefined.

@@ -2,11 +2,11 @@
 
 .subckt refbuf_comp vdd vss out1 vout nbias pdb
 
-* Miller capacitor, four 20 x 20 MIM plates, bottom plate on vout
-XCC1 nz vout sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XCC2 nz vout sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XCC3 nz vout sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* Miller capacitor, four 21 x 21 MIM plates, bottom plate on vout
+XCC1 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCC2 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCC3 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 * bottom plate to substrate, estimated
 Cbp vout vss 60f
 
