@@ -48,7 +48,7 @@ is negative. Tie vsense to the line at its far end (force and sense).
 
 Offset is vout - vref. A positive code (trim_sign low) sinks the DAC current from out1 and raises
 vout, and a negative code (trim_sign high) sinks it from mir and lowers vout. One code step is
-about 0.65 mV at tt.
+about 0.68 mV at tt.
 
 ## Results
 
