@@ -2,12 +2,7 @@ refbuf whole macro
 .include spice/refbuf_amp.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply and bench current
-Vdd vdd 0 {vdd}
-Vbench vdd bench 0
-Ibias bench ibias 10u
-Rbias ibias 0 10meg
-Cbias ibias 0 0.2p
+.include benches/fixture/supply.spice
 
 * reference 0.8, 0.9 and 1.0 V through its source impedance
 Vref vsrc 0 pwl(0 0.8 3u 0.8 3.002u 0.9 5u 0.9 5.002u 1.0)

@@ -2,32 +2,13 @@ refbuf trim range and polarity
 .include spice/refbuf_amp.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply and bench current
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Rbias ibias 0 10meg
-Cbias ibias 0 0.2p
+.include benches/fixture/supply.spice
 
 * reference through its source impedance
 Vref vsrc 0 0.9
 Rref vsrc vref 5k
 
-* code pins, each driven through a kit inverter
-.param sign=0 mag4=0 mag3=0 mag2=0 mag1=0 mag0=0
-Vlow low 0 {vdd}
-Vsign sign_n 0 {vdd*(1-sign)}
-Vmag4 mag4_n 0 {vdd*(1-mag4)}
-Vmag3 mag3_n 0 {vdd*(1-mag3)}
-Vmag2 mag2_n 0 {vdd*(1-mag2)}
-Vmag1 mag1_n 0 {vdd*(1-mag1)}
-Vmag0 mag0_n 0 {vdd*(1-mag0)}
-Xpd low 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-Xsign sign_n 0 0 vdd vdd trim_sign sky130_fd_sc_hd__inv_1
-Xmag4 mag4_n 0 0 vdd vdd trim_mag4 sky130_fd_sc_hd__inv_1
-Xmag3 mag3_n 0 0 vdd vdd trim_mag3 sky130_fd_sc_hd__inv_1
-Xmag2 mag2_n 0 0 vdd vdd trim_mag2 sky130_fd_sc_hd__inv_1
-Xmag1 mag1_n 0 0 vdd vdd trim_mag1 sky130_fd_sc_hd__inv_1
-Xmag0 mag0_n 0 0 vdd vdd trim_mag0 sky130_fd_sc_hd__inv_1
+.include benches/fixture/code.spice
 
 * unity gain, sensed at the line
 Xamp vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
@@ -48,7 +29,7 @@ op
 let plus16 = v(vout) - v(vsrc)
 set plus16 = "$&plus16"
 
-alterparam sign=1
+alterparam sign_bit=1
 reset
 op
 let minus16 = v(vout) - v(vsrc)
@@ -63,7 +44,7 @@ op
 let minus31 = v(vout) - v(vsrc)
 set minus31 = "$&minus31"
 
-alterparam sign=0
+alterparam sign_bit=0
 reset
 op
 let plus31 = v(vout) - v(vsrc)

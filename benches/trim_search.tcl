@@ -15,15 +15,6 @@ namespace eval bench {
     # An operating point takes seconds, so a reading this late means ngspice
     # is stuck and the bench gives up.
     variable timeout_ms 300000
-
-    variable bits {
-        sign_bit trim_sign
-        mag4 trim_mag4
-        mag3 trim_mag3
-        mag2 trim_mag2
-        mag1 trim_mag1
-        mag0 trim_mag0
-    }
 }
 
 proc bench::note {text} {
@@ -39,48 +30,24 @@ proc bench::setting {name} {
 }
 
 # Write the testbench deck
-proc bench::write_deck {path header netlist stdcells amplifier} {
-    variable bits
-
+proc bench::write_deck {path header netlist} {
+    set root [pwd]
     set lines [list "* refbuf_amp trim search" \
         ".include \"$header\"" \
-        ".include \"$netlist\""]
-    if {$stdcells ne ""} {
-        lappend lines ".include \"$stdcells\""
-    }
-    lappend lines ".include \"$amplifier\"" ""
-
-    set params {}
-    foreach {param pin} $bits {
-        lappend params $param=0
-    }
-    lappend lines ".param [join $params]" ""
-
-    lappend lines \
-        "Vdd vdd 0 {vdd}" \
+        ".include \"$netlist\"" \
+        ".include \"$root/spice/refbuf_amp.spice\"" \
+        ".include \"$root/benches/fixture/supply.spice\"" \
+        ".include \"$root/benches/fixture/code.spice\"" \
+        "" \
         "Vref vrefsrc 0 0.9" \
         "Rref vrefsrc vref 5k" \
-        "Ibias vdd ibias 10u" \
-        "Rbias ibias 0 10meg" \
-        "Cbias ibias 0 0.2p" \
         "" \
-        "Xpd vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1" \
-        ""
-
-    # Drive each trim bit through an inverter, so the pin equals the param
-    foreach {param pin} $bits {
-        lappend lines \
-            "V$param ${param}_in 0 {vdd*(1-$param)}" \
-            "X$param ${param}_in 0 0 vdd vdd $pin sky130_fd_sc_hd__inv_1"
-    }
-
-    lappend lines "" \
         "Xdut vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 refbuf_amp" \
         "Cload vout 0 2p" \
         "" \
         "* tight tolerances for sub-millivolt readings" \
         ".options reltol=1e-6 vntol=1e-9" \
-        ".end"
+        ".end"]
 
     set file [open $path w]
     puts $file [join $lines \n]
@@ -248,24 +215,9 @@ proc bench::main {} {
     set netlist [file normalize [setting SIGNOFF_NETLIST]]
     set folder [setting SIGNOFF_DIR]
 
-    # Take the amplifier from the project unless a test points elsewhere
-    if {[info exists ::env(REFBUF_AMP)] && $::env(REFBUF_AMP) ne ""} {
-        set amplifier [file normalize $::env(REFBUF_AMP)]
-    } else {
-        set amplifier [file normalize spice/refbuf_amp.spice]
-    }
-    if {![file exists $amplifier]} {
-        error "no amplifier netlist at $amplifier"
-    }
-
-    # Include the standard cells only where the netlist lacks them
-    set stdcells {}
-    if {[info exists ::env(TRIM_STDCELLS)] && $::env(TRIM_STDCELLS) ne ""} {
-        set stdcells [file normalize $::env(TRIM_STDCELLS)]
-    }
-
+    set deck [file join $folder trim_search.sp]
+    write_deck $deck $header $netlist
     cd $folder
-    write_deck trim_search.sp $header $netlist $stdcells $amplifier
     if {[info exists ::env(SIGNOFF_VDD)]} {
         note "searching at vdd $::env(SIGNOFF_VDD) V in [pwd]"
     }
