@@ -2,25 +2,13 @@ refbuf operating point listing
 .include spice/refbuf_amp.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply and bench current
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Rbias ibias 0 10meg
-Cbias ibias 0 0.2p
+.include benches/fixture/supply.spice
 
 * reference through its source impedance
 Vref vsrc 0 {vref}
 Rref vsrc vref 5k
 
-* pins held at code 0 and pd low
-Vlow low 0 {vdd}
-Xpd low 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-Xsign low 0 0 vdd vdd trim_sign sky130_fd_sc_hd__inv_1
-Xmag4 low 0 0 vdd vdd trim_mag4 sky130_fd_sc_hd__inv_1
-Xmag3 low 0 0 vdd vdd trim_mag3 sky130_fd_sc_hd__inv_1
-Xmag2 low 0 0 vdd vdd trim_mag2 sky130_fd_sc_hd__inv_1
-Xmag1 low 0 0 vdd vdd trim_mag1 sky130_fd_sc_hd__inv_1
-Xmag0 low 0 0 vdd vdd trim_mag0 sky130_fd_sc_hd__inv_1
+.include benches/fixture/code.spice
 
 * unity gain, sensed at the line
 Xamp vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
@@ -39,12 +27,15 @@ let rz_kohm = 1e-3/mz
 let gm6_ms = @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
 let k_ratio = gm6_ms/mz/1e3
 
+* current Mz can pass while Cc slews, square law
+let mz_isat_ua = mz_vov_v/(2*rz_kohm)*1e3
+
 * headroom of the pair and the tail
 let m1_margin_v = @m.xamp.xstage1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xamp.xstage1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m2_margin_v = @m.xamp.xstage1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xamp.xstage1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m5_margin_v = @m.xamp.xstage1.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xstage1.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_v = v(xamp.xstage1.tail)
 let out1_v = v(xamp.out1)
-print vrg_v mz_vov_v mz_vds_mv rz_kohm gm6_ms k_ratio m1_margin_v m2_margin_v m5_margin_v tail_v out1_v
+print vrg_v mz_vov_v mz_vds_mv rz_kohm gm6_ms k_ratio mz_isat_ua m1_margin_v m2_margin_v m5_margin_v tail_v out1_v
 .endc
 .end
