@@ -6,7 +6,7 @@ TYPICAL := openloop settle trim offset power macro
 CORNER ?= tt
 VREF ?= 0.8
 
-.PHONY: all typical check test signoff oppoint clean
+.PHONY: all typical check test signoff oppoint trimdac clean
 
 all: typical
 
@@ -21,8 +21,14 @@ typical: | build
 oppoint:
 	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic --at vref=$(VREF)
 
-test:
+# write the trim DAC netlist again from its script
+trimdac:
+	tclsh spice/make_trimdac.tcl
+
+test: | build
 	tclsh tests/test_trim.tcl
+	tclsh spice/make_trimdac.tcl build/refbuf_trimdac.spice
+	cmp spice/refbuf_trimdac.spice build/refbuf_trimdac.spice && echo "refbuf_trimdac.spice matches its script"
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -1,4 +1,5 @@
 * refbuf trim dac
+* written by spice/make_trimdac.tcl, so edit that script and run it again
 
 .subckt refbuf_trimdac vdd vss nbias trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 mir out1
 
