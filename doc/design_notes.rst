@@ -1,25 +1,26 @@
 Design notes
 ============
 
-Each note gives a failure met while the first cut was built, its cause and its fix. Figures come
-from ngspice runs on the schematic at tt unless a corner is named.
+Each note gives a failure met while the first cut was built, its cause and its fix. Every figure
+comes from ngspice on the schematic at tt unless a corner is named, and each note names its run.
 
 Pair bias against tail headroom
 -------------------------------
 
-The planned pair bias (gm/Id near 12, gm1 about 250 uS) needs about 0.1 V more VGS than the tail
-can give at ss, -20 C and vref 0.8 V. The pair was made wide (60/1 a side) so that it runs in weak
-inversion, which gives gm1 of 0.42 mS. To hold the UGB near 20 MHz, Cc went up to 3.6 pF (four
+By hand, the planned pair bias (gm/Id near 12, gm1 about 250 uS) needs about 0.1 V more VGS than
+the tail can give at ss, -20 C and vref 0.8 V. The pair was made wide (60/1 a side) so that it runs
+in weak inversion, which gives gm1 of 0.42 mS (operating point of the closed buffer, run before the
+DAC was built). To hold the UGB near 20 MHz, Cc went up to 3.6 pF (four
 21 x 21 um MIM plates), and the DAC unit went up to I_tail/144 so that the trim step in mV stays
-near 0.65 mV. Slew into Cc is then 11 V/us, below the planned 15 V/us, which costs about 5 ns of
-the settling time.
+near 0.65 mV. Slew into Cc is then 11 V/us by hand (40 uA into 3.6 pF), below the planned 15 V/us.
 
 Zero too close to the UGB
 -------------------------
 
-With Mz at 32/0.35 (k = 3.4) the open-loop bench gave 30 MHz of UGB and 93 deg of phase margin.
+With Mz at 32/0.35 (k = 3.4) the openloop bench gave 30 MHz of UGB and 93 deg of phase margin
+(tt, vref 0.8 V, run before the DAC was built, with its place left empty).
 The left-half-plane zero sat at 23 MHz and lifted the loop gain around the crossing. Mz was widened
-to 44/0.35, which sets k to 2.4 and gives 21.7 MHz and 85 deg (run: openloop, tt, vref 0.8 V).
+to 44/0.35, which sets k to 2.4 and gives 21.7 MHz and 85 deg in the same run.
 
 Trim readings lost between operating points
 -------------------------------------------
@@ -40,7 +41,7 @@ UGB above its first-cut target at vref 1.0 V
 
 With four 20 x 20 um plates (3.2 pF) the UGB at tt was 21.8 MHz at vref 0.8 V and 23.1 MHz at
 1.0 V, above the 22 MHz target. The plates were grown to 21 x 21 um, which gives 19.9 and 21.2 MHz
-with 89 deg of phase margin (run: openloop, tt).
+with 89 deg of phase margin (``signoff sim signoff/mau_refbuffer.toml openloop --corner tt``).
 
 Replica headroom and k at the corners
 -------------------------------------
@@ -49,5 +50,14 @@ The operating-point listing (``make oppoint``, all five corners, vref 0.8 and 1.
 replica short of its budgets at the extremes. At ss, -20 C vrg is 0.23 V against the 0.25 V
 budget, Mz has only 40 mV of overdrive and k rises to 3.6 to 3.7. At ff, 85 C k falls to 1.9.
 Every row is still met on the schematic at every corner (phase margin 75.7 deg or more), but the
-UGB at ss, -20 C reaches 42 MHz because the zero moves down. This is not fixed yet. The likely fix
-is a wider Mr2, which lowers the replica's VSG and lifts vrg, with Mz scaled to keep k.
+UGB at ss, -20 C reaches 42 MHz because the zero moves down.
+
+A wider replica device was tried (Mr2 at 12/0.35 with Mz at 60/0.35, openloop and oppoint benches
+at tt, ss_cold and ff_hot). It lifts vrg to 0.256 V at ss, -20 C, but Mz's overdrive there falls to
+14 mV and k to 3.9, so the change was dropped. This is not fixed yet.
+
+The same listing prints Mz's square-law saturation current, Vov/2Rz. It is 21 uA at tt, 7.6 uA at
+ss, -20 C and 40 uA at ff, 85 C, against the budget of I_tail (40 uA), so Mz can limit the slew into
+Cc in one direction. With k held at 2 to 3 the budget needs about 0.17 V of overdrive on Mz, which
+the vrg budget leaves no room for at ss, -20 C, so the two budgets cannot both be met with this
+stack. The settling rows cover the effect and are met at every corner (95 ns or less).

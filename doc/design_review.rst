@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification
 and the plan. They worked cases by hand on the kit's device models and ran no circuit. A second
-reading of the plan added findings 10 and 11. The table keeps every finding with its fix and the
-test or run that covers it. No limit of the specification was eased.
+reading of the plan added findings 10 and 11. Finding 12 came from the first-cut
+operating-point listing. The table keeps every finding with its fix and the test or run that
+covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +97,11 @@ test or run that covers it. No limit of the specification was eased.
        magnitude in percent of the transistor figure.
      - The planted fault negative_copy_error (the line about 19 mV low) must fail function_typical.
        The model's row waits for the model.
+   * - 12
+     - Mz must pass I_tail while Cc slews, which needs about 0.17 V of overdrive with k at 2 to 3.
+       With vrg at 0.25 V or more at ss, -20 C the stack leaves Mz about 40 mV, so its square-law
+       saturation current is 7.6 uA there and 21 uA at tt.
+     - minor
+     - None yet. The two budgets cannot both be met with this stack, and the settling rows are met
+       at every corner.
+     - ``make oppoint`` (mz_isat_ua) at every corner, and the settle_rise and settle_fall rows.

@@ -6,7 +6,7 @@
 XMB1 xb1 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB1C ibias ncas xb1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* metal strap from the diode to the nbias line
+* metal strap, so the diode node can be both the ibias pin and the nbias line
 Rnb ibias nbias sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 * 10 uA copy into the pmos mirror
@@ -15,7 +15,8 @@ XMP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 p
 XMP2 ncas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode gate diode
-* W/L of 1/80 of MB1C puts ncas one Vdsat and some margin above the cascode sources
+* W/L of 1/80 of MB1C sets ncas near 1.2 V, which holds MB1 and M7 at the same Vds (about
+* 0.5 V) and leaves M7C 0.3 V at a 0.8 V line
 XMNC ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps

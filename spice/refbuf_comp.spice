@@ -7,7 +7,7 @@ XCC1 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC2 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC3 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-* bottom plate to substrate, estimated
+* bottom plate to substrate, estimated for 1760 um2 of metal 3
 Cbp vout vss 60f
 
 * nulling device in deep triode, own n-well on out1
@@ -17,6 +17,7 @@ XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=44 L=0.35 ad=12.76 as=12.76 p
 * replica of M6 at its density, so r1 copies out1
 XMR1 r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * replica of Mz, saturated at 10 uA, own n-well on r1
+* 8 um keeps its VSG low enough for vrg near 0.23 V at ss, -20 C, and Mz just above threshold
 XMR2 vrg vrg r1 r1 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica sink, 10 uA at the nbias density
 XMRS vrg nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
