@@ -31,7 +31,7 @@ is negative. Tie vsense to the line at its far end (force and sense).
 | refbuf_stage1 | spice/refbuf_stage1.spice | nfet_01v8_lvt pair, pfet_01v8_lvt mirror, tail, dummies |
 | refbuf_comp | spice/refbuf_comp.spice | Mz in deep triode, Cc, replica Mr1 and Mr2, pd clamp of vrg |
 | refbuf_stage2 | spice/refbuf_stage2.spice | M6 common source, cascoded sink, pd clamp of out1 |
-| refbuf_trimdac | spice/refbuf_trimdac.spice | five binary-weighted bits of matched units, sign pair to out1 or mir |
+| refbuf_trimdac | spice/refbuf_trimdac.spice | five binary-weighted bits of matched units, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
 | refbuf_amp | spice/refbuf_amp.spice | the five blocks, wired |
 
 ## Pins
@@ -55,7 +55,8 @@ about 0.68 mV at tt.
 Every figure below comes from ngspice on the schematic (no block is drawn yet), from
 `signoff run signoff/mau_refbuffer.toml` at tt (1.8 V, 27 C) unless the row says otherwise. The
 trim search figure is from `signoff sim signoff/mau_refbuffer.toml trim_search --corner tt`, and
-the worst corner column is from the same sign-off run over all five corners.
+the worst corner column is from the same sign-off run over all five corners. Where a row has
+bounds on both sides, that column gives the range over the corners.
 
 | Figure | Bench | tt | Worst corner | Specification | First-cut target |
 |---|---|---|---|---|---|
@@ -64,18 +65,21 @@ the worst corner column is from the same sign-off run over all five corners.
 | Phase margin, vref 0.8 / 1.0 V | openloop | 88.8 / 89.5 deg | 75.7 deg (ff_hot) | 55 deg or more | 65 deg or more |
 | Settling to 0.1%, rise / fall | settle | 71.8 / 60.3 ns | 95.4 ns (ss_cold) | 250 ns or less | 150 ns or less |
 | Trim range, smaller sign | trim | 20.3 mV | 17.1 mV (ss_cold) | 15 mV or more | 18 mV or more |
-| Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +9.0 / -8.7 mV (ss_cold) | positive / negative | |
-| Offset at code 0, no mismatch | offset | 0.04 mV | | | 0.5 mV or less |
+| Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +9.0 to +13.0 / -8.7 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) | |
+| Offset at code 0, no mismatch (`signoff sim ... offset --corner tt --samples 0`) | offset | 0.04 mV | | | 0.5 mV or less |
 | Offset sigma before trim, 40 samples | offset | 1.61 mV | | 2 mV or less (stretch) | 1.9 mV |
 | Share within 1 mV after trim, 40 samples | trim_search | 1.0 | 1.0 (ss_cold) | 0.95 or more at ss_cold | |
 | Power, bench current included | power | 0.378 mW (210 uA) | | 0.6 mW or less | 250 uA or less |
 | Copy error, worst of 0.8, 0.9, 1.0 V | macro | 0.04 mV | 0.29 mV (ff_hot) | 2 mV at tt, 3 mV | |
 | Wake from pd release | macro | 295 ns | 326 ns (ss_cold) | 2000 ns or less | 1000 ns or less |
-| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +17.4 / -16.7 mV (ss_cold) | opposite signs | |
-| Supply current in power-down | macro | 0.009 uA | 0.80 uA (ff_hot) | | 1 uA or less |
+| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +17.4 to +25.0 / -16.7 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) | |
+| Supply current in power-down | macro | 0.009 uA | 0.80 uA (ff_hot) | 1 uA or less (project row) | 1 uA or less |
 
-Every first-cut target is met at tt. The extracted-core rows are judged on the schematic until
-the core is drawn. The model, the decoder and its flow are not built yet, so their rows stand open
+Every first-cut target is met at tt. Three internal budgets are still missed at the corners,
+though every row is met: vrg is 0.23 V at ss_cold against 0.25 V, k = Rz gm6 spans 1.9 to 3.7
+against 2 to 3, and Mz's square-law saturation current is below the 40 uA tail current
+(`make oppoint`, schematic). doc/design_notes.rst gives the figures. The extracted-core rows are
+judged on the schematic until the core is drawn. The model, the decoder and its flow are not built yet, so their rows stand open
 in signoff/pending with every other part still to come.
 
 ## Using it
@@ -90,7 +94,8 @@ signoff/pending.
 | `make` | runs every transistor bench at tt and prints each row's result |
 | `make check` | runs the trim procedure's tests, then `signoff run` on each configuration in signoff/ |
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, and Vds minus Vdsat of M1, M2 and M5 |
-| `make test` | runs the trim procedure's tests alone |
+| `make test` | runs the trim procedure's tests and checks refbuf_trimdac.spice against its script |
+| `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
 
 CI runs `.ci/run`, which checks the tools and calls `make check`. A whole sign-off run takes
 under a minute on 8 cores.
