@@ -11,22 +11,45 @@ XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 Cbp vout vss 60f
 
 * nulling device in deep triode, own n-well on out1
-* n = Wz/Wr2 sets k = Rz gm6 near 2.5
-XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=44 L=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
+* 25 um against the 20 um stack units sets k = Rz gm6 near 2
+XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=25 L=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * replica of M6 at its density, so r1 copies out1
 XMR1 r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica of Mz, saturated at 10 uA, own n-well on r1
-* 8 um keeps its VSG low enough for vrg near 0.23 V at ss, -20 C, and Mz just above threshold
-XMR2 vrg vrg r1 r1 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* replica sink, 10 uA at the nbias density
-XMRS vrg nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* power-down clamp, vrg to vdd
+* replica of Mz, five units in series, own n-well on r1
+* A single saturated copy sits at a large Vds, where drain-induced barrier lowering gives it
+* tens of mV less threshold than Mz at zero Vds. In the stack only the lowest unit sees the
+* large Vds, so the stack carries the threshold that Mz has.
+XMR2A s1 vrg r1 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR2B s2 vrg s1 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR2C s3 vrg s2 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR2D s4 vrg s3 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR2E vss vrg s4 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* replica servo
+* The stack current is copied by MR3 and held against a 10 uA sink at e. A sink at vrg
+* itself would sit in triode at about 30 mV (sf, -20 C), so e drives vrg through a
+* follower and stays 0.35 V or more above it.
+XMR3 e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRS1A e nbias sk1 vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRS1B sk1 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRS2A e nbias sk2 vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRS2B sk2 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* dominant pole of the servo, near 10 MHz of crossing
+XCE e vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+* follower, wide and at 2 uA to keep its VGS low at 85 C with the body effect
+XMF vdd e vrg vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMFS vrg nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down clamps, vrg and e to vdd
 XMS5 vrg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS6 e pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 Cw_nz nz vss 10f
 Cw_vrg vrg vss 20f
 Cw_r1 r1 vss 5f
+Cw_e e vss 5f
 .ends refbuf_comp
