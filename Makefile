@@ -6,7 +6,7 @@ TYPICAL := openloop settle trim offset power macro
 CORNER ?= tt
 VREF ?= 0.8
 
-.PHONY: all typical check test signoff oppoint trimdac clean
+.PHONY: all typical check test signoff oppoint trimdac crossings clean
 
 all: typical
 
@@ -20,6 +20,12 @@ typical: | build
 # list the operating point at one corner and reference
 oppoint:
 	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic --at vref=$(VREF)
+
+# run the shortest benches at every crossing, two at a time, and write the record
+crossings:
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j2 -Otarget -f crossings/runs.mk
+	tclsh crossings/make_record.tcl record crossings/mau_refbuffer_crossings.toml build/crossings doc/crossings.rst
 
 # write the trim DAC netlist again from its script
 trimdac:
