@@ -5,8 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := openloop settle trim offset power macro
 CORNER ?= tt
 VREF ?= 0.8
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+export PDK_ROOT
 
-.PHONY: all typical check test signoff oppoint trimdac clean
+.PHONY: all typical check test signoff oppoint trimdac layout layout-png clean
 
 all: typical
 
@@ -30,7 +35,23 @@ test: | build
 	tclsh spice/make_trimdac.tcl build/refbuf_trimdac.spice
 	cmp spice/refbuf_trimdac.spice build/refbuf_trimdac.spice && echo "refbuf_trimdac.spice matches its script"
 
-signoff:
+# draw every layout script into its GDS
+layout: $(LAYOUTS)
+
+# Magic is fed /dev/null so that a script error ends it rather than waiting at its prompt
+build/gds/%.gds: layout/%.tcl | build
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/$*.magic.log 2>&1 || { cat build/$*.magic.log; exit 1; }
+	@grep '^$*:' build/$*.magic.log || true
+	@test -f $@ || { cat build/$*.magic.log; echo "$@ was not written"; exit 1; }
+
+# picture of the first stage for the notes
+layout-png: doc/refbuf_stage1.png
+
+doc/refbuf_stage1.png: build/gds/refbuf_stage1.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $< $@ 800
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
