@@ -26,9 +26,4 @@ XD1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=30 L=1 ad=8.7 as=8.7 pd=60.58 
 XD2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XD3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XD4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads
-Cw_tail tail vss 15f
-Cw_mir mir vss 15f
-Cw_out1 out1 vss 15f
 .ends refbuf_stage1
