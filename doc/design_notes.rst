@@ -61,3 +61,19 @@ ss, -20 C and 40 uA at ff, 85 C, against the budget of I_tail (40 uA), so Mz can
 Cc in one direction. With k held at 2 to 3 the budget needs about 0.17 V of overdrive on Mz, which
 the vrg budget leaves no room for at ss, -20 C, so the two budgets cannot both be met with this
 stack. The settling rows cover the effect and are met at every corner (95 ns or less).
+
+Top cell named after its folder
+-------------------------------
+
+The first layout script of refbuf_stage1 saved the cell with ``save build/mag/refbuf_stage1``.
+Magic renames a cell that is saved under a path, so the GDS carried its top cell as
+``build/mag/refbuf_stage1`` (Magic log of ``make layout``). The script now gives the cell its
+folder with ``cellname filepath`` and saves it under its own name.
+
+Layout script errors unseen by make
+-----------------------------------
+
+A Tcl error stops a layout script, but Magic still exits with status 0 once its input ends (tried
+with a script that calls an unknown command), so an old GDS would have been taken as built. The
+make rule for ``build/gds/CELL.gds`` now deletes the GDS first and fails when the script has not
+written it again.
