@@ -11,8 +11,8 @@ XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 Cbp vout vss 60f
 
 * nulling device in deep triode, own n-well on out1
-* 25 um against the 20 um stack units sets k = Rz gm6 near 2
-XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=25 L=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 25.5 um against the 20 um replica units sets k = Rz gm6 near 2
+XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=25.5 L=0.35 ad=7.395 as=7.395 pd=51.58 ps=51.58
 
 * replica of M6 at its density, so r1 copies out1
 XMR1 r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -28,15 +28,16 @@ XMR2D s4 vrg s3 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.5
 XMR2E vss vrg s4 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * replica servo
-* The stack current is copied by MR3 and held against a 10 uA sink at e. A sink at vrg
-* itself would sit in triode at about 30 mV (sf, -20 C), so e drives vrg through a
-* follower and stays 0.35 V or more above it.
+* MR3 copies the stack current and holds it against a 10 uA sink at e. A sink at vrg itself
+* would sit in triode at about 30 mV (sf, -20 C), so e drives vrg through a follower and
+* stays 0.35 V or more above it.
 XMR3 e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 uA sink, two series pairs of nbias units for less drain-voltage dependence than one
 XMRS1A e nbias sk1 vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRS1B sk1 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRS2A e nbias sk2 vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRS2B sk2 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* dominant pole of the servo, near 10 MHz of crossing
+* servo dominant pole, crossing near 10 MHz
 XCE e vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * follower, wide and at 2 uA to keep its VGS low at 85 C with the body effect
