@@ -54,13 +54,62 @@ UGB at ss, -20 C reaches 42 MHz because the zero moves down.
 
 A wider replica device was tried (Mr2 at 12/0.35 with Mz at 60/0.35, openloop and oppoint benches
 at tt, ss_cold and ff_hot). It lifts vrg to 0.256 V at ss, -20 C, but Mz's overdrive there falls to
-14 mV and k to 3.9, so the change was dropped. This is not fixed yet.
+14 mV and k to 3.9, so the change was dropped.
 
 The same listing prints Mz's square-law saturation current, Vov/2Rz. It is 21 uA at tt, 7.6 uA at
 ss, -20 C and 40 uA at ff, 85 C, against the budget of I_tail (40 uA), so Mz can limit the slew into
 Cc in one direction. With k held at 2 to 3 the budget needs about 0.17 V of overdrive on Mz, which
 the vrg budget leaves no room for at ss, -20 C, so the two budgets cannot both be met with this
-stack. The settling rows cover the effect and are met at every corner (95 ns or less).
+stack. The settling rows cover the effect and are met at every corner (95 ns or less). The
+repaired replica below removes the conflict.
+
+Replica that did not track
+--------------------------
+
+The first cut's replica was one saturated copy of Mz (Mr2, 8/0.35) above a single nbias sink at
+vrg. Over the five corners k = Rz gm6 spread from 1.85 to 3.61 (``make oppoint``, vref 0.8 V),
+while gm6 over the gm of Mr2 stayed within 9.6 to 10.4. The error was in the copy itself. A
+scratch operating-point run of one saturated 8/0.35 diode beside a zero-Vds copy showed the
+copy's conductance at 0.52 to 0.88 times the diode's gm over the corners at L = 0.35 um, and at
+0.89 to 0.93 times at L = 1 um. The short device loses tens of mV of threshold to drain-induced
+barrier lowering at its large Vds, which Mz at zero Vds never sees, and that matters most where
+its overdrive is smallest (40 mV at ss, -20 C). A replica at L = 1 um needs 0.82 V of VSG at
+ss, -20 C, which leaves no room below out1, so the short device stays.
+
+Mr2 became five 20/0.35 units in series. Only the lowest unit sees the large Vds, so the stack
+carries Mz's own threshold. With an ideal 9.7 uA in place of the sink, k then spread only 1.86
+to 2.04 over the five corners and six crossings (scratch runs of the amplifier with that
+variant of refbuf_comp, ``signoff sim ... oppoint --schematic``). The sink was the other half of
+the error. Its current moved from 9.3 uA at ss, -20 C, where vrg fell to 0.14 V, to 10 uA at
+ff, 85 C, where vrg sits at 1.17 V.
+
+Replica sink in triode at sf, -20 C
+-----------------------------------
+
+The crossings run found the stack with a plain sink at vrg failing at sf, -20 C, where the slow
+PMOS puts out1 at 0.77 V and leaves vrg at 64 mV. The sink fell into triode at 8.2 uA and k rose
+to 2.6. A wider, lower-density stack raised vrg but made the tracking worse (k 2.04 to 2.77 with
+48 um units). Mz's gate has to reach about 30 mV there whatever drives it, so the replica current
+is now set at a node that keeps its headroom. MR3 copies the stack current into e against a
+10 uA sink, and an NMOS follower from e drives vrg, so e sits 0.35 to 0.5 V above vrg. The stack
+now ends on vss. k spans 1.79 to 2.25 over the five corners and the ten crossings
+(``make oppoint`` and the crossings configuration's oppoint runs, commit f169b69).
+
+The follower is wide (40/1) and runs at 2 uA, because its body effect at 85 C lifts e towards
+the edge of MR3's saturation. At fs, 85 C MR3 keeps only 4 mV of margin. Below that MR3 would
+carry less than MR1 at the same VSG, the servo would raise the stack current and k would fall,
+so the failure is gradual and k (1.79 there) is still inside its range. The servo's loop was
+measured on the schematic with the loop broken at the follower's gate (a scratch copy of
+refbuf_comp with the break, commit f169b69 otherwise, at the five corners and at sf, fs, ss at
+1.98 V and ff at 1.62 V): 6 to 14 MHz of crossing and 83 to 107 deg of margin. Its DC loop gain
+is 17 to 27 dB, and 7 dB at fs, 85 C, where MR3 is at the edge of saturation. The extraction cannot be broken open, so the
+``servo_overshoot`` row reads the overshoot of vrg on a step of the bench current instead. It
+is 0.01% or less at the five corners (``signoff sim ... servo``, commit 65ef63b), and a
+capacitor four times smaller gives 10%.
+
+One 20/1 unit in place of the two series pairs was tried as the servo's sink. Its current rose
+to 11.4 uA at 85 C, where e reaches 1.6 V, and k spread 1.75 to 2.25 against 1.79 to 2.25 with
+the pairs.
 
 Top cell named after its folder
 -------------------------------
