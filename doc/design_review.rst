@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification
 and the plan. They worked cases by hand on the kit's device models and ran no circuit. A second
 reading of the plan added findings 10 and 11. Finding 12 came from the first-cut
-operating-point listing. The table keeps every finding with its fix and the test or run that
+operating-point listing. Findings 13 to 20 came from a review of the first cut, read as
+netlists and waveforms with its operating points listed at the five corners. That review ran no
+circuit of its own, and findings 13, 14 and 19 rest on runs of the first-cut netlists. The table keeps every finding with its fix and the test or run that
 covers it. No limit of the specification was eased.
 
 .. list-table::
@@ -22,7 +24,9 @@ covers it. No limit of the specification was eased.
        has no phase margin.
      - serious
      - Every PMOS is pfet_01v8_lvt. Mz and Mr2 are short lvt devices, each in its own n-well tied
-       to its source side. vrg must stay at 0.25 V or more at ss, -20 C.
+       to its source side. vrg had to stay at 0.25 V or more at ss, -20 C to keep the replica
+       sink saturated. Since finding 13 that sink sits at the servo node e, and vrg may fall to
+       about 30 mV.
      - ``make oppoint`` (bench oppoint) at all five corners and vref 0.8 and 1.0 V lists vrg, the
        overdrive and Vds of Mz, and k. Then the phase_margin row at every corner.
    * - 2
@@ -37,8 +41,8 @@ covers it. No limit of the specification was eased.
      - With k = Rz gm6 of 1.2 to 2 and p2 taken as gm6/CL, the zero lands far above the UGB and
        the full p2 is only about 2 UGB. The margin at ff, -20 C falls below 55 deg once extracted.
      - serious
-     - p2 and the zero use the full two-stage expressions. k is 2 to 3, set by the Mz to Mr2 ratio,
-       and gm6 is 1.0 mS or more at ff, -20 C.
+     - p2 and the zero use the full two-stage expressions. k is set by the Mz to Mr2 ratio, and
+       gm6 is 1.0 mS or more at ff, -20 C. The k budget is now 1.7 to 2.3 (finding 14).
      - The phase_margin row at every corner on the schematic, then ff_cold on the extracted core
        with bandwidth and margin compared before and after extraction.
    * - 4
@@ -102,6 +106,69 @@ covers it. No limit of the specification was eased.
        With vrg at 0.25 V or more at ss, -20 C the stack leaves Mz about 40 mV, so its square-law
        saturation current is 7.6 uA there and 21 uA at tt.
      - minor
-     - None yet. The two budgets cannot both be met with this stack, and the settling rows are met
-       at every corner.
-     - ``make oppoint`` (mz_isat_ua) at every corner, and the settle_rise and settle_fall rows.
+     - Reassessed after finding 13. The repaired replica gives Mz 0.14 to 0.24 V of overdrive at
+       k near 2, so its saturation current is 44 to 66 uA at the five corners, against the 40 uA
+       tail. It is 39 uA at sf, -20 C and vref 1.0 V, a crossing.
+     - ``make oppoint`` (mz_isat_ua) at every corner, the crossings record, and the settle_rise
+       and settle_fall rows.
+   * - 13
+     - The replica does not track. At vref 0.8 V, k = Rz gm6 is 2.45 at tt, 3.61 at ss, -20 C
+       and 1.85 at ff, 85 C, a wider spread than a fixed resistor would give from gm6 alone
+       (2.17 to 2.90). At ss, -20 C Mz has 42 mV of overdrive, the zero falls onto the crossing
+       (32 to 40 MHz of UGB, 96 to 102 deg of margin) and the rising step creeps in to 94 ns.
+     - serious
+     - Mz's copy is five series units, so that it carries Mz's threshold at zero Vds, and a servo
+       sets the replica current at a node with headroom and drives vrg through a follower.
+       k is 1.79 to 2.25 over the five corners and ten crossings.
+     - ``make oppoint`` at the five corners, the oppoint runs of ``make crossings``, the
+       phase_margin_ceiling row (95 deg, on the extracted core at every corner) and the
+       servo_overshoot row.
+   * - 14
+     - The k budget of 2 to 3 assumed gm6/gm1 near 4. As built gm6/gm1 is near 2.6, and the zero
+       sits at gm6/(gm1 (k - 1)) times the UGB, so k = 3 leaves it at 1.3 UGB.
+     - serious
+     - k is held at 1.7 to 2.3, which puts the zero at 2 UGB or more and keeps the margin near
+       75 deg at the low end.
+     - As finding 13.
+   * - 15
+     - A drawn block is simulated from its extraction, so a fault patched into its schematic
+       alone moves no figure. negative_copy_error would stop failing function_typical once
+       refbuf_stage1 is drawn.
+     - serious
+     - A fault in a drawn block patches its layout script together with its schematic and
+       rebuilds the layout (build = "make layout").
+     - The faults check with the core drawn.
+   * - 16
+     - The drawn core is simulated extracted, where devices are renumbered, so device probes stop
+       ngspice. out1's capacitance is mostly M6's gate, so capacitors read from the extracted
+       netlist miss most of it.
+     - serious
+     - Benches on drawn blocks read node voltages and source currents. The model's parameters
+       will come from AC node voltages and source currents on the assembled amplifier.
+     - The stage1_gm, comp_rz and servo benches, and the model_ugb row, which waits for the
+       model.
+   * - 17
+     - With the zero near the crossing the loop rests on a shelf of gain gm1 (k - 1)/gm6, and a
+       model with two poles and the zero reads its UGB 12% high at ss, -20 C.
+     - serious
+     - Finding 13 first, which brings the UGB at ss, -20 C from 32 to 18 MHz on the schematic.
+       The model adds the pole of Rz with C1 and the mirror's pole-zero pair wherever they move
+       its UGB by more than a few percent.
+     - The model_ugb row, which waits for the model.
+   * - 18
+     - A model that decodes trim[5:0] itself, driven by the decoder's sign and magnitude, reads
+       code -1 as -31.
+     - serious
+     - The model has refbuf_amp's pins (sign and magnitude), and the decoder stays outside it.
+     - The logic bench over all 64 codes, which waits for the decoder.
+   * - 19
+     - refbuf_comp's bottom-plate estimate Cbp is not one of the Cw\_ wire loads. Left in the
+       schematic of a drawn block, LVS finds no such device in the layout.
+     - minor
+     - It was removed with the wire loads when refbuf_comp was drawn.
+     - LVS of refbuf_comp.
+   * - 20
+     - Finding 12 follows from finding 13.
+     - minor
+     - Reassessed after finding 13 (see finding 12).
+     - ``make oppoint`` (mz_isat_ua) at every corner.
