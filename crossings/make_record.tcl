@@ -4,7 +4,7 @@
 package require Tcl 8.6
 
 namespace eval record {
-    variable benches {openloop settle trim macro}
+    variable benches {openloop settle trim macro servo}
     variable columns {Row Limit Worst Unit Where Status}
     variable vrefs {0.8 1.0}
 
@@ -383,7 +383,7 @@ proc record::write {config runs record} {
 
     # Crossings
     lappend lines {*}[heading Crossings -]
-    lappend lines {*}[paragraph "The sign-off configuration judges every row at five corners.\
+    lappend lines {*}[paragraph "The sign-off configuration judges every row at its own corners.\
         The crossings below are the other combinations of the specification's ranges (1.62 to\
         1.98 V, -20 to 85 C, every process corner, passives against transistors). Each was run\
         once, outside CI, from $config, which includes the sign-off configuration and adds the\

@@ -26,7 +26,8 @@ XMS3 pg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.
 
 * pd inverter
 XMI1 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* standard-threshold PMOS, because an lvt device here leaks 1.2 uA in power-down at fs, 85 C
+XMI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 Cw_nbias nbias vss 40f
