@@ -111,6 +111,17 @@ One 20/1 unit in place of the two series pairs was tried as the servo's sink. It
 to 11.4 uA at 85 C, where e reaches 1.6 V, and k spread 1.75 to 2.25 against 1.79 to 2.25 with
 the pairs.
 
+Power-down current at fs, 85 C
+------------------------------
+
+The crossings run read 1.37 uA of supply current in power-down at fs, 1.62 V, 85 C, against the
+1 uA row (macro bench, ``make crossings`` at commit 57d51e9). An operating point in power-down at
+that corner (a scratch deck listing every device's current) put 1.17 uA in the pd inverter, whose
+lvt PMOS (2/0.35) is off with pd high but leaks heavily with a fast PMOS at 85 C. It is now a
+standard-threshold 1/0.5 device, and the same listing gives 0.11 uA in all at fs, 85 C. fs at
+1.62 V and 85 C is kept as a sixth corner of the sign-off configuration, so that the pd_current
+row holds there.
+
 Top cell named after its folder
 -------------------------------
 
