@@ -1,0 +1,316 @@
+# refbuf_comp layout
+
+puts "refbuf_comp: placing devices"
+drc off
+units internal
+snap internal
+file mkdir build/mag build/gds
+load refbuf_comp
+
+# Strip pitch, pad sizes and ring offsets follow the kit's generator, and hold for both
+# lengths used here. The gate contact offset differs between nfet and pfet.
+set contact_offset {nfet 0.275 pfet 0.32}
+
+# vertical metal1 (strips, ring sides, gate stubs) and metal2 straps, by net
+set verticals {}
+set straps {}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1_at {x y} {
+    box values [expr {$x - 0.13}]um [expr {$y - 0.29}]um [expr {$x + 0.13}]um [expr {$y + 0.29}]um
+    sky130::via1_draw
+}
+
+proc via2_at {x y} {
+    box values [expr {$x - 0.14}]um [expr {$y - 0.29}]um [expr {$x + 0.14}]um [expr {$y + 0.29}]um
+    sky130::via2_draw
+}
+
+proc via3_at {x y} {
+    box values [expr {$x - 0.16}]um [expr {$y - 0.32}]um [expr {$x + 0.16}]um [expr {$y + 0.32}]um
+    sky130::via3_draw
+}
+
+# Place one generated device centred at x y. Strips alternate source and drain from the left,
+# the guard ring is the body tap, and the gate pads are joined by a bar with a stub that
+# runs from the gate side to stub_end.
+proc device {type name x y width length fingers side stub_end drain gate source body} {
+    global contact_offset verticals
+    set polarity [string range $type 0 3]
+    set pitch [expr {$length + 0.29}]
+    set half_width [expr {$fingers * $pitch / 2.0 + 0.57}]
+    set pad_offset [expr {$width / 2.0 + [dict get $contact_offset $polarity]}]
+    set half_height [expr {$pad_offset + 0.51}]
+    box values [expr {$x - $half_width}]um [expr {$y - $half_height}]um \
+        [expr {$x - $half_width}]um [expr {$y - $half_height}]um
+    magic::gencell sky130::sky130_fd_pr__$type $name w $width l $length nf $fingers \
+        guard 1 viagl 100 viagr 100
+
+    # record strips and ring sides
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set strip_x [expr {$x + ($strip - $fingers / 2.0) * $pitch}]
+        set net [expr {$strip % 2 ? $drain : $source}]
+        lappend verticals [list $net $strip_x [expr {$y - $width / 2.0}] [expr {$y + $width / 2.0}]]
+    }
+    foreach ring_x [list [expr {$x - $half_width}] [expr {$x + $half_width}]] {
+        lappend verticals [list $body $ring_x [expr {$y - $half_height}] [expr {$y + $half_height}]]
+    }
+
+    # join the gate pads and run the stub out
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set pad_y [expr {$y + $sign * $pad_offset}]
+    set bar_half [expr {$fingers * $pitch / 2.0 - 0.165}]
+    paint_box metal1 [expr {$x - $bar_half}] [expr {$pad_y - 0.115}] \
+        [expr {$x + $bar_half}] [expr {$pad_y + 0.115}]
+    set stub_start [expr {$pad_y - $sign * 0.115}]
+    paint_box metal1 [expr {$x - 0.16}] [expr {min($stub_start, $stub_end)}] \
+        [expr {$x + 0.16}] [expr {max($stub_start, $stub_end)}]
+    lappend verticals [list $gate $x [expr {min($stub_start, $stub_end)}] [expr {max($stub_start, $stub_end)}]]
+
+    # Join the pads on the far side too, widened outwards, because a lone pad at L = 0.35 is
+    # below the metal1 minimum area.
+    set far_y [expr {$y - $sign * $pad_offset}]
+    paint_box metal1 [expr {$x - $bar_half}] [expr {min($far_y - 0.115, $far_y - $sign * 0.245)}] \
+        [expr {$x + $bar_half}] [expr {max($far_y + 0.115, $far_y - $sign * 0.245)}]
+}
+
+# Place one MIM plate with its lower left corner at x y. The bottom plate (metal3) reaches
+# 0.2 past the plate and carries a metal4 contact column on its right.
+proc plate {name x y width} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $width
+}
+
+# Draw a horizontal metal2 strap with a via1 on every vertical of its net that it crosses.
+proc strap {net y x1 x2} {
+    global verticals straps
+    paint_box metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    foreach vertical $verticals {
+        lassign $vertical vertical_net x bottom top
+        if {$vertical_net eq $net && $x > $x1 && $x < $x2 && $y - 0.3 >= $bottom && $y + 0.3 <= $top} {
+            paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.32}] [expr {$x + 0.16}] [expr {$y + 0.32}]
+            via1_at $x $y
+        }
+    }
+    lappend straps [list $net $y $x1 $x2]
+}
+
+# Draw a vertical metal3 riser with a via2 on every strap of its net that it crosses.
+proc riser {net x y1 y2} {
+    global straps
+    paint_box metal3 [expr {$x - 0.3}] [expr {$y1 - 0.4}] [expr {$x + 0.3}] [expr {$y2 + 0.4}]
+    foreach strap $straps {
+        lassign $strap strap_net y left right
+        if {$strap_net eq $net && $y >= $y1 && $y <= $y2 && $x > $left && $x < $right} {
+            via2_at $x $y
+        }
+    }
+}
+
+proc port_label {net index layer x y} {
+    box values [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
+    label $net c $layer
+    port make $index
+}
+
+# Rows from the top: the nulling device beside its replica units, the vdd well (MR1, MR3
+# and the clamps), then the servo sink with MFS and the follower side by side. Straps run
+# inside the rows on a 1.6 um grid, gate buses in the channels between rows. The Miller
+# plates sit to the right with the gap between their rows at the nulling row's centre, and
+# the servo plate under them.
+set replica_y 0
+set vdd_y -17
+set sink_y -30.5
+
+# Every finger is 7 um wide or more, where the kit's models use the bin of the schematic's
+# single devices. MFS and the clamps keep the schematic's own width.
+set unit_width 10
+set mz_width 12.5
+
+# left-hand risers and the servo riser between the sink and the follower
+set vrg_x -9.0
+set vdd_x -10.2
+set vss_x -11.4
+set e_x 16.6
+
+# place the replica units and Mz in one orientation (name drain source)
+set unit_pitch 2.42
+set replica_row {
+    MR2E vss s4
+    MR2D s4  s3
+    MR2C s3  s2
+    MR2B s2  s1
+    MR2A s1  r1
+}
+set column 0
+foreach {name drain source} $replica_row {
+    set x [expr {$column * $unit_pitch}]
+    device pfet_01v8_lvt $name $x $replica_y $unit_width 0.35 2 bottom [expr {$replica_y - 8.48}] \
+        $drain vrg $source r1
+    incr column
+}
+
+# Mz sits in its own well, which must clear the replica well by 1.27 um.
+set mz_x 14.5
+device pfet_01v8_lvt MZ $mz_x $replica_y $mz_width 0.35 2 bottom [expr {$replica_y - 8.48}] \
+    nz vrg out1 out1
+
+# Place the vdd row, MR1 and MR3 as a pair between the clamps. The clamps are shorter, so
+# each has a ring of its own 0.5 um from the pair's, inside the same well.
+set mr1_x 7.4
+set mr3_x [expr {$mr1_x + 2.43}]
+set ms5_x [expr {$mr1_x - 1.215 - 0.5 - 0.89}]
+set ms6_x [expr {$mr3_x + 1.215 + 0.5 + 0.89}]
+device pfet_01v8_lvt MS5 $ms5_x $vdd_y 1 0.35 1 bottom [expr {$vdd_y - 3.6}] vrg pdb vdd vdd
+device pfet_01v8_lvt MR1 $mr1_x $vdd_y $unit_width 1 1 top [expr {$vdd_y + 7.23}] r1 r1 vdd vdd
+device pfet_01v8_lvt MR3 $mr3_x $vdd_y $unit_width 1 1 top [expr {$vdd_y + 7.23}] e r1 vdd vdd
+device pfet_01v8_lvt MS6 $ms6_x $vdd_y 1 0.35 1 bottom [expr {$vdd_y - 3.6}] vdd pdb e vdd
+
+# tie each clamp's vdd strip to its outer ring side, and its ring to the pair's, in metal1
+foreach {strip_x ring_x} [list [expr {$ms5_x - 0.32}] [expr {$ms5_x - 0.89}] \
+                              [expr {$ms6_x + 0.32}] [expr {$ms6_x + 0.89}] \
+                              [expr {$ms5_x + 0.89}] [expr {$mr1_x - 1.215}] \
+                              [expr {$ms6_x - 0.89}] [expr {$mr3_x + 1.215}]] {
+    paint_box metal1 [expr {min($strip_x, $ring_x) - 0.115}] [expr {$vdd_y - 0.2}] \
+        [expr {max($strip_x, $ring_x) + 0.115}] [expr {$vdd_y + 0.2}]
+}
+
+# place the sink, two series pairs with the upper units in the middle (name drain source)
+set sink_x 8.0
+set sink_pitch 3.72
+set sink_row {
+    MRS1B sk1 vss
+    MRS1A e   sk1
+    MRS2A e   sk2
+    MRS2B sk2 vss
+}
+set column 0
+foreach {name drain source} $sink_row {
+    set x [expr {$sink_x + ($column - 1.5) * $sink_pitch}]
+    device nfet_01v8 $name $x $sink_y $unit_width 1 2 top [expr {$sink_y + 7.185}] \
+        $drain nbias $source vss
+    incr column
+}
+
+# MFS is shorter than the sink units, so its ring stands 0.5 um apart
+set mfs_x [expr {$sink_x - 2 * $sink_pitch - 0.5 - 1.215}]
+device nfet_01v8 MFS $mfs_x $sink_y 4 1 1 top [expr {$sink_y + 7.185}] vss nbias vrg vss
+
+# place the follower right of the servo riser
+set mf_x 20.95
+device nfet_01v8_lvt MF $mf_x $sink_y $unit_width 1 4 bottom [expr {$sink_y - 7.185}] vdd e vrg vss
+
+# place the Miller plates, 2 x 2, and the servo plate
+set plate_x 26
+set plate_column 24.4
+set plate_row 24
+set plate_size 21
+set plate_y [expr {$replica_y - $plate_row / 2.0 - ($plate_size + 0.4) / 2.0}]
+set names {XCC1 XCC2 XCC3 XCC4}
+foreach {column row} {0 0 1 0 0 1 1 1} name $names {
+    plate $name [expr {$plate_x + $column * $plate_column}] [expr {$plate_y + $row * $plate_row}] $plate_size
+}
+set servo_y -41.1
+set servo_tap_y [expr {$servo_y + 2.6}]
+plate XCE $plate_x $servo_y 16
+
+puts "refbuf_comp: drawing straps"
+
+# strap the replica row
+strap vss [expr {$replica_y + 3.2}] [expr {$vss_x - 0.5}] 0.35
+strap r1 [expr {$replica_y + 3.2}] 6.5 11.3
+strap out1 [expr {$replica_y + 3.2}] [expr {$mz_x - 1.61}] [expr {$mz_x + 1.61}]
+strap s4 [expr {$replica_y + 1.6}] -0.99 2.77
+strap s2 [expr {$replica_y + 1.6}] 3.85 7.61
+strap s3 $replica_y 1.43 5.19
+strap s1 $replica_y 6.27 10.03
+strap nz $replica_y [expr {$mz_x - 0.35}] 24.6
+strap vrg [expr {$replica_y - 8.08}] [expr {$vrg_x - 0.5}] [expr {$mz_x + 0.6}]
+
+# strap the vdd row
+strap r1 [expr {$vdd_y + 6.83}] 6.5 [expr {$mr3_x + 0.6}]
+strap vdd [expr {$vdd_y + 3.2}] [expr {$vdd_x - 0.5}] [expr {$mr3_x + 1.615}]
+strap vrg $vdd_y [expr {$vrg_x - 0.5}] [expr {$ms5_x + 0.67}]
+strap r1 $vdd_y 6.6 [expr {$mr1_x + 1.0}]
+strap e $vdd_y [expr {$mr3_x + 0.295}] [expr {$e_x + 0.5}]
+strap pdb [expr {$vdd_y - 3.2}] [expr {$ms5_x - 0.6}] [expr {$ms6_x + 0.6}]
+
+# strap the sink row and the follower
+set sink_end [expr {$sink_x + 2 * $sink_pitch}]
+strap nbias [expr {$sink_y + 6.785}] [expr {$mfs_x - 0.6}] [expr {$sink_end - 1.26}]
+strap e [expr {$sink_y + 3.2}] [expr {$sink_x - 2.21}] [expr {$e_x + 0.5}]
+strap sk1 [expr {$sink_y + 1.6}] [expr {$sink_x - 5.93}] [expr {$sink_x - 0.22}]
+strap sk2 [expr {$sink_y + 1.6}] [expr {$sink_x + 0.22}] [expr {$sink_x + 5.93}]
+strap vrg $sink_y [expr {$vrg_x - 0.5}] [expr {$mf_x + 2.93}]
+strap vss [expr {$sink_y - 1.6}] [expr {$vss_x - 0.5}] [expr {$plate_x - 0.55}]
+strap vdd [expr {$sink_y - 3.2}] [expr {$vdd_x - 0.5}] [expr {$mf_x + 1.64}]
+strap e [expr {$sink_y - 6.785}] [expr {$e_x - 0.5}] [expr {$mf_x + 0.6}]
+
+puts "refbuf_comp: drawing risers and plate wiring"
+
+# join the rows
+riser vrg $vrg_x $sink_y [expr {$replica_y - 8.08}]
+riser vdd $vdd_x [expr {$sink_y - 3.2}] [expr {$vdd_y + 3.2}]
+riser vss $vss_x [expr {$sink_y - 1.6}] [expr {$replica_y + 3.2}]
+riser r1 7.0 $vdd_y [expr {$replica_y + 3.2}]
+riser e $e_x $servo_tap_y $vdd_y
+
+# bring nz up to metal4 and across the gap between the Miller plate rows
+riser nz 24.2 $replica_y $replica_y
+paint_box metal3 23.9 [expr {$replica_y - 0.4}] 25.3 [expr {$replica_y + 0.4}]
+via3_at 25.0 $replica_y
+set far_column_x [expr {$plate_x + $plate_column + 0.2 + $plate_size / 2.0}]
+paint_box metal4 24.6 [expr {$replica_y - 0.5}] [expr {$far_column_x + 1.0}] [expr {$replica_y + 0.5}]
+
+# join the top plates of each column across the gap
+foreach column {0 1} {
+    set x [expr {$plate_x + $column * $plate_column + 0.2 + $plate_size / 2.0}]
+    paint_box metal4 [expr {$x - 1.0}] [expr {$replica_y - 2.5}] [expr {$x + 1.0}] [expr {$replica_y + 2.5}]
+}
+
+# join the bottom plates in one metal3 sheet
+paint_box metal3 $plate_x $plate_y [expr {$plate_x + $plate_column + $plate_size + 1.86}] \
+    [expr {$plate_y + $plate_row + $plate_size + 0.4}]
+
+# take e down to the servo top plate in metal4
+via3_at $e_x $servo_tap_y
+paint_box metal4 [expr {$e_x - 0.5}] [expr {$servo_tap_y - 0.5}] [expr {$plate_x + 3.0}] \
+    [expr {$servo_tap_y + 0.5}]
+
+# reach the servo bottom plate from the vss strap through a metal3 tab
+set tab_y [expr {$sink_y - 1.6}]
+paint_box metal3 [expr {$plate_x - 1.2}] [expr {$tab_y - 0.4}] [expr {$plate_x + 0.1}] [expr {$tab_y + 0.4}]
+via2_at [expr {$plate_x - 0.9}] $tab_y
+
+puts "refbuf_comp: labelling ports"
+
+# label the ports in schematic order
+port_label vdd 1 metal3 $vdd_x [expr {$vdd_y - 6.0}]
+port_label vss 2 metal3 $vss_x [expr {$replica_y - 4.0}]
+port_label out1 3 metal2 $mz_x [expr {$replica_y + 3.2}]
+port_label vout 4 metal3 [expr {$plate_x + $plate_column - 0.8}] $replica_y
+port_label nbias 5 metal2 $sink_x [expr {$sink_y + 6.785}]
+port_label pdb 6 metal2 $mr1_x [expr {$vdd_y - 3.2}]
+
+# Check a flattened copy with the full rules. The kit's gate pads at L = 0.35 are below the
+# metal1 minimum area inside their own cells, and only the bars drawn here cover them.
+flatten refbuf_comp_flat
+load refbuf_comp_flat
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "refbuf_comp: [drc listall count total] Magic DRC errors"
+
+# write the cell
+load refbuf_comp
+cellname filepath refbuf_comp build/mag
+save
+gds write build/gds/refbuf_comp.gds
+puts "refbuf_comp: wrote build/gds/refbuf_comp.gds"
+quit -noprompt
