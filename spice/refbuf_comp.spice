@@ -7,8 +7,6 @@ XCC1 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC2 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC3 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-* bottom plate to substrate, estimated for 1760 um2 of metal 3
-Cbp vout vss 60f
 
 * nulling device in deep triode, own n-well on out1
 * 25 um against the 20 um stack units sets k = Rz gm6 near 2
@@ -46,10 +44,4 @@ XMFS vrg nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 p
 * power-down clamps, vrg and e to vdd
 XMS5 vrg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS6 e pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cw_nz nz vss 10f
-Cw_vrg vrg vss 20f
-Cw_r1 r1 vss 5f
-Cw_e e vss 5f
 .ends refbuf_comp
