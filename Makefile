@@ -51,11 +51,14 @@ build/gds/%.gds: layout/%.tcl | build
 	@grep '^$*:' build/$*.magic.log || true
 	@test -f $@ || { cat build/$*.magic.log; echo "$@ was not written"; exit 1; }
 
-# picture of the first stage for the notes
-layout-png: doc/refbuf_stage1.png
+# pictures of the drawn blocks for the notes
+layout-png: doc/refbuf_stage1.png doc/refbuf_comp.png
 
 doc/refbuf_stage1.png: build/gds/refbuf_stage1.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $< $@ 800
+
+doc/refbuf_comp.png: build/gds/refbuf_comp.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $< $@ 600
 
 signoff: layout
 	@for config in $(CONFIGS); do \
