@@ -77,3 +77,60 @@ A Tcl error stops a layout script, but Magic still exits with status 0 once its 
 with a script that calls an unknown command), so an old GDS would have been taken as built. The
 make rule for ``build/gds/CELL.gds`` now deletes the GDS first and fails when the script has not
 written it again.
+
+Mirror pair of the replica drawn on itself
+------------------------------------------
+
+The first refbuf_comp script placed MR3 1.72 um from MR1, where two rings that share a side need
+twice the ring half width (3.72 um for those devices). The two devices overlapped and Magic
+reported contact, spacing and diffusion errors (``make layout``). The pair pitch is now twice the
+ring half width.
+
+Rings of unequal height on a shared side
+----------------------------------------
+
+MFS and the clamps MS5 and MS6 are shorter than their neighbours, and the first script let each
+share a guard ring side with a sink unit, MR1 or MR3. Magic refuses tap diffusion that partly
+overlaps between subcells ("This layer can't abut or partially overlap between subcells",
+``make layout``). Each of these devices now has a ring of its own, 0.5 um from its neighbour's.
+The clamp wells merge with the vdd well, and a metal1 bar joins each clamp ring to the ring of
+the pair.
+
+Gate pads below the metal1 minimum area
+---------------------------------------
+
+At L = 0.35 the kit's generator gives each gate contact a metal1 pad of 0.31 x 0.23 um, below the
+0.083 um2 minimum area (met1.6). The script joined the pads only on the side of the gate stub, so
+Magic flagged every pad on the other side (``make layout``). The far pads are now joined by a bar
+too, widened outwards, which also clears the single pad of each clamp. The generator's own cells
+still hold the small pads, so Magic counts them inside those cells although the bars cover every
+one. The script therefore counts errors on a flattened copy with the full rules.
+
+Nulling resistance high after extraction
+----------------------------------------
+
+With 5 um fingers throughout, the extracted block gave Rz of 2.05 kohm at tt, 2.14 kohm at ss_cold
+and 1.98 kohm at ff_hot, against 1.79, 1.72 and 1.87 kohm from the same bench on the schematic
+(``signoff run -j 2 signoff/refbuf_comp.toml``). The kit's pfet_01v8_lvt models are binned in
+width with edges at 5 and 7 um, so a 5 um finger takes other parameters than the schematic's
+single 20 and 25 um devices, and k = Rz gm6 would have risen by 6 to 24%. Every finger that
+stands for a wider device is now 7 um wide or more. The replica units are two 10 um fingers, Mz
+two 12.5 um fingers, MR1 and MR3 one 10 um finger each, the sink units two 10 um fingers and MF
+four. The extracted Rz is then 1.80, 1.74 and 1.87 kohm.
+
+Nulling bench at a fixed out1
+-----------------------------
+
+The first nulling bench held out1 at vdd - 0.64 V at every corner. That is out1's operating point
+at tt only (vdd - 0.80 V at ss_cold and vdd - 0.47 V at ff_hot, ``make oppoint``). Mz's overdrive
+follows out1 while the replica's does not, so the bench read 0.71 kohm at ss_cold and 5.9 kohm at
+ff_hot on the schematic. Each corner of the refbuf_comp configuration now gives out1_drop, vdd
+minus out1 in the closed buffer at vref 0.8 V, and the bench holds out1 there.
+
+Stale layout in the faults check
+--------------------------------
+
+The faults check judges its clean copy on the GDS in build/ as it stands. A GDS left from trying
+the Mz gate fault by hand made the clean copy fail phase_margin too, so the check reported that the
+fault could catch nothing (``signoff run -j 2 signoff/mau_refbuffer.toml --only faults``). Run
+``make layout`` after trying a fault by hand and before the faults check.
