@@ -129,7 +129,7 @@ set sink_y -30.5
 # Every finger is 7 um wide or more, where the kit's models use the bin of the schematic's
 # single devices. MFS and the clamps keep the schematic's own width.
 set unit_width 10
-set mz_width 12.5
+set mz_width 12.75
 
 # left-hand risers and the servo riser between the sink and the follower
 set vrg_x -9.0
