@@ -300,6 +300,23 @@ proc record::heading {text mark} {
     return [list $text [string repeat $mark [string length $text]] ""]
 }
 
+# Read which blocks a run took from their schematics, from signoff's closing line
+proc record::schematic_cells {log} {
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^Not a sign-off\. Schematic of (.*); runs in } $text -> list]} {
+        if {[string match "* more" $list]} {
+            fail "$log: signoff shortened its list of schematic blocks"
+        }
+        return [split [string map {", " ,} $list] ,]
+    }
+    if {[regexp -line {^Not a sign-off\. (Configured|Extracted) netlists; runs in } $text]} {
+        return {}
+    }
+    fail "$log: no line naming the netlists that signoff simulated"
+}
+
 # Join items as words
 proc record::words {items} {
     if {[llength $items] < 2} {
@@ -324,6 +341,7 @@ proc record::write {config runs record} {
     set order {}
     set results {}
     set netlists {}
+    set schematics {}
     set unmeasured 0
     foreach bench $benches {
         foreach name $names {
@@ -332,6 +350,11 @@ proc record::write {config runs record} {
                 fail "$folder.log is missing, so the run did not finish"
             }
             set rows [table [file join $folder spec table.md] $name]
+            foreach cell [schematic_cells $folder.log] {
+                if {![dict exists $schematics $cell] || $bench ni [dict get $schematics $cell]} {
+                    dict lappend schematics $cell $bench
+                }
+            }
             foreach netlist [netlists [file join $folder spec values.csv]] {
                 if {![dict exists $netlists $netlist] || $bench ni [dict get $netlists $netlist]} {
                     dict lappend netlists $netlist $bench
@@ -377,9 +400,18 @@ proc record::write {config runs record} {
     dict for {netlist list} $netlists {
         lappend sources "``$netlist`` for [words $list]"
     }
+    set cells {}
+    dict for {cell list} $schematics {
+        if {![string match sky130_fd_sc_* $cell]} {
+            lappend cells $cell
+        }
+    }
     lappend lines {*}[paragraph "Each bench figure comes from the netlist that signoff's tables\
-        name, which is [words $sources]. The operating point is always taken on the schematic (``--schematic``),\
-        because its device probes need the schematic's device names."]
+        name, which is [words $sources]. signoff names a table ``schematic`` while any block of\
+        its bench is still simulated from its schematic. In these runs that was\
+        [words $cells] (and the kit's standard cells), as each run's log says. Every other block\
+        was simulated from its extracted layout. The operating point is always taken on the\
+        schematic (``--schematic``), because its device probes need the schematic's device names."]
 
     # Crossings
     lappend lines {*}[heading Crossings -]
