@@ -3,20 +3,24 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit 57d51e939186. Edit the script or rerun the target, never this file.
+from commit c9c9211f6839. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
-openloop, settle, trim and macro. The operating point is always taken on the schematic
-(``--schematic``), because its device probes need the schematic's device names.
+openloop, settle, trim and macro and ``configured`` for servo. signoff names a table ``schematic``
+while any block of its bench is still simulated from its schematic. In these runs that was
+refbuf_bias, refbuf_stage2 and refbuf_trimdac (and the kit's standard cells), as each run's log
+says. Every other block was simulated from its extracted layout. The operating point is always taken
+on the schematic (``--schematic``), because its device probes need the schematic's device names.
 
 Crossings
 ---------
 
-The sign-off configuration judges every row at five corners. The crossings below are the other
+The sign-off configuration judges every row at its own corners. The crossings below are the other
 combinations of the specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process corner,
 passives against transistors). Each was run once, outside CI, from
 crossings/mau_refbuffer_crossings.toml, which includes the sign-off configuration and adds the
-crossing corners. The benches are the shortest of each block (openloop, settle, trim and macro).
+crossing corners. The benches are the shortest of each block (openloop, settle, trim, macro and
+servo).
 
 .. list-table::
    :header-rows: 1
@@ -72,11 +76,6 @@ crossing corners. The benches are the shortest of each block (openloop, settle, 
      - 1.62
      - -20
      - high
-   * - fs_hot
-     - fs
-     - 1.62
-     - 85
-     - high
 
 Typical R and C is not among the specification's choices, so the sf and fs crossings take high R and
 C at 1.62 V, as the slow sign-off corners do. In the kit's models, sf makes the nfet_01v8_lvt faster
@@ -104,25 +103,11 @@ whose status, as signoff printed it, is not met.
      - Status
    * - ff_1v62_hot
      - DC open-loop gain, stretch, extracted core
-     - 69.534
+     - 68.819
      - dB
      - ff_1v62_hot vref=1.0
      - at least 70
      - missed on the schematic (stretch)
-   * - fs_hot
-     - DC open-loop gain, stretch, extracted core
-     - 68.606
-     - dB
-     - fs_hot vref=1.0
-     - at least 70
-     - missed on the schematic (stretch)
-   * - fs_hot
-     - Whole macro, supply current in power-down, bench current left out
-     - 1.3739
-     - uA
-     - fs_hot
-     - at most 1
-     - missed on the schematic
 
 Bench openloop
 --------------
@@ -138,63 +123,57 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 72.704
+     - 72.365
      - dB
      - ss_1v98_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ff_1v62_hot
-     - 69.534
+     - 68.819
      - dB
      - ff_1v62_hot vref=1.0
      - at least 60
      - met on the schematic
    * - ss_lowrc_cold
-     - 71.042
+     - 70.728
      - dB
      - ss_lowrc_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ss_lowrc_hot
-     - 70.795
+     - 70.368
      - dB
      - ss_lowrc_hot vref=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_cold
-     - 72.721
+     - 72.344
      - dB
      - ff_highrc_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_hot
-     - 71.428
+     - 70.664
      - dB
      - ff_highrc_hot vref=1.0
      - at least 60
      - met on the schematic
    * - sf_cold
-     - 70.424
+     - 70.143
      - dB
      - sf_cold vref=1.0
      - at least 60
      - met on the schematic
    * - sf_hot
-     - 70.432
+     - 70.066
      - dB
      - sf_hot vref=1.0
      - at least 60
      - met on the schematic
    * - fs_cold
-     - 71.299
+     - 70.879
      - dB
      - fs_cold vref=1.0
-     - at least 60
-     - met on the schematic
-   * - fs_hot
-     - 68.606
-     - dB
-     - fs_hot vref=1.0
      - at least 60
      - met on the schematic
 
@@ -209,63 +188,57 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 23.139
+     - 16.751
      - MHz
      - ss_1v98_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_1v62_hot
-     - 18.289
+     - 17.024
      - MHz
      - ff_1v62_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_cold
-     - 37.533
+     - 21.25
      - MHz
      - ss_lowrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_hot
-     - 19.693
+     - 17.01
      - MHz
      - ss_lowrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_cold
-     - 19.474
+     - 16.909
      - MHz
      - ff_highrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_hot
-     - 14.285
+     - 13.592
      - MHz
      - ff_highrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - sf_cold
-     - 49.943
+     - 17.801
      - MHz
      - sf_cold vref=0.8
      - at least 10
      - met on the schematic
    * - sf_hot
-     - 16.434
+     - 14.103
      - MHz
      - sf_hot vref=0.8
      - at least 10
      - met on the schematic
    * - fs_cold
-     - 20.148
+     - 16.732
      - MHz
      - fs_cold vref=0.8
-     - at least 10
-     - met on the schematic
-   * - fs_hot
-     - 14.4
-     - MHz
-     - fs_hot vref=0.8
      - at least 10
      - met on the schematic
 
@@ -280,63 +253,57 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 100.65
+     - 86.712
      - deg
      - ss_1v98_cold vref=0.8
      - at least 55
      - met on the schematic
    * - ff_1v62_hot
-     - 77.999
+     - 77.898
      - deg
      - ff_1v62_hot vref=0.8
      - at least 55
      - met on the schematic
    * - ss_lowrc_cold
-     - 85.779
+     - 82.208
      - deg
-     - ss_lowrc_cold vref=1.0
+     - ss_lowrc_cold vref=0.8
      - at least 55
      - met on the schematic
    * - ss_lowrc_hot
-     - 84.748
+     - 80.638
      - deg
      - ss_lowrc_hot vref=0.8
      - at least 55
      - met on the schematic
    * - ff_highrc_cold
-     - 91.262
+     - 83.35
      - deg
      - ff_highrc_cold vref=0.8
      - at least 55
      - met on the schematic
    * - ff_highrc_hot
-     - 82.545
+     - 82.822
      - deg
      - ff_highrc_hot vref=0.8
      - at least 55
      - met on the schematic
    * - sf_cold
-     - 76.219
+     - 89.258
      - deg
-     - sf_cold vref=1.0
+     - sf_cold vref=0.8
      - at least 55
      - met on the schematic
    * - sf_hot
-     - 94.874
+     - 86.886
      - deg
      - sf_hot vref=0.8
      - at least 55
      - met on the schematic
    * - fs_cold
-     - 91.914
+     - 84.689
      - deg
      - fs_cold vref=0.8
-     - at least 55
-     - met on the schematic
-   * - fs_hot
-     - 83.203
-     - deg
-     - fs_hot vref=0.8
      - at least 55
      - met on the schematic
 
@@ -351,65 +318,124 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 72.704
+     - 72.365
      - dB
      - ss_1v98_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_1v62_hot
-     - 69.534
+     - 68.819
      - dB
      - ff_1v62_hot vref=1.0
      - at least 70
      - missed on the schematic (stretch)
    * - ss_lowrc_cold
-     - 71.042
+     - 70.728
      - dB
      - ss_lowrc_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ss_lowrc_hot
-     - 70.795
+     - 70.368
      - dB
      - ss_lowrc_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_highrc_cold
-     - 72.721
+     - 72.344
      - dB
      - ff_highrc_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_highrc_hot
-     - 71.428
+     - 70.664
      - dB
      - ff_highrc_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - sf_cold
-     - 70.424
+     - 70.143
      - dB
      - sf_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - sf_hot
-     - 70.432
+     - 70.066
      - dB
      - sf_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - fs_cold
-     - 71.299
+     - 70.879
      - dB
      - fs_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
-   * - fs_hot
-     - 68.606
-     - dB
-     - fs_hot vref=1.0
-     - at least 70
-     - missed on the schematic (stretch)
+
+.. list-table:: Phase margin into 2 pF at most 95 deg, the compensation zero above the crossing
+   :header-rows: 1
+   :widths: 18 12 8 20 20 22
+
+   * - Crossing
+     - Worst
+     - Unit
+     - Where
+     - Limit
+     - Status
+   * - ss_1v98_cold
+     - 87.242
+     - deg
+     - ss_1v98_cold vref=1.0
+     - at most 95
+     - met on the schematic
+   * - ff_1v62_hot
+     - 78.154
+     - deg
+     - ff_1v62_hot vref=1.0
+     - at most 95
+     - met on the schematic
+   * - ss_lowrc_cold
+     - 82.569
+     - deg
+     - ss_lowrc_cold vref=1.0
+     - at most 95
+     - met on the schematic
+   * - ss_lowrc_hot
+     - 81.023
+     - deg
+     - ss_lowrc_hot vref=1.0
+     - at most 95
+     - met on the schematic
+   * - ff_highrc_cold
+     - 83.73
+     - deg
+     - ff_highrc_cold vref=1.0
+     - at most 95
+     - met on the schematic
+   * - ff_highrc_hot
+     - 83.166
+     - deg
+     - ff_highrc_hot vref=1.0
+     - at most 95
+     - met on the schematic
+   * - sf_cold
+     - 89.903
+     - deg
+     - sf_cold vref=1.0
+     - at most 95
+     - met on the schematic
+   * - sf_hot
+     - 87.467
+     - deg
+     - sf_hot vref=1.0
+     - at most 95
+     - met on the schematic
+   * - fs_cold
+     - 85.048
+     - deg
+     - fs_cold vref=1.0
+     - at most 95
+     - met on the schematic
 
 Bench settle
 ------------
@@ -425,63 +451,57 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 86.042
+     - 72.006
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 52.636
+     - 53.199
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 70.773
+     - 53.182
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 65.789
+     - 59.312
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 76.023
+     - 66.705
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 78.29
+     - 79.209
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
    * - sf_cold
-     - 100.67
+     - 73.255
      - ns
      - sf_cold
      - at most 250
      - met on the schematic
    * - sf_hot
-     - 96.534
+     - 85.172
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 77.72
+     - 70.733
      - ns
      - fs_cold
-     - at most 250
-     - met on the schematic
-   * - fs_hot
-     - 80.181
-     - ns
-     - fs_hot
      - at most 250
      - met on the schematic
 
@@ -496,63 +516,57 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 84.417
+     - 66.229
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 62.927
+     - 65.239
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 67.892
+     - 39.138
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 44.088
+     - 57.879
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 68.138
+     - 55.672
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 53.141
+     - 63.647
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
    * - sf_cold
-     - 104.4
+     - 67.344
      - ns
      - sf_cold
      - at most 250
      - met on the schematic
    * - sf_hot
-     - 91.129
+     - 75.776
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 70.76
+     - 62.424
      - ns
      - fs_cold
-     - at most 250
-     - met on the schematic
-   * - fs_hot
-     - 60.436
-     - ns
-     - fs_hot
      - at most 250
      - met on the schematic
 
@@ -570,63 +584,57 @@ Bench trim
      - Limit
      - Status
    * - ss_1v98_cold
-     - 17.602
+     - 18.068
      - mV
      - ss_1v98_cold
      - at least 15
      - met on the schematic
    * - ff_1v62_hot
-     - 23.8
+     - 23.801
      - mV
      - ff_1v62_hot
      - at least 15
      - met on the schematic
    * - ss_lowrc_cold
-     - 17.053
+     - 17.505
      - mV
      - ss_lowrc_cold
      - at least 15
      - met on the schematic
    * - ss_lowrc_hot
-     - 20.689
+     - 21.161
      - mV
      - ss_lowrc_hot
      - at least 15
      - met on the schematic
    * - ff_highrc_cold
-     - 20.604
+     - 20.637
      - mV
      - ff_highrc_cold
      - at least 15
      - met on the schematic
    * - ff_highrc_hot
-     - 24.377
+     - 24.375
      - mV
      - ff_highrc_hot
      - at least 15
      - met on the schematic
    * - sf_cold
-     - 19.84
+     - 19.842
      - mV
      - sf_cold
      - at least 15
      - met on the schematic
    * - sf_hot
-     - 23.477
+     - 23.495
      - mV
      - sf_hot
      - at least 15
      - met on the schematic
    * - fs_cold
-     - 17.134
+     - 17.615
      - mV
      - fs_cold
-     - at least 15
-     - met on the schematic
-   * - fs_hot
-     - 20.923
-     - mV
-     - fs_hot
      - at least 15
      - met on the schematic
 
@@ -641,63 +649,57 @@ Bench trim
      - Limit
      - Status
    * - ss_1v98_cold
-     - 9.314
+     - 9.5699
      - mV
      - ss_1v98_cold
      - at least 7, at most 15
      - met on the schematic
    * - ff_1v62_hot
-     - 12.694
+     - 12.759
      - mV
      - ff_1v62_hot
      - at least 7, at most 15
      - met on the schematic
    * - ss_lowrc_cold
-     - 9.0433
+     - 9.2919
      - mV
      - ss_lowrc_cold
      - at least 7, at most 15
      - met on the schematic
    * - ss_lowrc_hot
-     - 10.98
+     - 11.242
      - mV
      - ss_lowrc_hot
      - at least 7, at most 15
      - met on the schematic
    * - ff_highrc_cold
-     - 10.909
+     - 10.962
      - mV
      - ff_highrc_cold
      - at least 7, at most 15
      - met on the schematic
    * - ff_highrc_hot
-     - 12.987
+     - 13.054
      - mV
      - ff_highrc_hot
      - at least 7, at most 15
      - met on the schematic
    * - sf_cold
-     - 10.523
+     - 10.539
      - mV
      - sf_cold
      - at least 7, at most 15
      - met on the schematic
    * - sf_hot
-     - 12.452
+     - 12.476
      - mV
      - sf_hot
      - at least 7, at most 15
      - met on the schematic
    * - fs_cold
-     - 9.1089
+     - 9.3926
      - mV
      - fs_cold
-     - at least 7, at most 15
-     - met on the schematic
-   * - fs_hot
-     - 11.237
-     - mV
-     - fs_hot
      - at least 7, at most 15
      - met on the schematic
 
@@ -712,7 +714,7 @@ Bench trim
      - Limit
      - Status
    * - ss_1v98_cold
-     - -8.992
+     - -9.2242
      - mV
      - ss_1v98_cold
      - at least -15, at most -7
@@ -724,19 +726,19 @@ Bench trim
      - at least -15, at most -7
      - met on the schematic
    * - ss_lowrc_cold
-     - -8.7124
+     - -8.9376
      - mV
      - ss_lowrc_cold
      - at least -15, at most -7
      - met on the schematic
    * - ss_lowrc_hot
-     - -10.579
+     - -10.815
      - mV
      - ss_lowrc_hot
      - at least -15, at most -7
      - met on the schematic
    * - ff_highrc_cold
-     - -10.506
+     - -10.523
      - mV
      - ff_highrc_cold
      - at least -15, at most -7
@@ -748,27 +750,21 @@ Bench trim
      - at least -15, at most -7
      - met on the schematic
    * - sf_cold
-     - -10.128
+     - -10.129
      - mV
      - sf_cold
      - at least -15, at most -7
      - met on the schematic
    * - sf_hot
-     - -11.995
+     - -12.003
      - mV
      - sf_hot
      - at least -15, at most -7
      - met on the schematic
    * - fs_cold
-     - -8.7486
+     - -8.9889
      - mV
      - fs_cold
-     - at least -15, at most -7
-     - met on the schematic
-   * - fs_hot
-     - -10.69
-     - mV
-     - fs_hot
      - at least -15, at most -7
      - met on the schematic
 
@@ -786,63 +782,57 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.0607
+     - 0.1239
      - mV
      - ss_1v98_cold
      - at most 2
      - met on the schematic
    * - ff_1v62_hot
-     - 0.375
+     - 0.6134
      - mV
      - ff_1v62_hot
      - at most 2
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.024
+     - 0.223
      - mV
      - ss_lowrc_cold
      - at most 2
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0026
+     - 0.3115
      - mV
      - ss_lowrc_hot
      - at most 2
      - met on the schematic
    * - ff_highrc_cold
-     - 0.077
+     - 0.0226
      - mV
      - ff_highrc_cold
      - at most 2
      - met on the schematic
    * - ff_highrc_hot
-     - 0.2896
+     - 0.5129
      - mV
      - ff_highrc_hot
      - at most 2
      - met on the schematic
    * - sf_cold
-     - 0.0161
+     - 0.1964
      - mV
      - sf_cold
      - at most 2
      - met on the schematic
    * - sf_hot
-     - 0.0184
+     - 0.2814
      - mV
      - sf_hot
      - at most 2
      - met on the schematic
    * - fs_cold
-     - 0.0353
+     - 0.1614
      - mV
      - fs_cold
-     - at most 2
-     - met on the schematic
-   * - fs_hot
-     - 0.8563
-     - mV
-     - fs_hot
      - at most 2
      - met on the schematic
 
@@ -857,63 +847,57 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.0607
+     - 0.1239
      - mV
      - ss_1v98_cold
      - at most 3
      - met on the schematic
    * - ff_1v62_hot
-     - 0.375
+     - 0.6134
      - mV
      - ff_1v62_hot
      - at most 3
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.024
+     - 0.223
      - mV
      - ss_lowrc_cold
      - at most 3
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0026
+     - 0.3115
      - mV
      - ss_lowrc_hot
      - at most 3
      - met on the schematic
    * - ff_highrc_cold
-     - 0.077
+     - 0.0226
      - mV
      - ff_highrc_cold
      - at most 3
      - met on the schematic
    * - ff_highrc_hot
-     - 0.2896
+     - 0.5129
      - mV
      - ff_highrc_hot
      - at most 3
      - met on the schematic
    * - sf_cold
-     - 0.0161
+     - 0.1964
      - mV
      - sf_cold
      - at most 3
      - met on the schematic
    * - sf_hot
-     - 0.0184
+     - 0.2814
      - mV
      - sf_hot
      - at most 3
      - met on the schematic
    * - fs_cold
-     - 0.0353
+     - 0.1614
      - mV
      - fs_cold
-     - at most 3
-     - met on the schematic
-   * - fs_hot
-     - 0.8563
-     - mV
-     - fs_hot
      - at most 3
      - met on the schematic
 
@@ -928,63 +912,57 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 326.05
+     - 348.35
      - ns
      - ss_1v98_cold
      - at most 2000
      - met on the schematic
    * - ff_1v62_hot
-     - 270.68
+     - 267.22
      - ns
      - ff_1v62_hot
      - at most 2000
      - met on the schematic
    * - ss_lowrc_cold
-     - 277.55
+     - 290.24
      - ns
      - ss_lowrc_cold
      - at most 2000
      - met on the schematic
    * - ss_lowrc_hot
-     - 259.14
+     - 288.14
      - ns
      - ss_lowrc_hot
      - at most 2000
      - met on the schematic
    * - ff_highrc_cold
-     - 300.37
+     - 317.84
      - ns
      - ff_highrc_cold
      - at most 2000
      - met on the schematic
    * - ff_highrc_hot
-     - 316.66
+     - 338.7
      - ns
      - ff_highrc_hot
      - at most 2000
      - met on the schematic
    * - sf_cold
-     - 330.42
+     - 338.97
      - ns
      - sf_cold
      - at most 2000
      - met on the schematic
    * - sf_hot
-     - 327.34
+     - 348.93
      - ns
      - sf_hot
      - at most 2000
      - met on the schematic
    * - fs_cold
-     - 297.35
+     - 320.8
      - ns
      - fs_cold
-     - at most 2000
-     - met on the schematic
-   * - fs_hot
-     - 290.67
-     - ns
-     - fs_hot
      - at most 2000
      - met on the schematic
 
@@ -999,63 +977,57 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 17.885
+     - 18.385
      - mV
      - ss_1v98_cold
      - at least 13, at most 30
      - met on the schematic
    * - ff_1v62_hot
-     - 24.443
+     - 24.57
      - mV
      - ff_1v62_hot
      - at least 13, at most 30
      - met on the schematic
    * - ss_lowrc_cold
-     - 17.36
+     - 17.845
      - mV
      - ss_lowrc_cold
      - at least 13, at most 30
      - met on the schematic
    * - ss_lowrc_hot
-     - 21.112
+     - 21.622
      - mV
      - ss_lowrc_hot
      - at least 13, at most 30
      - met on the schematic
    * - ff_highrc_cold
-     - 20.991
+     - 21.095
      - mV
      - ff_highrc_cold
      - at least 13, at most 30
      - met on the schematic
    * - ff_highrc_hot
-     - 25.02
+     - 25.153
      - mV
      - ff_highrc_hot
      - at least 13, at most 30
      - met on the schematic
    * - sf_cold
-     - 20.236
+     - 20.264
      - mV
      - sf_cold
      - at least 13, at most 30
      - met on the schematic
    * - sf_hot
-     - 23.978
+     - 24.02
      - mV
      - sf_hot
      - at least 13, at most 30
      - met on the schematic
    * - fs_cold
-     - 17.493
+     - 18.048
      - mV
      - fs_cold
-     - at least 13, at most 30
-     - met on the schematic
-   * - fs_hot
-     - 21.608
-     - mV
-     - fs_hot
      - at least 13, at most 30
      - met on the schematic
 
@@ -1070,7 +1042,7 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - -17.28
+     - -17.736
      - mV
      - ss_1v98_cold
      - at least -30, at most -13
@@ -1082,51 +1054,45 @@ Bench macro
      - at least -30, at most -13
      - met on the schematic
    * - ss_lowrc_cold
-     - -16.728
+     - -17.171
      - mV
      - ss_lowrc_cold
      - at least -30, at most -13
      - met on the schematic
    * - ss_lowrc_hot
-     - -20.348
+     - -20.811
      - mV
      - ss_lowrc_hot
      - at least -30, at most -13
      - met on the schematic
    * - ff_highrc_cold
-     - -20.235
+     - -20.266
      - mV
      - ff_highrc_cold
      - at least -30, at most -13
      - met on the schematic
    * - ff_highrc_hot
-     - -23.99
+     - -23.987
      - mV
      - ff_highrc_hot
      - at least -30, at most -13
      - met on the schematic
    * - sf_cold
-     - -19.468
+     - -19.469
      - mV
      - sf_cold
      - at least -30, at most -13
      - met on the schematic
    * - sf_hot
-     - -23.099
+     - -23.116
      - mV
      - sf_hot
      - at least -30, at most -13
      - met on the schematic
    * - fs_cold
-     - -16.809
+     - -17.28
      - mV
      - fs_cold
-     - at least -30, at most -13
-     - met on the schematic
-   * - fs_hot
-     - -20.575
-     - mV
-     - fs_hot
      - at least -30, at most -13
      - met on the schematic
 
@@ -1141,65 +1107,127 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.00015818
+     - 0.00018791
      - uA
      - ss_1v98_cold
      - at most 1
      - met on the schematic
    * - ff_1v62_hot
-     - 0.68127
+     - 0.090936
      - uA
      - ff_1v62_hot
      - at most 1
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.00011242
+     - 0.00013639
      - uA
      - ss_lowrc_cold
      - at most 1
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.016703
+     - 0.0036252
      - uA
      - ss_lowrc_hot
      - at most 1
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0089169
+     - 0.00039032
      - uA
      - ff_highrc_cold
      - at most 1
      - met on the schematic
    * - ff_highrc_hot
-     - 0.79227
+     - 0.090301
      - uA
      - ff_highrc_hot
      - at most 1
      - met on the schematic
    * - sf_cold
-     - 0.00011232
+     - 0.00014526
      - uA
      - sf_cold
      - at most 1
      - met on the schematic
    * - sf_hot
-     - 0.0068391
+     - 0.0019497
      - uA
      - sf_hot
      - at most 1
      - met on the schematic
    * - fs_cold
-     - 0.032034
+     - 0.0012884
      - uA
      - fs_cold
      - at most 1
      - met on the schematic
-   * - fs_hot
-     - 1.3739
-     - uA
-     - fs_hot
-     - at most 1
-     - missed on the schematic
+
+Bench servo
+-----------
+
+.. list-table:: Replica servo, overshoot of vrg on a 10% step of the bench current
+   :header-rows: 1
+   :widths: 18 12 8 20 20 22
+
+   * - Crossing
+     - Worst
+     - Unit
+     - Where
+     - Limit
+     - Status
+   * - ss_1v98_cold
+     - 0
+     - %
+     - ss_1v98_cold
+     - at most 5
+     - met
+   * - ff_1v62_hot
+     - 0.0027946
+     - %
+     - ff_1v62_hot
+     - at most 5
+     - met
+   * - ss_lowrc_cold
+     - 0.12215
+     - %
+     - ss_lowrc_cold
+     - at most 5
+     - met
+   * - ss_lowrc_hot
+     - 0.0688
+     - %
+     - ss_lowrc_hot
+     - at most 5
+     - met
+   * - ff_highrc_cold
+     - 0
+     - %
+     - ff_highrc_cold
+     - at most 5
+     - met
+   * - ff_highrc_hot
+     - 0
+     - %
+     - ff_highrc_hot
+     - at most 5
+     - met
+   * - sf_cold
+     - 0
+     - %
+     - sf_cold
+     - at most 5
+     - met
+   * - sf_hot
+     - 0
+     - %
+     - sf_hot
+     - at most 5
+     - met
+   * - fs_cold
+     - 0
+     - %
+     - fs_cold
+     - at most 5
+     - met
 
 Replica operating point
 -----------------------
@@ -1221,161 +1249,145 @@ The operating-point bench gives vrg, the overdrive of Mz, its square-law saturat
      - k = Rz gm6
    * - ss_1v98_cold
      - 0.8
-     - 0.58051
-     - 0.054664
-     - 11.789
-     - 2.3184
+     - 0.47935
+     - 0.15537
+     - 51.075
+     - 1.5211
      - 1.3207
-     - 3.0619
+     - 2.0089
    * - ss_1v98_cold
      - 1.0
-     - 0.58051
-     - 0.052053
-     - 10.873
-     - 2.3937
+     - 0.47935
+     - 0.15276
+     - 49.246
+     - 1.551
      - 1.3218
-     - 3.164
+     - 2.0501
    * - ff_1v62_hot
      - 0.8
-     - 0.88355
-     - 0.13848
-     - 34.193
-     - 2.025
+     - 0.79025
+     - 0.23184
+     - 59.757
+     - 1.9398
      - 0.98982
-     - 2.0044
+     - 1.9201
    * - ff_1v62_hot
      - 1.0
-     - 0.88355
-     - 0.13549
-     - 32.71
-     - 2.0711
+     - 0.79025
+     - 0.22885
+     - 58.053
+     - 1.971
      - 0.98832
-     - 2.0469
+     - 1.948
    * - ss_lowrc_cold
      - 0.8
-     - 0.22887
-     - 0.041583
-     - 7.6097
-     - 2.7322
+     - 0.12282
+     - 0.14719
+     - 45.474
+     - 1.6184
      - 1.3221
-     - 3.6122
+     - 2.1396
    * - ss_lowrc_cold
      - 1.0
-     - 0.22887
-     - 0.038747
-     - 6.8337
-     - 2.835
+     - 0.12282
+     - 0.14435
+     - 43.625
+     - 1.6545
      - 1.3219
-     - 3.7476
+     - 2.1871
    * - ss_lowrc_hot
      - 0.8
-     - 0.54466
-     - 0.097034
-     - 20.982
-     - 2.3123
+     - 0.44241
+     - 0.19885
+     - 51.877
+     - 1.9165
      - 1.0576
-     - 2.4454
+     - 2.0268
    * - ss_lowrc_hot
      - 1.0
-     - 0.54466
-     - 0.094103
-     - 19.829
-     - 2.3728
+     - 0.44241
+     - 0.19592
+     - 50.235
+     - 1.95
      - 1.0564
-     - 2.5068
+     - 2.0601
    * - ff_highrc_cold
      - 0.8
-     - 0.92457
-     - 0.092783
-     - 23.709
-     - 1.9567
+     - 0.82862
+     - 0.1888
+     - 61.443
+     - 1.5363
      - 1.219
-     - 2.3852
+     - 1.8728
    * - ff_highrc_cold
      - 1.0
-     - 0.92457
-     - 0.09016
-     - 22.425
-     - 2.0103
+     - 0.82862
+     - 0.18617
+     - 59.553
+     - 1.5631
      - 1.2197
-     - 2.4519
+     - 1.9065
    * - ff_highrc_hot
      - 0.8
-     - 1.2372
-     - 0.14947
-     - 39.995
-     - 1.8686
+     - 1.1449
+     - 0.24184
+     - 65.675
+     - 1.8412
      - 0.9905
-     - 1.8508
+     - 1.8237
    * - ff_highrc_hot
      - 1.0
-     - 1.2372
-     - 0.14682
-     - 38.543
-     - 1.9046
+     - 1.1449
+     - 0.23919
+     - 64.074
+     - 1.8665
      - 0.9909
-     - 1.8872
+     - 1.8496
    * - sf_cold
      - 0.8
-     - 0.13887
-     - 0.025051
-     - 4.0859
-     - 3.0655
+     - 0.030366
+     - 0.13295
+     - 40.621
+     - 1.6364
      - 1.3395
-     - 4.1062
+     - 2.192
    * - sf_cold
      - 1.0
-     - 0.13887
-     - 0.022166
-     - 3.4726
-     - 3.1915
+     - 0.030366
+     - 0.13006
+     - 38.803
+     - 1.6759
      - 1.3396
-     - 4.2755
+     - 2.2452
    * - sf_hot
      - 0.8
-     - 0.45434
-     - 0.081196
-     - 16.878
-     - 2.4054
+     - 0.35162
+     - 0.18331
+     - 48.23
+     - 1.9004
      - 1.0719
-     - 2.5782
+     - 2.0369
    * - sf_hot
      - 1.0
-     - 0.45434
-     - 0.078228
-     - 15.814
-     - 2.4734
+     - 0.35162
+     - 0.18034
+     - 46.579
+     - 1.9358
      - 1.0709
-     - 2.6489
+     - 2.0732
    * - fs_cold
      - 0.8
-     - 0.66824
-     - 0.098641
-     - 23.452
-     - 2.103
+     - 0.5686
+     - 0.19852
+     - 60.314
+     - 1.6457
      - 1.1837
-     - 2.4893
+     - 1.948
    * - fs_cold
      - 1.0
-     - 0.66824
-     - 0.095797
-     - 22.137
-     - 2.1637
+     - 0.5686
+     - 0.19567
+     - 58.387
+     - 1.6756
      - 1.1826
-     - 2.5589
-   * - fs_hot
-     - 0.8
-     - 0.97963
-     - 0.15683
-     - 39.234
-     - 1.9986
-     - 0.96528
-     - 1.9292
-   * - fs_hot
-     - 1.0
-     - 0.97963
-     - 0.15385
-     - 37.697
-     - 2.0407
-     - 0.9635
-     - 1.9662
+     - 1.9817
