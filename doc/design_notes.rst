@@ -194,3 +194,15 @@ The faults check judges its clean copy on the GDS in build/ as it stands. A GDS 
 the Mz gate fault by hand made the clean copy fail phase_margin too, so the check reported that the
 fault could catch nothing (``signoff run -j 2 signoff/mau_refbuffer.toml --only faults``). Run
 ``make layout`` after trying a fault by hand and before the faults check.
+
+Mirror fingers in another model bin
+-----------------------------------
+
+The kit's pfet_01v8_lvt models are binned in width, with edges at 5 and 7 um. refbuf_stage1
+draws each 10 um mirror half as two 5 um fingers, which the extraction simulates in the bin below
+the schematic's single 10 um device. LVS merges the fingers and matches, so nothing flags it. The
+untrimmed copy error at tt reads 0.15 mV on the extracted core against 0.04 mV on the schematic
+(sign-off run at commit cc4ab46 against ``signoff sim ... macro`` at commit 65ef63b), well inside
+the 2 mV row, and the mirror is left as drawn. refbuf_comp keeps every finger at 7 um or more for
+this reason.
+

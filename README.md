@@ -4,11 +4,15 @@ mau-refbuffer is a trimmed column-reference buffer for a CMOS image sensor on SK
 analog hard macro that copies a reference between 0.8 and 1.0 V onto the 2 pF line feeding the
 column ADCs, and settles to 0.1% within 250 ns. It works from 1.62 to 1.98 V and from -20 to 85 C.
 
-The amplifier is a two-stage Miller amplifier in unity gain. Its nulling resistor is a
-pfet_01v8_lvt held in deep triode in series with the Miller capacitor. The gate of that device
-comes from a replica of the second stage and of the device itself, so its resistance tracks 1/gm6
-over process and temperature and the compensation zero stays at a fixed ratio of the second pole.
-A 6-bit signed current DAC into the first-stage load trims the offset once in production.
+The amplifier is a two-stage Miller amplifier in unity gain. Its nulling resistor Mz is a
+pfet_01v8_lvt held in deep triode in series with the Miller capacitor. The gate of Mz comes from a
+replica of the second stage and of Mz itself, so its resistance tracks 1/gm6 over process and
+temperature and the compensation zero stays at a fixed ratio of the second pole. The replica of Mz
+is five of its units in series, so that it carries the threshold that Mz has at zero Vds, and a
+small servo holds the replica current while vrg may fall to about 30 mV. A 6-bit signed current
+DAC into the first-stage load trims the offset once in production. The first stage and the
+nulling device with its replica and Miller capacitor are drawn in Magic and simulated from their
+extraction.
 
 ## Block diagram
 
@@ -17,22 +21,32 @@ A 6-bit signed current DAC into the first-stage load trims the offset once in pr
  vsense ────► M1 ┘   mir │     │       │           M7 (sink) ──┘     │
                          │     │       └── Mz (triode) ── Cc (MIM) ──┘   refbuf_comp
        refbuf_trimdac ───┴─────┘             ▲ vrg
-         ▲ trim_sign, trim_mag[4:0]     replica Mr1 ── r1 ── Mr2 ── sink
- ibias 10 uA ──► refbuf_bias ──► nbias, ncas to the tail M5, M7, the replica sink and the DAC units
- pd ──► refbuf_bias (clamps nbias and ncas, shunts ibias), out1 and vrg pulled to vdd
+         ▲ trim_sign, trim_mag[4:0]     MR1 ── r1 ── MR2A..E ── vss      (replica)
+                                        MR3 ── e ── sink, MF ── vrg       (servo)
+ ibias 10 uA ──► refbuf_bias ──► nbias, ncas to the tail M5, M7, the servo sinks and the DAC units
+ pd ──► refbuf_bias (clamps nbias and ncas, shunts ibias), out1, vrg and e pulled to vdd
 ```
 
 vref drives M2, on the output side of the mirror, and vsense drives M1, so the loop through vsense
 is negative. Tie vsense to the line at its far end (force and sense).
 
-| Block | File | Contents |
-|---|---|---|
-| refbuf_bias | spice/refbuf_bias.spice | 10 uA input, low-voltage cascode reference, pd clamps and inverter |
-| refbuf_stage1 | spice/refbuf_stage1.spice | nfet_01v8_lvt pair, pfet_01v8_lvt mirror, tail, dummies |
-| refbuf_comp | spice/refbuf_comp.spice | Mz in deep triode, Cc, replica Mr1 and Mr2, pd clamp of vrg |
-| refbuf_stage2 | spice/refbuf_stage2.spice | M6 common source, cascoded sink, pd clamp of out1 |
-| refbuf_trimdac | spice/refbuf_trimdac.spice | five binary-weighted bits of matched units, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
-| refbuf_amp | spice/refbuf_amp.spice | the five blocks, wired |
+MR1 runs at M6's current density, so r1 copies out1. MR3 copies the current of the replica
+stack into e, where it is held against a 10 uA sink, and the follower MF drives vrg from e. The
+sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -20 C).
+
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| refbuf_bias | spice/refbuf_bias.spice | | 10 uA input, low-voltage cascode reference, pd clamps and inverter |
+| refbuf_stage1 | spice/refbuf_stage1.spice | layout/refbuf_stage1.tcl | nfet_01v8_lvt pair and pfet_01v8_lvt mirror as ABBA rows with end dummies, tail |
+| refbuf_comp | spice/refbuf_comp.spice | layout/refbuf_comp.tcl | Mz in deep triode, Cc, replica MR1 and MR2A..E, servo MR3, MF and its sinks, pd clamps of vrg and e |
+| refbuf_stage2 | spice/refbuf_stage2.spice | | M6 common source, cascoded sink, pd clamp of out1 |
+| refbuf_trimdac | spice/refbuf_trimdac.spice | | five binary-weighted bits of matched units, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
+| refbuf_amp | spice/refbuf_amp.spice | | the five blocks, wired |
+
+![refbuf_stage1](doc/refbuf_stage1.png) ![refbuf_comp](doc/refbuf_comp.png)
+
+The pictures are drawn from the GDS by `make layout-png`. refbuf_stage1 is 1416 um2 and
+refbuf_comp 5433 um2, most of it the four Cc plates.
 
 ## Pins
 
@@ -52,53 +66,120 @@ about 0.68 mV at tt.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no block is drawn yet), from
-`signoff run signoff/mau_refbuffer.toml` at tt (1.8 V, 27 C) unless the row says otherwise. The
-trim search figure is from `signoff sim signoff/mau_refbuffer.toml trim_search --corner tt`, and
-the worst corner column is from the same sign-off run over all five corners. Where a row has
-bounds on both sides, that column gives the range over the corners.
+The extracted column comes from `signoff run signoff/mau_refbuffer.toml` at commit cc4ab46 (the
+run of `.ci/run`), where refbuf_stage1 and refbuf_comp are simulated from their extracted layouts
+(capacitance only) and refbuf_bias, refbuf_stage2, refbuf_trimdac and the kit inverters from their
+schematics. Its worst-corner column covers the six sign-off corners: tt (1.8 V, 27 C), ss at
+1.62 V and ff at 1.98 V, each at -20 and 85 C, and fs at 1.62 V and 85 C. Where a row has bounds
+on both sides, that column gives the range. The schematic column comes from
+`signoff sim signoff/mau_refbuffer.toml BENCH --corner tt` at commit 65ef63b, the last state with
+every block a schematic with its estimated wire loads.
 
-| Figure | Bench | tt | Worst corner | Specification | First-cut target |
+| Figure | Bench | Schematic, tt | Extracted, tt | Extracted, worst corner | Specification |
 |---|---|---|---|---|---|
-| DC gain, vref 0.8 / 1.0 V | openloop | 72.7 / 72.2 dB | 70.8 dB (ss_hot) | 60 dB or more | 70 dB or more |
-| UGB, vref 0.8 / 1.0 V | openloop | 19.9 / 21.2 MHz | 15.8 MHz (ss_hot) | 10 MHz or more | 18 to 22 MHz |
-| Phase margin, vref 0.8 / 1.0 V | openloop | 88.8 / 89.5 deg | 75.7 deg (ff_hot) | 55 deg or more | 65 deg or more |
-| Settling to 0.1%, rise / fall | settle | 71.8 / 60.3 ns | 95.4 ns (ss_cold) | 250 ns or less | 150 ns or less |
-| Trim range, smaller sign | trim | 20.3 mV | 17.1 mV (ss_cold) | 15 mV or more | 18 mV or more |
-| Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +9.0 to +13.0 / -8.7 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) | |
-| Offset at code 0, no mismatch (`signoff sim ... offset --corner tt --samples 0`) | offset | 0.04 mV | | | 0.5 mV or less |
-| Offset sigma before trim, 40 samples | offset | 1.61 mV | | 2 mV or less (stretch) | 1.9 mV |
-| Share within 1 mV after trim, 40 samples | trim_search | 1.0 | 1.0 (ss_cold) | 0.95 or more at ss_cold | |
-| Power, bench current included | power | 0.378 mW (210 uA) | | 0.6 mW or less | 250 uA or less |
-| Copy error, worst of 0.8, 0.9, 1.0 V | macro | 0.04 mV | 0.29 mV (ff_hot) | 2 mV at tt, 3 mV | |
-| Wake from pd release | macro | 295 ns | 326 ns (ss_cold) | 2000 ns or less | 1000 ns or less |
-| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +17.4 to +25.0 / -16.7 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) | |
-| Supply current in power-down | macro | 0.009 uA | 0.80 uA (ff_hot) | 1 uA or less (project row) | 1 uA or less |
+| DC gain, vref 0.8 / 1.0 V | openloop | 72.7 / 72.2 dB | 72.3 / 71.8 dB | 67.7 dB (fs_hot) | 60 dB or more, stretch 70 dB |
+| UGB, vref 0.8 / 1.0 V | openloop | 18.2 / 19.0 MHz | 17.2 / 17.9 MHz | 13.2 MHz (fs_hot) | 10 MHz or more |
+| Phase margin, vref 0.8 / 1.0 V | openloop | 81.5 / 81.8 deg | 82.6 / 83.0 deg | 76.5 to 89.3 deg | 55 deg or more, 95 deg or less (project row) |
+| Settling to 0.1%, rise / fall | settle | 60.1 / 41.7 ns | 64.1 / 50.5 ns | 87.4 ns (ss_hot, rise) | 250 ns or less |
+| Trim range, smaller sign | trim | 20.3 mV | 20.6 mV | 17.5 mV (ss_cold) | 15 mV or more |
+| Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
+| Offset at code 0, no mismatch (`--samples 0`) | offset | +0.04 mV | -0.15 mV | | |
+| Offset sigma before trim, 40 samples | offset | 1.61 mV | 1.44 mV | | 2 mV or less (stretch) |
+| Share within 1 mV after trim, 40 samples | trim_search | | | 1.0 (ss_cold) | 0.95 or more at ss_cold |
+| Power, bench current included | power | 0.398 mW | 0.397 mW | | 0.6 mW or less |
+| Copy error, worst of 0.8, 0.9 and 1.0 V | macro | 0.04 mV | 0.15 mV | 1.17 mV (fs_hot) | 2 mV at tt, 3 mV |
+| Wake from pd release | macro | 307 ns | 317 ns | 348 ns (ss_hot) | 2000 ns or less |
+| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +21.0 / -20.2 mV | +17.8 to +25.2 / -17.2 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) |
+| Supply current in power-down | macro | 0.009 uA | 0.001 uA | 0.27 uA (fs_hot) | 1 uA or less (project row) |
+| Replica servo overshoot on vrg | servo | 0% | 0% | 0.0005% (fs_hot) | 5% or less (project row) |
 
-Every first-cut target is met at tt. Three internal budgets are still missed at the corners,
-though every row is met: vrg is 0.23 V at ss_cold against 0.25 V, k = Rz gm6 spans 1.9 to 3.7
-against 2 to 3, and Mz's square-law saturation current is below the 40 uA tail current
-(`make oppoint`, schematic). doc/design_notes.rst gives the figures. The extracted-core rows are
-judged on the schematic until the core is drawn. The model, the decoder and its flow are not built yet, so their rows stand open
-in signoff/pending with every other part still to come.
+The schematic's power-down current at tt is higher than the extracted one because the pd
+inverter was changed after commit 65ef63b (doc/design_notes.rst, power-down current at fs, 85 C).
+
+Each drawn block has a configuration of its own, signoff/refbuf_stage1.toml and
+signoff/refbuf_comp.toml, with DRC in KLayout and Magic, LVS in netgen, extraction and one row on
+the block alone at tt, ss_cold and ff_hot. Both end in SIGNOFF PASS in the same `.ci/run`.
+
+| Block | Row | Extracted, tt / ss_cold / ff_hot | Bounds (project rows) | Wiring capacitance |
+|---|---|---|---|---|
+| refbuf_stage1 | pair transconductance (stage1_gm) | 0.405 / 0.432 / 0.371 mS | 0.25 to 0.7 mS | 140 fF |
+| refbuf_comp | nulling resistance Rz (comp_rz) | 1.76 / 1.71 / 1.83 kohm | 1.2 to 2.6 kohm | 403 fF |
+
+### Before and after extraction
+
+UGB and phase margin at each corner and both ends of the reference range. The schematic figures
+come from `signoff sim signoff/mau_refbuffer.toml openloop --corner CORNER` at commit 65ef63b, with
+the estimated wire loads (fs_hot from a scratch copy of that configuration with the corner added),
+and the extracted ones from the sign-off run at commit cc4ab46.
+
+| Corner | UGB, schematic (MHz) | UGB, extracted (MHz) | Margin, schematic (deg) | Margin, extracted (deg) |
+|---|---|---|---|---|
+| tt | 18.2 / 19.0 | 17.2 / 17.9 | 81.5 / 81.8 | 82.6 / 83.0 |
+| ss_cold | 18.3 / 19.3 | 17.2 / 18.0 | 87.3 / 88.0 | 88.7 / 89.3 |
+| ss_hot | 14.7 / 15.3 | 13.8 / 14.3 | 85.8 / 86.3 | 86.9 / 87.5 |
+| ff_cold | 22.0 / 22.9 | 20.9 / 21.7 | 75.8 / 75.8 | 76.8 / 76.9 |
+| ff_hot | 17.7 / 18.3 | 16.8 / 17.3 | 75.5 / 75.6 | 76.5 / 76.7 |
+| fs_hot | 14.1 / 14.6 | 13.2 / 13.7 | 80.9 / 81.1 | 82.0 / 82.3 |
+
+The extraction lowers the UGB by 5 to 6% at every corner and raises the margin by about 1 deg.
+Most of it is 170 fF of fringe capacitance between nz and vout that Magic finds around the four
+Cc plates (`signoff extract signoff/refbuf_comp.toml`), which the kit's MIM model, counting area
+only, leaves out. The schematic
+estimates had put 60 fF on the bottom plate instead.
+
+### Replica
+
+`make oppoint` lists the replica's operating point on the schematic. Over the six sign-off
+corners and the nine crossings, at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.79 to 2.25 against its
+budget of 1.7 to 2.3, Mz has 0.13 to 0.27 V of overdrive, and its square-law saturation current
+is 44 to 72 uA at the sign-off corners and 39 uA at sf, -20 C and vref 1.0 V, against the 40 uA
+tail. The first cut spread k from 1.85 to 3.61 over the five corners. doc/design_notes.rst gives
+the failures met on the way.
+
+### Offset before and after trim
+
+| Figure | Run | Value |
+|---|---|---|
+| Offset before trim, tt, 40 samples | offset bench in the sign-off run at cc4ab46 | sigma 1.44 mV, worst 3.76 mV |
+| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.52 mV, worst 3.87 mV |
+| Residual after trim, ss_cold, 40 samples | residual_mv of trim_search in the same run | worst 0.30 mV, every sample within 1 mV |
+
+### Crossings
+
+`make crossings` runs openloop, settle, trim, macro, servo and the operating point once at nine
+crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (generated,
+from commit c9c9211). Every binding and project row is met at every crossing. The crossing fs at
+1.62 V and 85 C first missed the power-down row (1.37 uA), so the pd inverter was mended and that
+corner is now a sign-off corner.
+
+### Open items
+
+The model, the decoder and its flow and the datasheet are not built yet, so their rows stand open
+in signoff/pending. The stretch DC gain of 70 dB is missed at fs_hot (67.7 dB at vref 1.0 V) and
+at the crossing ff at 1.62 V and 85 C (68.8 dB), and is listed there too. Two internal budgets are
+missed, though every row is met: the trim range is 17.5 mV at ss_cold against the 18 mV budget,
+and the untrimmed copy error is 1.17 mV at fs_hot against the 1 mV budget for systematic offset.
 
 ## Using it
 
-You need ngspice 45, tclsh 8.6, GNU make, the SKY130 kit under `$PDK_ROOT` (sky130A) and the
-`signoff` command, which is the project's sign-off tool. `signoff run` ends in one verdict line,
+You need ngspice 45, tclsh 8.6, GNU make, Magic, netgen and KLayout, the SKY130 kit under
+`$PDK_ROOT` (sky130A) and the `signoff` command, which is the project's sign-off tool. `signoff run` ends in one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs every transistor bench at tt and prints each row's result |
-| `make check` | runs the trim procedure's tests, then `signoff run` on each configuration in signoff/ |
-| `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, and Vds minus Vdsat of M1, M2 and M5 |
+| `make check` | runs the trim procedure's tests, builds the layouts, then runs `signoff run` on each configuration in signoff/ |
+| `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
+| `make layout-png` | draws doc/refbuf_stage1.png and doc/refbuf_comp.png from the GDS (needs `$PYTHON_EXE` with the klayout module) |
+| `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
+| `make crossings` | runs the shortest benches at the nine crossings and writes doc/crossings.rst |
 | `make test` | runs the trim procedure's tests and checks refbuf_trimdac.spice against its script |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
 
-CI runs `.ci/run`, which checks the tools and calls `make check`. A whole sign-off run takes
-under a minute on 8 cores.
+CI runs `.ci/run`, which checks the tools and calls `make check`. The three sign-off runs take
+under a minute on 8 cores, and `make crossings` about two minutes.
 
 ## Trim procedure
 
@@ -114,3 +195,4 @@ mismatch sample.
 
 doc/design_review.rst holds the review of the plan with the test or run that covers each finding.
 doc/design_notes.rst keeps the design failures met on the way, with their causes and fixes.
+doc/crossings.rst is the generated record of the crossings run.
