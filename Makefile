@@ -8,7 +8,7 @@ VREF ?= 0.8
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 export PDK_ROOT
 
 .PHONY: all typical check test signoff oppoint trimdac crossings layout layout-png clean
@@ -45,7 +45,7 @@ test: | build
 layout: $(LAYOUTS)
 
 # Magic is fed /dev/null so that a script error ends it rather than waiting at its prompt
-build/gds/%.gds: layout/%.tcl | build
+build/gds/%.gds: layout/%.tcl layout/draw.tcl | build
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/$*.magic.log 2>&1 || { cat build/$*.magic.log; exit 1; }
 	@grep '^$*:' build/$*.magic.log || true

@@ -203,6 +203,7 @@ draws each 10 um mirror half as two 5 um fingers, which the extraction simulates
 the schematic's single 10 um device. LVS merges the fingers and matches, so nothing flags it. The
 untrimmed copy error at tt reads 0.15 mV on the extracted core against 0.04 mV on the schematic
 (sign-off run at commit cc4ab46 against ``signoff sim ... macro`` at commit 65ef63b), well inside
-the 2 mV row, and the mirror is left as drawn. refbuf_comp keeps every finger at 7 um or more for
+the 2 mV row. How much of that comes from the bin and how much from the extracted wiring was
+not separated, and the mirror is left as drawn. refbuf_comp keeps every finger at 7 um or more for
 this reason.
 
