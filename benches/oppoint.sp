@@ -33,6 +33,8 @@ let mz_isat_ua = mz_vov_v/(2*rz_kohm)*1e3
 
 * replica current and the servo's copy device
 let replica_ua = abs(@m.xamp.xcomp.xmr1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let mr3_ua = abs(@m.xamp.xcomp.xmr3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let mr3_ratio = mr3_ua/replica_ua
 let mr3_margin_v = abs(@m.xamp.xcomp.xmr3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xcomp.xmr3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
 * headroom of the pair and the tail
@@ -41,6 +43,6 @@ let m2_margin_v = @m.xamp.xstage1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xa
 let m5_margin_v = @m.xamp.xstage1.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xstage1.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_v = v(xamp.xstage1.tail)
 let out1_v = v(xamp.out1)
-print vrg_v e_v replica_ua mr3_margin_v mz_vov_v mz_vds_mv rz_kohm gm6_ms k_ratio mz_isat_ua m1_margin_v m2_margin_v m5_margin_v tail_v out1_v
+print vrg_v e_v replica_ua mr3_ratio mr3_margin_v mz_vov_v mz_vds_mv rz_kohm gm6_ms k_ratio mz_isat_ua m1_margin_v m2_margin_v m5_margin_v tail_v out1_v
 .endc
 .end

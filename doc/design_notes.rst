@@ -96,9 +96,10 @@ now ends on vss. k spans 1.79 to 2.25 over the five corners and the ten crossing
 (``make oppoint`` and the crossings configuration's oppoint runs, commit f169b69).
 
 The follower is wide (40/1) and runs at 2 uA, because its body effect at 85 C lifts e towards
-the edge of MR3's saturation. At fs, 85 C MR3 keeps only 4 mV of margin. Below that MR3 would
-carry less than MR1 at the same VSG, the servo would raise the stack current and k would fall,
-so the failure is gradual and k (1.79 there) is still inside its range. The servo's loop was
+the edge of MR3's saturation. At fs, 85 C MR3 is at that edge (4 mV above the model's Vdsat) and
+already carries 10% less than MR1 (``make oppoint``, mr3_ratio 0.90), partly because the off
+clamp MS6 leaks 0.26 uA into e there. The servo then raises the stack current by as much, and k
+falls to 1.79, still inside its range. The failure is gradual, with no step in k. The servo's loop was
 measured on the schematic with the loop broken at the follower's gate (a scratch copy of
 refbuf_comp with the break, commit f169b69 otherwise, at the five corners and at sf, fs, ss at
 1.98 V and ff at 1.62 V): 6 to 14 MHz of crossing and 83 to 107 deg of margin. Its DC loop gain

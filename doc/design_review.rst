@@ -6,7 +6,11 @@ and the plan. They worked cases by hand on the kit's device models and ran no ci
 reading of the plan added findings 10 and 11. Finding 12 came from the first-cut
 operating-point listing. Findings 13 to 20 came from a review of the first cut, read as
 netlists and waveforms with its operating points listed at the five corners. That review ran no
-circuit of its own, and findings 13, 14 and 19 rest on runs of the first-cut netlists. The table keeps every finding with its fix and the test or run that
+circuit of its own, and findings 13, 14 and 19 rest on runs of the first-cut netlists. The
+rebuilt replica (finding 13) changed the architecture, so it was reviewed again by a reviewer
+who had only the specification, the plan and the changed netlists. That review ran its cases in
+ngspice, with 40 fixed-seed mismatch samples where mismatch matters, and added findings 21 to
+23. The table keeps every finding with its fix and the test or run that
 covers it. No limit of the specification was eased.
 
 .. list-table::
@@ -172,3 +176,32 @@ covers it. No limit of the specification was eased.
      - minor
      - Reassessed after finding 13 (see finding 12).
      - ``make oppoint`` (mz_isat_ua) at every corner.
+   * - 21
+     - k = Rz gm6 holds 1.7 to 2.3 only without mismatch. MR1 against MR3 (10/1 lvt each, about
+       4.9 mV of threshold difference per sigma) goes straight into the replica current. Over 40
+       samples at vref 1.0 V k reaches 2.50 at ss, -20 C and 2.59 at sf, -20 C, and 1.685 at fs,
+       85 C. The extracted openloop reaches 96.1 deg at ss, -20 C and 97.2 deg at sf, -20 C, above
+       the 95 deg ceiling in 7 of 80 runs. Settling is unaffected (60 to 83 ns at sf, -20 C).
+     - minor
+     - None in this change. k's budget and the phase_margin_ceiling row are nominal, and every
+       row of the specification holds with mismatch in these runs. MR1 and MR3 as four 10/1
+       units each (two in series, two in parallel) would halve the largest term, at the cost of
+       a systematic shift of r1 against out1. It is listed in signoff/pending.
+     - The review's 40-sample operating-point and openloop runs at ss_cold, sf_cold and fs_hot.
+       The project has no sampled k listing yet.
+   * - 22
+     - Mz's square-law saturation current is 38.8 uA at sf, -20 C and vref 1.0 V, below the
+       40 uA tail, and 30 to 35 uA in the worst mismatch samples.
+     - minor
+     - None. In the specified 0.2 V step Mz's Vds peaks at 62 mV against 130 mV of overdrive
+       (sf, -20 C), so Mz stays in triode while Cc slews. The budget of finding 12 is read as
+       that condition.
+     - The settle_rise and settle_fall rows at every corner, and the review's step run with
+       Mz's Vds probed (nz - out1).
+   * - 23
+     - The design notes said that MR3 keeps 4 mV of saturation margin at fs, 85 C. It already
+       carries 10% less than MR1 there, partly through the off clamp MS6 leaking 0.26 uA into e.
+     - minor
+     - The note is corrected, and ``make oppoint`` lists the ratio of MR3's current to MR1's
+       (mr3_ratio).
+     - ``make oppoint CORNER=fs_hot``.

@@ -133,8 +133,9 @@ estimates had put 60 fF on the bottom plate instead.
 corners and the nine crossings, at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.79 to 2.25 against its
 budget of 1.7 to 2.3, Mz has 0.13 to 0.27 V of overdrive, and its square-law saturation current
 is 44 to 72 uA at the sign-off corners and 39 uA at sf, -20 C and vref 1.0 V, against the 40 uA
-tail. The first cut spread k from 1.85 to 3.61 over the five corners. doc/design_notes.rst gives
-the failures met on the way.
+tail. The first cut spread k from 1.85 to 3.61 over the five corners. These are nominal figures.
+With mismatch k reaches 2.59 at sf, -20 C (40 samples, design review finding 21), which stays
+open in signoff/pending. doc/design_notes.rst gives the failures met on the way.
 
 ### Offset before and after trim
 
@@ -173,7 +174,7 @@ signoff/pending.
 | `make check` | runs the trim procedure's tests, builds the layouts, then runs `signoff run` on each configuration in signoff/ |
 | `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
 | `make layout-png` | draws doc/refbuf_stage1.png and doc/refbuf_comp.png from the GDS (needs `$PYTHON_EXE` with the klayout module) |
-| `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
+| `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
 | `make crossings` | runs the shortest benches at the nine crossings and writes doc/crossings.rst |
 | `make test` | runs the trim procedure's tests and checks refbuf_trimdac.spice against its script |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
