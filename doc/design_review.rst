@@ -181,7 +181,7 @@ covers it. No limit of the specification was eased.
        4.9 mV of threshold difference per sigma) goes straight into the replica current. Over 40
        samples at vref 1.0 V k reaches 2.50 at ss, -20 C and 2.59 at sf, -20 C, and 1.685 at fs,
        85 C. The extracted openloop reaches 96.1 deg at ss, -20 C and 97.2 deg at sf, -20 C, above
-       the 95 deg ceiling in 7 of 80 runs. Settling is unaffected (60 to 83 ns at sf, -20 C).
+       the 95 deg ceiling in 3 and 4 of 80 runs (40 samples at two vref each). Settling is unaffected (60 to 83 ns at sf, -20 C).
      - minor
      - None in this change. k's budget and the phase_margin_ceiling row are nominal, and every
        row of the specification holds with mismatch in these runs. MR1 and MR3 as four 10/1
