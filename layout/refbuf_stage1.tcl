@@ -21,7 +21,7 @@ set pair_y 0
 set mirror_y 20
 set tail_y -15.57
 
-# place the input pair row (name drain gate source)
+# input pair row (name drain gate source)
 set pair_row {
     D1  vss  vss    vss
     M1A mir  vsense tail
@@ -30,14 +30,8 @@ set pair_row {
     M1B mir  vsense tail
     D2  vss  vss    vss
 }
-set column 0
-foreach {name drain gate source} $pair_row {
-    set x [expr {($column - 2.5) * $row_pitch}]
-    device nfet_01v8_lvt $name $x $pair_y 15 $length 2 top 13.2 $drain $gate $source vss
-    incr column
-}
 
-# place the mirror row (name drain gate source)
+# mirror row (name drain gate source)
 set mirror_row {
     D3  vdd  vdd vdd
     M3A mir  mir vdd
@@ -46,11 +40,17 @@ set mirror_row {
     M3B mir  mir vdd
     D4  vdd  vdd vdd
 }
-set column 0
-foreach {name drain gate source} $mirror_row {
-    set x [expr {($column - 2.5) * $row_pitch}]
-    device pfet_01v8_lvt $name $x $mirror_y 5 $length 2 bottom 14.0 $drain $gate $source vdd
-    incr column
+
+# place both rows, every device of a row in one orientation
+foreach {row y type width side stub_end body} [list \
+        $pair_row $pair_y nfet_01v8_lvt 15 top 13.2 vss \
+        $mirror_row $mirror_y pfet_01v8_lvt 5 bottom 14.0 vdd] {
+    set column 0
+    foreach {name drain gate source} $row {
+        set x [expr {($column - 2.5) * $row_pitch}]
+        device $type $name $x $y $width $length 2 $side $stub_end $drain $gate $source $body
+        incr column
+    }
 }
 
 # place the tail under the pair's common source
