@@ -7,7 +7,8 @@ Ibias vdd nbias pwl(0 10u 2u 10u 2.001u 11u)
 Rbias nbias 0 10meg
 XMB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* out1 and the line held where the closed buffer puts them, pd low
+* out1 held at its tt operating point and the line at mid reference, pd low
+* The servo loop does not pass through out1, which only sets Mz's source.
 Vout1 out1 0 {vdd - 0.64}
 Vout vout 0 0.9
 Xcomp vdd 0 out1 vout nbias vdd refbuf_comp

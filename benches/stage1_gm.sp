@@ -12,18 +12,18 @@ Esense vsense_src cm diff 0 -0.5
 Rref vref_src vref 5k
 Rsense vsense_src vsense 5k
 
-* out1 held 0.64 V below vdd (1.16 V at tt), where the closed buffer puts it
+* out1 held at the mirror diode's voltage, where the closed loop puts it at every corner
 Xstage1 vdd 0 vsense vref mir out1 ibias refbuf_stage1
-Vout1 out1 0 {vdd - 0.64}
+Eout1 out1 0 mir 0 1
 
 .options reltol=1e-6 abstol=1e-15
 
 .control
-save i(vout1) v(mir)
+save i(eout1) v(mir)
 dc vdiff -2m 2m 2m
 
 * a rise of vref pulls current out of out1, so the source current falls
-let gm1_ms = -(i(vout1)[2] - i(vout1)[0]) / 4m * 1e3
+let gm1_ms = -(i(eout1)[2] - i(eout1)[0]) / 4m * 1e3
 let mir_v = v(mir)[1]
 print gm1_ms mir_v
 .endc

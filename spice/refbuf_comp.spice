@@ -29,6 +29,7 @@ XMR2E vss vrg s4 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.
 * MR3 copies the stack current and holds it against a 10 uA sink at e. A sink at vrg itself
 * would sit in triode at about 30 mV (sf, -20 C), so e drives vrg through a follower and
 * stays 0.35 V or more above it.
+* MR3 matched to MR1, so it copies the stack current one to one
 XMR3 e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 10 uA sink, two series pairs of nbias units for less drain-voltage dependence than one
 XMRS1A e nbias sk1 vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
