@@ -98,11 +98,13 @@ inverter was changed after commit 65ef63b (doc/design_notes.rst, power-down curr
 
 Each drawn block has a configuration of its own, signoff/refbuf_stage1.toml and
 signoff/refbuf_comp.toml, with DRC in KLayout and Magic, LVS in netgen, extraction and one row on
-the block alone at tt, ss_cold and ff_hot. Both end in SIGNOFF PASS in the same `.ci/run`.
+the block alone at tt, ss_cold and ff_hot. Both end in SIGNOFF PASS in the same `.ci/run`. The
+stage1_gm figures are from `signoff sim signoff/refbuf_stage1.toml stage1_gm` at commit 7c1b666,
+where that bench holds out1 at the mirror diode's voltage.
 
 | Block | Row | Extracted, tt / ss_cold / ff_hot | Bounds (project rows) | Wiring capacitance |
 |---|---|---|---|---|
-| refbuf_stage1 | pair transconductance (stage1_gm) | 0.405 / 0.432 / 0.371 mS | 0.25 to 0.7 mS | 140 fF |
+| refbuf_stage1 | pair transconductance (stage1_gm) | 0.413 / 0.445 / 0.375 mS | 0.25 to 0.7 mS | 140 fF |
 | refbuf_comp | nulling resistance Rz (comp_rz) | 1.76 / 1.71 / 1.83 kohm | 1.2 to 2.6 kohm | 403 fF |
 
 ### Before and after extraction
@@ -121,7 +123,8 @@ and the extracted ones from the sign-off run at commit cc4ab46.
 | ff_hot | 17.7 / 18.3 | 16.8 / 17.3 | 75.5 / 75.6 | 76.5 / 76.7 |
 | fs_hot | 14.1 / 14.6 | 13.2 / 13.7 | 80.9 / 81.1 | 82.0 / 82.3 |
 
-The extraction lowers the UGB by 5 to 6% at every corner and raises the margin by about 1 deg.
+The extraction lowers the UGB by 5.0 to 6.6% at every corner and raises the margin by 1.0 to
+1.4 deg.
 Most of it is 170 fF of fringe capacitance between nz and vout that Magic finds around the four
 Cc plates (`signoff extract signoff/refbuf_comp.toml`), which the kit's MIM model, counting area
 only, leaves out. The schematic
