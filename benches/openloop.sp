@@ -30,5 +30,8 @@ meas ac phase_ugb find loop_deg when loop_db=0
 let ugb_mhz = ugb_hz/1e6
 let pm_deg = 180 + phase_ugb
 print gain_db ugb_mhz pm_deg
+
+* keep the curve for the datasheet
+wrdata openloop_curve.txt loop_db loop_deg
 .endc
 .end

@@ -32,5 +32,8 @@ meas tran fall_last when fall_error=0.2m cross=last from=3u to=4.95u
 let rise_ns = (rise_last - 1u)*1e9
 let fall_ns = (fall_last - 3u)*1e9
 print rise_ns fall_ns
+
+* keep the waveform for the datasheet
+wrdata settle_curve.txt v(vout)
 .endc
 .end

@@ -1,0 +1,273 @@
+#!/usr/bin/env tclsh
+# Trim yield on the model
+
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+namespace eval yield {
+    variable parts 200
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable channel {}
+
+    # The tester bench runs at 20 ps. The readings are DC, so the coarser Euler
+    # step changes them by far less than the meter's 10 uV.
+    variable step 20e-12
+}
+
+proc yield::note {text} {
+    puts stderr "trim-yield: $text"
+}
+
+# Read every sample's offset from the offset bench
+proc yield::offsets {folder} {
+    set logs [lsort [glob -nocomplain [file join $folder spec offset * run.log]]]
+    if {[llength $logs] < 10} {
+        error "only [llength $logs] offset runs in $folder"
+    }
+    set values {}
+    foreach path $logs {
+        set file [open $path]
+        set text [read $file]
+        close $file
+        set found [regexp -all -inline -line {^offset_mv = (\S+)$} $text]
+        if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+            error "no single offset_mv in $path"
+        }
+        lappend values [lindex $found 1]
+    }
+    return $values
+}
+
+# Take the mean and the sample standard deviation
+proc yield::statistics {values} {
+    set count [llength $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Read the model's parameters from the model bench
+proc yield::parameters {folder} {
+    set files [glob -nocomplain [file join $folder spec model * model_params.txt]]
+    if {[llength $files] != 1} {
+        error "expected one model_params.txt under $folder, found [llength $files]"
+    }
+    set file [open [lindex $files 0]]
+    set text [read $file]
+    close $file
+
+    set parameters [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "garbled parameter line: $line"
+        }
+        dict set parameters $name $value
+    }
+    foreach name {GM1 GM6 RZ CC C1 C2 VOS TRIM_RAISE TRIM_LOWER WEIGHT4} {
+        if {![dict exists $parameters $name]} {
+            error "model parameter $name is missing from [lindex $files 0]"
+        }
+    }
+    return [list [lindex $files 0] $parameters]
+}
+
+# Draw one normal offset from its seed
+proc yield::draw {seed mean sigma} {
+    expr {srand($seed)}
+    set first [expr {1.0 - rand()}]
+    set second [expr {rand()}]
+    set normal [expr {sqrt(-2.0 * log($first)) * cos(2.0 * acos(-1.0) * $second)}]
+    return [expr {$mean + $sigma * $normal}]
+}
+
+# Build the tester bench for one part
+proc yield::build {folder parameters offset_mv} {
+    variable root
+    variable step
+
+    set file [open [file join $folder trim_tester_params.svh] w]
+    dict for {name value} $parameters {
+        if {$name in {VOS STEP}} {
+            continue
+        }
+        puts $file "defparam amp.$name = $value;"
+    }
+    puts $file "defparam amp.VOS = [expr {$offset_mv / 1000.0}];"
+    puts $file "defparam amp.STEP = $step;"
+    close $file
+
+    set image [file join $folder trim_tester.vvp]
+    exec iverilog -g2012 -I $folder -o $image \
+        [file join $root model refbuf_model.sv] [file join $root benches trim_tester.sv]
+    return $image
+}
+
+# Read one code from the running tester bench
+proc yield::measure {code} {
+    variable channel
+
+    puts $channel $code
+    set text {}
+    while {[gets $channel line] >= 0} {
+        append text $line \n
+        if {[string match meter* $line] || [string match error* $line]} {
+            break
+        }
+    }
+    return [trim::parse_reading $text $code]
+}
+
+# Trim one part and return its result
+proc yield::trim_part {image} {
+    variable channel
+
+    set channel [open |[list vvp -n $image 2>@1] r+]
+    chan configure $channel -buffering line
+    set failed [catch {trim::search [namespace current]::measure} result]
+
+    chan close $channel write
+    while {[gets $channel line] >= 0} {}
+    catch {close $channel}
+    set channel {}
+
+    if {$failed} {
+        return [dict create failed $result]
+    }
+    return $result
+}
+
+# Write the record and the table of parts
+proc yield::record {path table run rows mean sigma samples} {
+    variable parts
+
+    set passed 0
+    set failing {}
+    set worst 0.0
+    foreach row $rows {
+        lassign $row seed offset code residual within message
+        incr passed $within
+        if {!$within} {
+            lappend failing $row
+        } elseif {abs($residual) > $worst} {
+            set worst [expr {abs($residual)}]
+        }
+    }
+
+    set file [open $table w]
+    puts $file "seed,offset_mv,code,residual_mv,within"
+    foreach row $rows {
+        lassign $row seed offset code residual within
+        puts $file [format "%d,%.4f,%s,%s,%d" $seed $offset $code $residual $within]
+    }
+    close $file
+
+    set share [expr {double($passed) / $parts}]
+    set lines [list \
+        "Trim yield on the model" \
+        "=======================" \
+        "" \
+        ".. Generated by tcl/trim_yield.tcl (make trim-yield). Do not edit." \
+        "" \
+        "The production trim search (tcl/trim.tcl) was run on the real-number model of refbuf_amp" \
+        "for $parts parts. Each part has its own input offset, drawn with a fixed seed (the part's" \
+        "number) from a normal distribution with the mean and standard deviation of the offset" \
+        "bench's $samples mismatch samples at ss_cold (1.62 V, -20 C, extracted first stage and" \
+        "compensation). The model's other parameters come from the model bench at ss_cold, so the" \
+        "trim weights are those of that corner without mismatch. Each reading is the model's" \
+        "vout - vref in unity gain at vref 0.9 V after 500 ns, printed to 10 uV as a tester's meter." \
+        "" \
+        "=============================== ==================" \
+        "Item                            Value" \
+        "=============================== ==================" \
+        [format "%-31s %s" "Run" $run] \
+        [format "%-31s %.3f mV" "Offset mean" $mean] \
+        [format "%-31s %.3f mV" "Offset sigma" $sigma] \
+        [format "%-31s %d of %d" "Parts within 1 mV" $passed $parts] \
+        [format "%-31s %.3f" "Yield (share within 1 mV)" $share] \
+        [format "%-31s %.3f mV" "Worst residual of those within" $worst] \
+        "=============================== ==================" \
+        "" \
+        "Failing seeds" \
+        "-------------" \
+        ""]
+    if {[llength $failing] == 0} {
+        lappend lines "No part failed." ""
+    } else {
+        lappend lines "==== ========== ===== =========== ==========================================" \
+            "Seed Offset, mV Code  Residual mV Reason" \
+            "==== ========== ===== =========== =========================================="
+        foreach row $failing {
+            lassign $row seed offset code residual within message
+            if {$message eq ""} {
+                set message "residual outside 1 mV"
+            }
+            lappend lines [format "%-4d %-10.3f %-5s %-11s %s" $seed $offset $code $residual $message]
+        }
+        lappend lines "==== ========== ===== =========== ==========================================" ""
+    }
+    lappend lines "Every part's offset, code and residual are in trim_yield.csv beside this record."
+
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+    return [list $passed $share]
+}
+
+proc yield::main {folder path table} {
+    variable parts
+    variable root
+
+    set offsets [offsets [file join $folder offset]]
+    lassign [statistics $offsets] mean sigma
+    note [format "offset mean %.3f mV, sigma %.3f mV from %d samples" $mean $sigma [llength $offsets]]
+
+    lassign [parameters [file join $folder model]] source parameters
+    note "model parameters from $source"
+
+    set work [file join $folder parts]
+    file mkdir $work
+
+    set rows {}
+    for {set seed 1} {$seed <= $parts} {incr seed} {
+        set offset [draw $seed $mean $sigma]
+        set image [build $work $parameters $offset]
+        set result [trim_part $image]
+        if {[dict exists $result failed]} {
+            lappend rows [list $seed $offset - - 0 [dict get $result failed]]
+            note [format "part %d: offset %.3f mV, search failed: %s" $seed $offset \
+                [dict get $result failed]]
+            continue
+        }
+        set code [dict get $result code]
+        set residual [format %.3f [dict get $result residual_mv]]
+        lappend rows [list $seed $offset $code $residual [dict get $result within] ""]
+        note [format "part %d: offset %.3f mV, code %d, residual %s mV" $seed $offset $code $residual]
+    }
+
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with local changes"
+    }
+    set run "make trim-yield at $commit"
+    lassign [record $path $table $run $rows $mean $sigma [llength $offsets]] passed share
+    note "$passed of $parts parts within 1 mV (yield $share), written to $path"
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: trim_yield.tcl RUN_FOLDER RECORD.rst TABLE.csv"
+    exit 2
+}
+if {[catch {yield::main {*}$argv} message]} {
+    puts stderr "trim-yield failed: $message"
+    exit 1
+}
