@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 export PDK_ROOT
 
-.PHONY: all typical check test signoff oppoint trimdac crossings layout layout-png clean
+.PHONY: all typical check test signoff oppoint trimdac trimdec crossings layout layout-png clean
 
 all: typical
 
@@ -36,10 +36,16 @@ crossings: layout
 trimdac:
 	tclsh spice/make_trimdac.tcl
 
+# synthesise the trim decoder and write its gate netlist again
+trimdec:
+	tclsh spice/make_trimdec.tcl
+
 test: | build
 	tclsh tests/test_trim.tcl
 	tclsh spice/make_trimdac.tcl build/refbuf_trimdac.spice
 	cmp spice/refbuf_trimdac.spice build/refbuf_trimdac.spice && echo "refbuf_trimdac.spice matches its script"
+	tclsh spice/make_trimdec.tcl build/refbuf_trimdec.spice
+	cmp spice/refbuf_trimdec.spice build/refbuf_trimdec.spice && echo "refbuf_trimdec.spice matches its script"
 
 # draw every layout script into its GDS
 layout: $(LAYOUTS)
