@@ -11,8 +11,9 @@ set ports {vdd vss trim5 trim4 trim3 trim2 trim1 trim0 trim_sign trim_mag4 trim_
 set supplies {VGND vss VNB vss VPB vdd VPWR vdd}
 
 # Synthesise to kit cells
-# The lpflow cells need supplies that the macro does not have, and the probe cells are for test
-# only. trim_sign equals trim[5], so a buffer is inserted to give that output a driver of its own.
+# The lpflow cells are for isolation, level shifting and keep-alive supplies, which the macro does
+# not have, and the probe cells are for test only, so neither is mapped. trim_sign equals trim[5],
+# and a subcircuit cannot join two ports without a device, so that output gets a buffer.
 puts "synthesising $source at $corner"
 set steps [join [list \
     "read_liberty -lib $liberty" \
