@@ -1,0 +1,8 @@
+* refbuf macro
+
+.subckt refbuf vdd vss ibias vref vsense vout pd trim5 trim4 trim3 trim2 trim1 trim0
+xdec vdd vss trim5 trim4 trim3 trim2 trim1 trim0 trim_sign trim_mag4 trim_mag3 trim_mag2
++ trim_mag1 trim_mag0 refbuf_trimdec
+xamp vdd vss ibias vref vsense vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1
++ trim_mag0 refbuf_amp
+.ends refbuf
