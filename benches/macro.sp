@@ -1,5 +1,6 @@
 refbuf whole macro
 .include spice/refbuf_amp.spice
+.include spice/refbuf.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .include benches/fixture/supply.spice
@@ -8,21 +9,21 @@ refbuf whole macro
 Vref vsrc 0 pwl(0 0.8 3u 0.8 3.002u 0.9 5u 0.9 5.002u 1.0)
 Rref vsrc vref 5k
 
-* pd released at 1 us, then codes +31 at 7 us and -31 at 9 us, 1 ns edges
+* pd released at 1 us, then codes +31 (011111) at 7 us and -31 (100001) at 9 us, 1 ns edges
 Vpd pd_n 0 pwl(0 0 1u 0 1.001u {vdd})
-Vsign sign_n 0 pwl(0 {vdd} 9u {vdd} 9.001u 0)
-Vmag mag_n 0 pwl(0 {vdd} 7u {vdd} 7.001u 0)
+Vmsb msb_n 0 pwl(0 {vdd} 9u {vdd} 9.001u 0)
+Vmid mid_n 0 pwl(0 {vdd} 7u {vdd} 7.001u 0 9u 0 9.001u {vdd})
+Vlsb lsb_n 0 pwl(0 {vdd} 7u {vdd} 7.001u 0)
 Xpd pd_n 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-Xsign sign_n 0 0 vdd vdd trim_sign sky130_fd_sc_hd__inv_1
-Xmag4 mag_n 0 0 vdd vdd trim_mag4 sky130_fd_sc_hd__inv_1
-Xmag3 mag_n 0 0 vdd vdd trim_mag3 sky130_fd_sc_hd__inv_1
-Xmag2 mag_n 0 0 vdd vdd trim_mag2 sky130_fd_sc_hd__inv_1
-Xmag1 mag_n 0 0 vdd vdd trim_mag1 sky130_fd_sc_hd__inv_1
-Xmag0 mag_n 0 0 vdd vdd trim_mag0 sky130_fd_sc_hd__inv_1
+Xtrim5 msb_n 0 0 vdd vdd trim5 sky130_fd_sc_hd__inv_1
+Xtrim4 mid_n 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
+Xtrim3 mid_n 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
+Xtrim2 mid_n 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
+Xtrim1 mid_n 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
+Xtrim0 lsb_n 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
 
 * unity gain, sensed at the line
-Xamp vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ refbuf_amp
+Xmacro vdd 0 ibias vref vout vout pd trim5 trim4 trim3 trim2 trim1 trim0 refbuf
 Cline vout 0 2p
 
 * line discharged while powered down
