@@ -208,3 +208,18 @@ the 2 mV row. How much of that comes from the bin and how much from the extracte
 not separated, and the mirror is left as drawn. refbuf_comp keeps every finger at 7 um or more for
 this reason.
 
+
+Decoder outputs seen as undriven
+--------------------------------
+
+The first synthesis steps of refbuf_trimdec mapped it with ABC and then ran ``check -assert``,
+which failed with every output used but not driven (Yosys run of those steps). Yosys had not read
+the kit's Liberty as a cell library, so it knew the mapped cells only as empty boxes without port
+directions. spice/make_trimdec.tcl now reads the Liberty with ``read_liberty -lib`` before the RTL.
+
+Sign output without a driver
+----------------------------
+
+trim_sign is trim[5] itself, so the first mapping left it as an assignment with no cell. A SPICE
+subcircuit cannot join two of its ports without a device, so the netlist writer had nothing to
+write for that output. The script now inserts a sky130_fd_sc_hd__buf_1 there with ``insbuf``.
