@@ -11,7 +11,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 export PDK_ROOT
 
-.PHONY: all typical check test signoff oppoint trimdac trimdec crossings layout layout-png clean
+.PHONY: all typical check test signoff oppoint trimdac trimdec crossings layout layout-png logic trim-yield \
+	datasheet-data datasheet clean
 
 all: typical
 
@@ -65,6 +66,32 @@ doc/refbuf_stage1.png: build/gds/refbuf_stage1.gds layout/layout_png.py
 
 doc/refbuf_comp.png: build/gds/refbuf_comp.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $< $@ 600
+
+# run the decoder and model testbench in Icarus
+logic: | build
+	tclsh benches/logic.tcl
+
+# trim the model over 200 seeded offsets drawn from the measured spread at ss_cold
+trim-yield: layout
+	rm -rf build/trim_yield
+	signoff sim $(CONFIG) offset --corner ss_cold --samples 40 -j 2 --out build/trim_yield/offset
+	signoff sim $(CONFIG) model --corner ss_cold -j 1 --out build/trim_yield/model
+	tclsh tcl/trim_yield.tcl build/trim_yield doc/trim_yield.rst doc/trim_yield.csv
+
+# curves and extra figures for the datasheet, every sign-off corner at vref 0.9 V
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,fs_hot
+datasheet-data: layout
+	signoff sim $(CONFIG) openloop psrr noise --corner $(DATASHEET_CORNERS) --at vref=0.9 -j 3 \
+	  --out build/datasheet/ac
+	signoff sim $(CONFIG) settle trim_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/tran
+
+# draw the datasheet's curves and tables from the last sign-off run and the curve runs
+build/venv/bin/python: | build
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+datasheet: build/venv/bin/python
+	build/venv/bin/python doc/make_datasheet.py build/signoff/mau_refbuffer build/datasheet doc
 
 signoff: layout
 	@for config in $(CONFIGS); do \
