@@ -1,0 +1,171 @@
+mau-refbuffer datasheet
+=======================
+
+mau-refbuffer (cell refbuf) is a trimmed reference buffer for the column line of a CMOS image
+sensor, a hard macro on SKY130. It copies a reference between 0.8 and 1.0 V onto a 2 pF line and
+settles to 0.1% within 250 ns. You set its offset once in production with a 6-bit code on its
+trim pins, and it works from 1.62 to 1.98 V and from -20 to 85 C.
+
+The amplifier is a two-stage Miller amplifier in unity gain. The zero-nulling resistor in series
+with the Miller capacitor is a pfet_01v8_lvt in deep triode. Its gate is driven from a replica of
+the second stage and of the nulling device itself, so that its resistance tracks 1/gm of the
+second stage over process and temperature and the compensation zero stays above the crossing.
+
+Block diagram
+-------------
+
+::
+
+   trim[5:0] ──► refbuf_trimdec ──► trim_sign, trim_mag[4:0] ──► refbuf_trimdac
+                                                                   │ mir   │ out1
+   vref ──► M2 ┐ refbuf_stage1 ────────────────────────────────────┴───────┤
+   vsense ─► M1 ┘                                    out1 ──► M6 ──┬── vout ──► line
+                                                      │       M7 ──┘    │
+                                                      └─ Mz ── Cc ──────┘  refbuf_comp
+                                                         ▲ vrg (replica and servo)
+   ibias 10 uA ──► refbuf_bias ──► nbias, ncas
+   pd ──► refbuf_bias, refbuf_stage2, refbuf_comp
+
+refbuf holds refbuf_amp (the five analog blocks) and refbuf_trimdec, a combinational decoder
+built from the PDK's sky130_fd_sc_hd standard cells. The first stage (refbuf_stage1) and the
+nulling device with its replica and Miller capacitor (refbuf_comp) are drawn, and the figures
+below come from their extracted layouts.
+
+Pins
+----
+
+========== ========= ==========================================================================
+Pin        Direction Function
+========== ========= ==========================================================================
+vdd, vss   supply    1.62 to 1.98 V, shared by the analog blocks and the decoder
+ibias      input     10 uA bias current into the macro, needed whenever pd is low
+vref       input     reference, 0.8 to 1.0 V
+vsense     input     feedback input, tied to the line at its far end
+vout       output    line driver, 2 pF
+pd         input     power-down, active high
+trim[5:0]  input     static trim code, two's complement, trim5 is the sign bit
+========== ========= ==========================================================================
+
+Operating conditions
+--------------------
+
+========================== =============== =============================================
+Parameter                  Range           Note
+========================== =============== =============================================
+Supply vdd                 1.62 to 1.98 V
+Temperature                -20 to 85 C
+Bias current ibias         10 uA           sourced into ibias, present whenever pd is low
+Reference vref             0.8 to 1.0 V    characterised through a 5 kohm source
+Line load                  2 pF
+Trim code                  -31 to +31      -32 acts as -31
+========================== =============== =============================================
+
+Electrical characteristics
+--------------------------
+
+.. include:: electrical.rst
+
+The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
+the reference source's own noise left out. The macro has no clocked circuit, so the estimate
+needs no periodic noise analysis, but it is still a small-signal result at one operating point.
+
+Typical curves
+--------------
+
+.. image:: datasheet_openloop.png
+
+Open-loop gain and phase at tt with the loop broken at vsense (openloop bench, ``make
+datasheet-data``). The loop rests on a shelf above the crossing because the nulling zero sits
+near twice the unity-gain frequency.
+
+.. image:: datasheet_settle.png
+
+Settling of both edges at tt and at the slowest of the six sign-off corners (settle bench). The
+dashed lines are the 0.2 mV band of 0.1% of the step.
+
+Trim
+----
+
+The code on trim[5:0] is two's complement. refbuf_trimdec turns it into a sign and a five-bit
+magnitude, and the trim DAC sinks the magnitude in units of about 1/144 of the tail current from
+out1 (a positive code) or from the mirror node (a negative code). Offset is vout - vref, and a
+positive code raises vout. Code -32 has no magnitude of 32 in the DAC and acts as -31.
+
+.. image:: datasheet_trim.png
+
+Offset against code at the six sign-off corners without mismatch (trim_curve bench). The step is
+about 0.68 mV at tt, and the range stays above the specification's 15 mV at every corner
+because the DAC unit is mirrored from the same bias as the tail.
+
+.. image:: datasheet_offset.png
+
+Offset before and after the production trim search, over 200 parts on the real-number model at
+ss_cold (the record of ``make trim-yield``, trim_yield.rst). The parts' offsets are drawn from the
+spread that the offset bench measured over 40 mismatch samples on the transistors.
+
+Power-down
+----------
+
+Take pd high to power the macro down. The bias lines are clamped to vss, ibias is shunted to vss
+so that the pin stays defined while your current source still drives it, out1 and the replica
+gate are pulled to vdd, and vout is left at high impedance. The line then keeps its charge until
+something else drives it. The decoder stays powered, so the code on trim[5:0] needs no rewrite
+after a power-down.
+
+After pd falls, the bias, the replica servo and then the loop start up. The wake time in the
+table is from the pd edge to the line within 0.1% of its final value, with the line starting at
+0 V, which is the longest case.
+
+Application notes
+-----------------
+
+Force and sense
+   Route vout to the line and tie vsense to the far end of the line. The loop then holds the far
+   end at vref, and the drop along the line is inside the loop. Keep the vsense wire away from
+   the line's switching column circuits, because any charge coupled into it appears on the line.
+
+Bias current
+   ibias must be present whenever pd is low. Without it out1 has no DC path, and the line state
+   is undefined. Bring ibias up before you release pd, and keep it up until pd is high.
+
+Trim on the tester
+   The trim procedure (tcl/trim.tcl) is a successive approximation over the magnitude bits with
+   the sign taken from the offset at code 0. Each step writes a code, waits for the line to
+   settle and reads vout - vref with a meter. The search takes six readings. To run it:
+
+   1. Power the macro at 1.62 V and the cold test temperature, with ibias on, pd low and a 2 pF
+      (or larger) load on the line.
+   2. Drive vref to 0.9 V and read vout - vref at code 0. Each reading must be a line of the form
+      ``meter code=C vdiff=V`` with V in volts. A missing, repeated or garbled reading stops the
+      search with an error, so a tester fault is never taken as a code.
+   3. Let the procedure choose each next code. Wait at least 1 us after each code change before
+      the reading.
+   4. Program the returned code into the fuses or the register that holds trim[5:0]. The
+      procedure also returns the residual at that code and whether it is within 1 mV.
+
+   If the offset moves against the code by more than 0.3 mV, the procedure stops with a polarity
+   error, which points at a swapped sign bit in the test program.
+
+Model
+-----
+
+model/refbuf_model.sv is a real-number SystemVerilog model of refbuf_amp for system
+simulation. Its pins are refbuf_amp's, with vref, vsense and vout as reals and pd, trim_sign and
+trim_mag[4:0] as logic, so you drive it through refbuf_trimdec as on silicon. It holds the DC
+gain, the two poles and the zero of the Miller loop with the pole of Rz and the first-stage
+node and the mirror's pole-zero pair, the slew limits in both directions, the offset against
+code with its bit weights, and power-down with its wake. It runs in Icarus with a fixed step.
+An unknown or floating logic input makes vout a NaN until the input is known.
+
+The model's parameters come from transistor runs at each corner (the model bench), and its
+unity-gain frequency agrees with the transistors' as given in the table's model row.
+
+Layout
+------
+
+.. image:: refbuf_stage1.png
+
+.. image:: refbuf_comp.png
+
+refbuf_stage1 holds the pair and the mirror as ABBA rows with dummies at each end.
+refbuf_comp holds the nulling device, its replica and servo, and the four Miller capacitor plates.
