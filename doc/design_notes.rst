@@ -223,3 +223,29 @@ Sign output without a driver
 trim_sign is trim[5] itself, so the first mapping left it as an assignment with no cell. A SPICE
 subcircuit cannot join two of its ports without a device, so the netlist writer had nothing to
 write for that output. The script now inserts a sky130_fd_sc_hd__buf_1 there with ``insbuf``.
+
+Unknown inputs seen on known codes in the model
+-----------------------------------------------
+
+The first model marked its output unknown with ``$isunknown`` on its logic inputs. In Icarus 13
+that call returned true for the known magnitude 5'd16, so the model's line went to NaN at code
++16 and stayed there. The model now tests the reduction XOR of its inputs against 1'bx. The same
+NaN, fed back through vsense in unity gain, also kept the model unknown after its inputs became
+known. A step whose input is not a number now updates no state, so the loop recovers one step
+later (logic bench, power-up from unknown and floating inputs).
+
+Sign bit lost in the trim curve
+-------------------------------
+
+The first trim_curve deck set the sign from ``let negative = code < 0`` and passed it with
+``alterparam sign_bit=$&negative``. ngspice expanded the comparison to nothing, so every negative
+code ran with the sign bit low and the curve rose on both sides of zero (tt). The sign is now
+computed arithmetically from the code and its magnitude.
+
+Noise figures that meas could not read
+--------------------------------------
+
+The first noise deck used ``meas`` on the noise spectrum, which ngspice does not allow, and had no
+AC value on the reference source, so the noise analysis did not run (tt). The reference source
+now has an AC value, the spot densities come from one-frequency noise runs, and the total is read
+from the integrated plot of a decade sweep.
