@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 export PDK_ROOT
 
-.PHONY: all typical check test signoff oppoint trimdac crossings layout layout-png clean
+.PHONY: all typical check test signoff oppoint trimdac crossings layout layout-png flow clean
 
 all: typical
 
@@ -59,6 +59,10 @@ doc/refbuf_stage1.png: build/gds/refbuf_stage1.gds layout/layout_png.py
 
 doc/refbuf_comp.png: build/gds/refbuf_comp.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $< $@ 600
+
+# place and route the trim decoder and print its slack and violations
+flow: | build
+	bash flow/run.sh build/flow
 
 signoff: layout
 	@for config in $(CONFIGS); do \

@@ -208,3 +208,23 @@ the 2 mV row. How much of that comes from the bin and how much from the extracte
 not separated, and the mirror is left as drawn. refbuf_comp keeps every finger at 7 um or more for
 this reason.
 
+Empty delay target for ABC
+--------------------------
+
+The first SDC of refbuf_trimdec gave its period through a Tcl variable (``-period $period``). ORFS
+does not evaluate the SDC for synthesis. It copies the word after ``-period`` into the delay
+target that it hands to ABC, and the shell then expanded ``$period`` to nothing. ABC mapped with
+no target and no error (the first run of the stock flow on flow/config.mk, whose log has no
+"Setting clock period" line). The SDC now states the period as a number. ORFS would hand that
+number to ABC in ps although the sky130hd SDC is in ns, a target a thousand times too tight, so
+flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 4000, the decoder's 4 ns. The synthesised netlist
+kept the same cells, and the routed figures stayed at 1.7085 ns of setup slack and 0.5245 ns of
+hold slack.
+
+Flow output spread over build/
+------------------------------
+
+The first flow script accepted build/ itself as its run folder, so ORFS wrote its logs, objects,
+reports and results folders straight into build/, and the next run would have cleared them there.
+The script now takes a folder below build/ or one outside the project, and refuses ORFS's own
+tree.
