@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,
 export PDK_ROOT
 
 .PHONY: all typical check test signoff oppoint trimdac trimdec crossings layout layout-png logic trim-yield \
-	datasheet-data datasheet clean
+	datasheet-data datasheet flow clean
 
 all: typical
 
@@ -92,6 +92,10 @@ build/venv/bin/python: | build
 
 datasheet: build/venv/bin/python
 	build/venv/bin/python doc/make_datasheet.py build/signoff/mau_refbuffer build/datasheet doc
+
+# place and route the trim decoder and print its slack and violations
+flow: | build
+	bash flow/run.sh build/flow
 
 signoff: layout
 	@for config in $(CONFIGS); do \
