@@ -38,39 +38,5 @@ for stage in synth floorplan place cts route finish; do
     fi
 done
 
-reports=$out/reports/sky130hd/refbuf_trimdec/base
-logs=$out/logs/sky130hd/refbuf_trimdec/base
-
-# Take the worst slack over both corners
-corners=$reports/6_corner_slack.rpt
-[ -f "$corners" ] || fail "no $corners"
-sed 's/^/flow: /' "$corners" >&2
-worst() {
-    awk -v check="$1" '
-        $2 == check && $3 ~ /^-?[0-9.]+$/ { seen[$1] = 1; if (!found || $3 < low) low = $3; found = 1 }
-        END { if (seen["slow"] && seen["fast"]) print low; else exit 1 }' "$corners"
-}
-setup=$(worst setup) || fail "no setup slack at both corners in $corners"
-hold=$(worst hold) || fail "no hold slack at both corners in $corners"
-
-# Count routing and antenna violations
-route=$logs/5_2_route.json
-[ -f "$route" ] || fail "no $route"
-metric() {
-    awk -v key="\"$1\"" '
-        $1 == key":" {
-            value = $2
-            sub(/,$/, "", value)
-            if (value !~ /^[0-9]+$/) bad = 1
-            else if (!found || value + 0 > high) high = value + 0
-            found = 1
-        }
-        END { if (found && !bad) print high; else exit 1 }' "$route"
-}
-drc=$(metric detailedroute__route__drc_errors) || fail "no routing violation count in $route"
-antenna=$(metric detailedroute__antenna__violating__nets) || fail "no antenna count in $route"
-note "routing violations $drc, nets breaking the antenna rule $antenna"
-
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "route_violations = $((drc + antenna))"
+# Read the figures from the reports
+exec bash "$root/flow/read_reports.sh" "$out"
