@@ -77,13 +77,12 @@ module refbuf_model #(
     end
 
     // offset against code: sign chooses the unit, magnitude counts weighted units
-    always @* begin
-        // Icarus 13 reads $isunknown as true on some known vectors (5'd16), so test the reduction
-        unknown = (^{pd, trim_sign, trim_mag} === 1'bx);
-        units = WEIGHT0 * trim_mag[0] + WEIGHT1 * trim_mag[1] + WEIGHT2 * trim_mag[2]
-              + WEIGHT3 * trim_mag[3] + WEIGHT4 * trim_mag[4];
-        offset = VOS + (trim_sign ? -TRIM_LOWER * units : TRIM_RAISE * units);
-    end
+    // Continuous assignments read pins held from time 0, which an always @* never saw change.
+    // Icarus 13 reads $isunknown as true on some known vectors (5'd16), so test the reduction
+    assign unknown = (^{pd, trim_sign, trim_mag} === 1'bx);
+    assign units = WEIGHT0 * trim_mag[0] + WEIGHT1 * trim_mag[1] + WEIGHT2 * trim_mag[2]
+                 + WEIGHT3 * trim_mag[3] + WEIGHT4 * trim_mag[4];
+    assign offset = VOS + (trim_sign ? -TRIM_LOWER * units : TRIM_RAISE * units);
 
     // one Euler step of the node equations
     task automatic step_states;
