@@ -208,3 +208,41 @@ the 2 mV row. How much of that comes from the bin and how much from the extracte
 not separated, and the mirror is left as drawn. refbuf_comp keeps every finger at 7 um or more for
 this reason.
 
+
+Model offset lost with pins held from time 0
+--------------------------------------------
+
+A first testbench of refbuf_model held the trim pins at code 0 from time 0 and closed the loop
+at vref 0.9 V. The output settled within 40 nV of 0.9 V, where VOS of -0.15 mV should have put
+it at 0.89985 V (scratch Icarus run with the tt parameters). The offset was computed in an
+``always @*`` block, which runs only when one of its inputs changes, so pins that never change
+left the offset at zero. The offset, the unit count and the unknown-pin test are now continuous
+assignments, which Icarus evaluates at time 0.
+
+Model gain read before the bias had woken
+-----------------------------------------
+
+The model bench first let the model settle for 0.5 us before it correlated the sine, and the two
+halves of its window read loop gains of 0.998485 and 0.998562 at 17.5 MHz (tt, the bench stops
+when they differ by more than 1e-6). The model's bias rises with TAU_WAKE (60 ns) after power-up,
+and its transconductances follow the bias, so the gain was still moving by 1e-4. The bench now
+waits 1.2 us, 20 time constants, after which the halves agree within 1e-9.
+
+Trim codes read before they had settled
+---------------------------------------
+
+With 100 ns at each code the model's output still moved by 2e-4 mV in the last quarter of the
+dwell at code -30 (tt), against the bench's limit of 1e-4 mV. The dwell is now 150 ns, where the
+largest movement over the 63 codes is 4e-6 mV.
+
+Mirror doublet matched in phase
+-------------------------------
+
+The pair's current into a held out1 (vsense driven) lags further than a doublet of the same
+magnitude. At tt and 20 MHz it is 0.985 of its DC value at -10.4 deg, which a doublet matches in
+phase with FM near 55 MHz and in magnitude with FM near 99 MHz. A scratch evaluation of the
+model's node equations with the bench's other parameters (not the Icarus bench) gave a model UGB
+1.7 to 3.3% below the transistors' with FM taken from the phase, at the six sign-off corners, and
+within 0.35% with FM taken from the magnitude. Only the magnitude sets the UGB, so the bench
+matches the doublet's magnitude at 20 MHz. The model's phase margin is then about 4 deg higher
+than the transistors' (86.9 against 82.8 deg at tt).
