@@ -546,7 +546,7 @@ proc bench::model_codes {params} {
 
     compile model_trim $params
     set offsets {}
-    foreach line [simulate model_trim +settle=$settle +dwell=$dwell +vref=$vref] {
+    foreach line [simulate model_trim +settle=$settle +dwell=$dwell +tolerance_mv=$drift_limit_mv +vref=$vref] {
         if {[regexp {^code (-?\d+) offset_mv (\S+) drift_mv (\S+)$} $line -> code offset drift]} {
             set offset [number $offset "model_trim offset at code $code"]
             set drift [number $drift "model_trim drift at code $code"]
@@ -598,7 +598,8 @@ proc bench::main {} {
         puts "param_$text"
     }
     write model_params.txt $lines
-    note "wrote [file join [pwd] model_params.txt]; TAU_WAKE and STEP keep the model's defaults"
+    note "wrote [file join [pwd] model_params.txt]"
+    note "TAU_WAKE and STEP keep the model's defaults"
 
     # model runs
     set model_hz [model_ugb $params $transistor_hz]

@@ -9,7 +9,7 @@
 
 module model_gain_bench;
     localparam real PI = 3.141592653589793;
-    localparam real AMPLITUDE = 1e-3;
+    localparam real AMPLITUDE = 1e-3;  // sine in series with vsense (V)
 
     real vref;
     real vsense;
@@ -74,8 +74,9 @@ module model_gain_bench;
         // Sample halfway between model steps, so that no read meets the write of the same step
         #(model.STEP / 2);
 
-        // The ratio of the two node voltages is the open-loop gain whatever closes the
-        // loop, so the loop is closed in full with the sine in series and settles in ns.
+        // The ratio of the two node voltages is the open-loop gain whatever closes the loop,
+        // so the loop is closed in full with the sine in series, which settles far sooner
+        // than a loop closed only at DC.
         for (step = 0; step < start + 2 * window; step++) begin
             index = step % period;
             if (step >= start) begin

@@ -21,18 +21,22 @@ module model_trim_bench;
     always @(vout) vsense = vout;
 
     int code;
+    int quarters;
     real settle;
     real dwell;
+    real tolerance_mv;
     real early;
+    real drift_mv;
 
     initial begin
-        // Read the start-up time, the time at each code and the reference
+        // Read the start-up time, the least time at each code, the settling tolerance and the reference
         if (!$value$plusargs("settle=%f", settle) || !$value$plusargs("dwell=%f", dwell)
+                || !$value$plusargs("tolerance_mv=%f", tolerance_mv)
                 || !$value$plusargs("vref=%f", vref) || dwell <= 0.0) begin
-            $display("error: give +settle=SECONDS +dwell=SECONDS +vref=VOLTS");
+            $display("error: give +settle=SECONDS +dwell=SECONDS +tolerance_mv=MV +vref=VOLTS");
             $finish;
         end
-        $display("model_trim: codes -31 to 31, %.3g s each", dwell);
+        $display("model_trim: codes -31 to 31, %.3g s or more each", dwell);
 
         vsense = vref;
         pd = 1'b0;
@@ -40,15 +44,20 @@ module model_trim_bench;
         trim_mag = 5'd31;
         #(settle);
 
-        // Step through every code, and read the offset late in the dwell and at its end
+        // Step through every code, and hold each one until the output moves by less than the
+        // tolerance in a quarter of the dwell. A large step between codes takes longer.
         for (code = -31; code <= 31; code++) begin
             trim_sign = code < 0;
             trim_mag = code < 0 ? -code : code;
             #(dwell * 0.75);
-            early = vout - vref;
-            #(dwell * 0.25);
-            $display("code %0d offset_mv %.9f drift_mv %.3e", code, (vout - vref) * 1e3,
-                     (vout - vref - early) * 1e3);
+            quarters = 0;
+            do begin
+                early = vout - vref;
+                #(dwell * 0.25);
+                drift_mv = (vout - vref - early) * 1e3;
+                quarters++;
+            end while ((drift_mv > tolerance_mv || drift_mv < -tolerance_mv) && quarters < 40);
+            $display("code %0d offset_mv %.9f drift_mv %.3e", code, (vout - vref) * 1e3, drift_mv);
         end
         $finish;
     end

@@ -235,6 +235,13 @@ With 100 ns at each code the model's output still moved by 2e-4 mV in the last q
 dwell at code -30 (tt), against the bench's limit of 1e-4 mV. The dwell is now 150 ns, where the
 largest movement over the 63 codes is 4e-6 mV.
 
+The planted fault dac_bit4_half then stopped the bench instead of failing its row. Its offset
+jumps by about 4 mV from code 15 to code 16, and after 150 ns the output still moved by
+1.03e-4 mV at ss_cold (``signoff run -j 2 signoff/mau_refbuffer.toml --only faults``), so the
+faults check counted no catch. The model bench now holds each code in further quarters of the
+dwell until the output moves by less than 1e-4 mV, which a normal step meets in the first. With
+the fault the bench reads a smallest step of -4.09 mV at ss_cold and fails model_min_step.
+
 Mirror doublet matched in phase
 -------------------------------
 
