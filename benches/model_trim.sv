@@ -1,0 +1,64 @@
+// refbuf_model offset against trim code
+
+`timescale 1s / 1fs
+
+// parameter overrides of the model, given as -DMODEL_PARAMS=.VOS(-0.15e-3),.TRIM_RAISE(0.68e-3)
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS .STEP(5e-12)
+`endif
+
+module model_trim_bench;
+    real vref;
+    real vsense;
+    real vout;
+    logic pd;
+    logic trim_sign;
+    logic [4:0] trim_mag;
+
+    refbuf_model #(`MODEL_PARAMS) model (.vref, .vsense, .vout, .pd, .trim_sign, .trim_mag);
+
+    // unity gain, sensed at the output
+    always @(vout) vsense = vout;
+
+    int code;
+    int quarters;
+    real settle;
+    real dwell;
+    real tolerance_mv;
+    real early;
+    real drift_mv;
+
+    initial begin
+        // Read the start-up time, the least time at each code, the settling tolerance and the reference
+        if (!$value$plusargs("settle=%f", settle) || !$value$plusargs("dwell=%f", dwell)
+                || !$value$plusargs("tolerance_mv=%f", tolerance_mv)
+                || !$value$plusargs("vref=%f", vref) || dwell <= 0.0) begin
+            $display("error: give +settle=SECONDS +dwell=SECONDS +tolerance_mv=MV +vref=VOLTS");
+            $finish;
+        end
+        $display("model_trim: codes -31 to 31, %.3g s or more each", dwell);
+
+        vsense = vref;
+        pd = 1'b0;
+        trim_sign = 1'b1;
+        trim_mag = 5'd31;
+        #(settle);
+
+        // Step through every code, and hold each one until the output moves by less than the
+        // tolerance in a quarter of the dwell. A large step between codes takes longer.
+        for (code = -31; code <= 31; code++) begin
+            trim_sign = code < 0;
+            trim_mag = code < 0 ? -code : code;
+            #(dwell * 0.75);
+            quarters = 0;
+            do begin
+                early = vout - vref;
+                #(dwell * 0.25);
+                drift_mv = (vout - vref - early) * 1e3;
+                quarters++;
+            end while ((drift_mv > tolerance_mv || drift_mv < -tolerance_mv) && quarters < 40);
+            $display("code %0d offset_mv %.9f drift_mv %.3e", code, (vout - vref) * 1e3, drift_mv);
+        end
+        $finish;
+    end
+endmodule
