@@ -28,6 +28,13 @@ namespace eval bench {
     variable drift_limit_mv 1e-4
     variable runs 0
 
+    # wake from power-down with the line at 0 V, read as the macro bench reads it: pd released
+    # at 1 us, line within 0.1% of 0.8 V of its value at 2.95 us
+    variable wake_vref 0.8
+    variable wake_release 1e-6
+    variable wake_final 2.95e-6
+    variable wake_band 0.8e-3
+
     # parameters that the bench writes, in the model's order
     variable names {
         GM1 GO1 C1 FM ITAIL GM6 GO2 C2 ISINK CC RZ V1Q VOQ VDD VOUT_MIN VOUT_MAX
@@ -416,7 +423,7 @@ proc bench::derive {points held vdd} {
 }
 
 # Compile one model bench with the derived parameters
-proc bench::compile {bench params} {
+proc bench::compile {bench params {extra {}}} {
     variable root
     variable names
 
@@ -424,6 +431,7 @@ proc bench::compile {bench params} {
     foreach name $names {
         lappend overrides ".$name\([dict get $params $name]\)"
     }
+    lappend overrides {*}$extra
     set output [exec iverilog -g2012 -Wall -DMODEL_PARAMS=[join $overrides ,] -o $bench.vvp \
         [need [file join $root benches $bench.sv]] [need [file join $root model refbuf_model.sv]] 2>@1]
     if {$output ne {}} {
@@ -564,6 +572,85 @@ proc bench::model_codes {params} {
     return $offsets
 }
 
+# Read the transistors' wake from power-down, with the line starting at 0 V
+proc bench::transistor_wake {header netlist} {
+    variable root
+    variable wake_vref
+    variable wake_release
+    variable wake_final
+    variable wake_band
+
+    # code.spice holds pd low through its own inverter, so this deck drives the amplifier's pd
+    # from a second one on a net of its own
+    set lines [preamble "refbuf_amp wake from power-down" $header $netlist]
+    lappend lines ".include \"$root/benches/fixture/supply.spice\"" "" \
+        "Vref vrefsrc 0 $wake_vref" \
+        "Rref vrefsrc vref 5k" \
+        "Vwake wake_n 0 pwl(0 0 $wake_release 0 [expr {$wake_release + 1e-9}] \{vdd\})" \
+        "Xwake wake_n 0 0 vdd vdd pd_wake sky130_fd_sc_hd__inv_1" "" \
+        "Xamp vdd 0 ibias vref vout vout pd_wake trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 refbuf_amp" \
+        "Cline vout 0 2p" \
+        ".ic v(vout)=0" "" \
+        ".options reltol=1e-5 vntol=1e-8 abstol=1e-13" "" \
+        ".control" \
+        "save v(vout)" \
+        "tran 1n [expr {$wake_final + 50e-9}] 0 2n" \
+        "meas tran wake_settled find v(vout) at=$wake_final" \
+        "let wake_error = abs(v(vout) - wake_settled)" \
+        "meas tran wake_last when wake_error=$wake_band cross=last from=$wake_release to=$wake_final" \
+        "let transistor_wake_ns = (wake_last - $wake_release)*1e9" \
+        "print transistor_wake_ns" \
+        ".endc" ".end"
+
+    write wake.sp $lines
+    note "transistor wake from power-down at vref $wake_vref V"
+    return [value [spice wake.sp] transistor_wake_ns]
+}
+
+# Read the model's wake with one bias time constant
+proc bench::model_wake {params tau} {
+    variable wake_vref
+    variable wake_release
+    variable wake_final
+    variable wake_band
+
+    # A 20 ps step is enough for the large-signal start-up, and keeps the bisection short.
+    compile model_wake $params [list ".TAU_WAKE($tau)" ".VSTART(0.0)" ".STEP(20e-12)"]
+    foreach line [simulate model_wake +release=$wake_release +final=$wake_final \
+            +band=$wake_band +vref=$wake_vref] {
+        if {[regexp {^wake_ns (\S+) final_v (\S+)$} $line -> wake final]} {
+            if {abs([number $final "model_wake final line"] - $wake_vref) > 0.01} {
+                error "model_wake: line ends at $final V, not near $wake_vref V"
+            }
+            return [number $wake "model_wake wake"]
+        }
+    }
+    error "model_wake gave no reading"
+}
+
+# Find the bias time constant at which the model wakes as the transistors do
+# The model's wake grows with TAU_WAKE, so bisect on its logarithm between 1 ns and 1 us.
+proc bench::fit_wake {params target_ns} {
+    set low 1e-9
+    set high 1e-6
+    if {[model_wake $params $low] > $target_ns} {
+        note "the model wakes slower than the transistors even at TAU_WAKE = $low s"
+        return $low
+    }
+    if {[model_wake $params $high] < $target_ns} {
+        error "the model wakes faster than the transistors even at TAU_WAKE = $high s"
+    }
+    for {set round 0} {$round < 10} {incr round} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[model_wake $params $middle] < $target_ns} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [format %.4g [expr {sqrt($low * $high)}]]
+}
+
 proc bench::main {} {
     variable root
     variable names
@@ -585,6 +672,7 @@ proc bench::main {} {
     set points [operating_points $header $netlist {0 1 2 4 8 16 -16}]
     set held [held_runs $header $netlist [dict get $points 0 out1] [dict get $points 0 vout] $vdd]
     set open [open_loop $header $netlist]
+    set transistor_wake [transistor_wake $header $netlist]
     set transistor_hz [value $open open_ugb_hz]
     note [format "transistor open loop: %.3f dB, UGB %.4f MHz, %.2f deg" [value $open open_gain_db] \
         [expr {$transistor_hz / 1e6}] [value $open open_pm_deg]]
@@ -597,9 +685,16 @@ proc bench::main {} {
         lappend lines $text
         puts "param_$text"
     }
+
+    # The bias time constant is fitted to the wake. The other runs keep the default, which
+    # lets them start up in their settling time.
+    set tau [fit_wake $params $transistor_wake]
+    set model_wake [model_wake $params $tau]
+    lappend lines "TAU_WAKE = $tau"
+    puts "param_TAU_WAKE = $tau"
     write model_params.txt $lines
     note "wrote [file join [pwd] model_params.txt]"
-    note "TAU_WAKE and STEP keep the model's defaults"
+    note "STEP keeps the model's default"
 
     # model runs
     set model_hz [model_ugb $params $transistor_hz]
@@ -615,6 +710,8 @@ proc bench::main {} {
     puts [format "transistor_ugb_mhz = %.4f" [expr {$transistor_hz / 1e6}]]
     puts [format "trim_step_mv = %.5f" [expr {([dict get $offsets 31] - [dict get $offsets -31]) / 62}]]
     puts [format "min_step_mv = %.5f" [tcl::mathfunc::min {*}$steps]]
+    puts [format "wake_ns = %.1f" $model_wake]
+    puts [format "transistor_wake_ns = %.1f" $transistor_wake]
 }
 
 if {[catch {bench::main} message]} {

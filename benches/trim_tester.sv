@@ -4,8 +4,8 @@
 
 module trim_tester;
 
-    // wake, then settle per code to well under the meter's 10 uV
-    localparam real WAKE = 1e-6;
+    // wake over about 15 bias time constants, then settle per code to well under the meter's 10 uV
+    localparam real WAKE = 3e-6;
     localparam real SETTLE = 500e-9;
     localparam real VREF = 0.9;
 

@@ -39,6 +39,7 @@ module refbuf_model #(
 
     // power-down
     parameter real TAU_WAKE = 60e-9,  // bias rise after pd falls (s)
+    parameter real VSTART   = 0.9,    // line at time zero (V)
 
     parameter real STEP = 5e-12       // fixed time step (s)
 ) (
@@ -69,11 +70,11 @@ module refbuf_model #(
 
     initial begin
         v1   = VDD - V1Q;
-        v2   = 0.0;
+        v2   = VSTART - VOQ;
         vc   = v1 - v2;
         im   = 0.0;
         bias = 0.0;
-        vout = VOQ;
+        vout = VSTART;
     end
 
     // offset against code: sign chooses the unit, magnitude counts weighted units
