@@ -95,8 +95,9 @@ covers it. No limit of the specification was eased.
        sum from out1 and raises vout. The trim search stops with an error when a reading moves the
        wrong way.
      - Rows trim_sign_plus and trim_sign_minus (signed shift at +16 and -16 on refbuf_amp), rows
-       macro_trim_plus and macro_trim_minus, and the trim procedure's reversed-polarity test. The
-       same check through the decoder waits for refbuf_trimdec.
+       macro_trim_plus and macro_trim_minus (through refbuf_trimdec on refbuf), rows code_trim_plus
+       and code_trim_minus (signed shift at +16 and -16 through the decoder), and the trim
+       procedure's reversed-polarity test.
    * - 11
      - An error with a sign passes a row that has only a maximum. A buffer 8 mV low reports -8 mV
        and passes the function rows, and a model 25% slow passes the model_ugb row.
@@ -104,7 +105,7 @@ covers it. No limit of the specification was eased.
      - copy_error_mv is the largest magnitude of the three errors, and ugb_error_pct is a
        magnitude in percent of the transistor figure.
      - The planted fault negative_copy_error (the line about 19 mV low) must fail function_typical.
-       The model's row waits for the model.
+       The model bench prints ugb_error_pct as a magnitude (model_ugb row).
    * - 12
      - Mz must pass I_tail while Cc slews, which needs about 0.17 V of overdrive with k at 2 to 3.
        With vrg at 0.25 V or more at ss, -20 C the stack leaves Mz about 40 mV, so its square-law
@@ -149,8 +150,8 @@ covers it. No limit of the specification was eased.
      - serious
      - Benches on drawn blocks read node voltages and source currents. The model's parameters
        will come from AC node voltages and source currents on the assembled amplifier.
-     - The stage1_gm, comp_rz and servo benches, and the model_ugb row, which waits for the
-       model.
+     - The stage1_gm, comp_rz and servo benches, and the model_ugb row on the model bench, which
+       reads held-node currents on the assembled amplifier.
    * - 17
      - With the zero near the crossing the loop rests on a shelf of gain gm1 (k - 1)/gm6, and a
        model with two poles and the zero reads its UGB 12% high at ss, -20 C.
@@ -158,13 +159,14 @@ covers it. No limit of the specification was eased.
      - Finding 13 first, which brings the UGB at ss, -20 C from 32 to 18 MHz on the schematic.
        The model adds the pole of Rz with C1 and the mirror's pole-zero pair wherever they move
        its UGB by more than a few percent.
-     - The model_ugb row, which waits for the model.
+     - The model_ugb row at every corner.
    * - 18
      - A model that decodes trim[5:0] itself, driven by the decoder's sign and magnitude, reads
        code -1 as -31.
      - serious
      - The model has refbuf_amp's pins (sign and magnitude), and the decoder stays outside it.
-     - The logic bench over all 64 codes, which waits for the decoder.
+     - The logic bench over all 64 codes (logic_bench row) and the planted fault
+       minus32_as_plus31.
    * - 19
      - refbuf_comp's bottom-plate estimate Cbp is not one of the Cw\_ wire loads. Left in the
        schematic of a drawn block, LVS finds no such device in the layout.
