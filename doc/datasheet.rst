@@ -65,6 +65,10 @@ Electrical characteristics
 
 .. include:: electrical.rst
 
+Every binding row of the specification is met at every corner. The stretch DC gain of 70 dB is
+met at five of the six corners and missed at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C), where
+the gain is 67.7 dB at vref 1.0 V. The stretch offset sigma of 2 mV is met.
+
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate
 needs no periodic noise analysis, but it is still a small-signal result at one operating point.

@@ -34,8 +34,15 @@ ROWS = [
     ("power", "Quiescent power", "1.8 V, 27 C, bench current included", 3),
     ("pd_current", "Supply current in power-down", "bench current left out", 3),
     ("wake", "Wake time", "pd release to 0.1%, line from 0 V", 0),
-    ("model_ugb", "Model against transistors, UGB", "magnitude of the error", 1),
+    ("model_ugb", "Model against transistors, UGB", "magnitude of the error", 2),
+    ("model_min_step", "Model, smallest trim step", "codes -31 to 31", 2),
 ]
+
+# Every transistor row runs refbuf_amp with refbuf_stage1 and refbuf_comp extracted; these differ
+SOURCES = {
+    "model_ugb": "model, extracted core",
+    "model_min_step": "model, extracted core",
+}
 
 # extra figures from the curve runs: bench, figure, parameter, unit, worst, decimals
 EXTRAS = [
@@ -140,9 +147,10 @@ def electrical(run, curves, path, commit):
         "",
         f"Rows come from ``signoff run signoff/mau_refbuffer.toml`` at commit {commit}. Min and max",
         "cover the six sign-off corners and, where the row sets it, vref 0.8 and 1.0 V. Typ is the",
-        "tt value, or the mean of the tt values where the row sweeps vref. The source says whether",
-        "the figure comes from the extracted core (refbuf_stage1 and refbuf_comp drawn, the other",
-        "blocks from their schematics), from the schematic, or from the model.",
+        "tt value, or the mean of the tt values where the row sweeps vref. Extracted core means that",
+        "refbuf_stage1 and refbuf_comp were simulated from their extracted layouts (capacitance",
+        "only) and the other blocks from their schematics. The model rows compare the model with",
+        "those transistors.",
         "",
     ]
     header = ["Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Specification", "Source"]
@@ -154,8 +162,7 @@ def electrical(run, curves, path, commit):
         numbers = [entry[2] for entry in entries]
         typical = [entry[2] for entry in entries if entry[0] == "tt"]
         corners = sorted({entry[0] for entry in entries}, key=CORNERS.index)
-        netlists = sorted({entry[4] for entry in entries})
-        source = "model" if row.startswith("model") else " and ".join(netlists)
+        source = SOURCES.get(row, "extracted core")
         if corners == ["tt"] or corners == ["ss_cold"]:
             condition = f"{condition}, {corners[0]}"
         body.append([
@@ -174,7 +181,7 @@ def electrical(run, curves, path, commit):
         body.append([
             parameter, "vref 0.9 V, six corners",
             number(min(found), decimals), number(typical, decimals), number(max(found), decimals),
-            unit, "", "extracted, estimate" if bench == "noise" else "extracted",
+            unit, "", "extracted core, estimate" if bench == "noise" else "extracted core",
         ])
 
     widths = [max(len(str(line[index])) for line in body + [header]) for index in range(len(header))]
