@@ -14,6 +14,13 @@ DAC into the first-stage load trims the offset once in production. The first sta
 nulling device with its replica and Miller capacitor are drawn in Magic and simulated from their
 extraction.
 
+The top cell refbuf takes its trim code in two's complement on trim[5:0]. A combinational
+decoder, refbuf_trimdec, turns it into the DAC's sign and magnitude. It is synthesised to the
+kit's sky130_fd_sc_hd cells, simulated as those cells inside the macro, and placed and routed by
+the stock OpenROAD flow to check its timing. A real-number SystemVerilog model of the amplifier
+stands beside the transistors for system simulation and for the trim yield record.
+doc/datasheet.rst is the user's guide to the macro.
+
 ## Block diagram
 
 ```
@@ -22,7 +29,7 @@ extraction.
                          │     │       └── Mz (triode) ── Cc (MIM) ──┘   refbuf_comp
        refbuf_trimdac ───┴─────┘             ▲ vrg
          ▲ trim_sign, trim_mag[4:0]     MR1 ── r1 ── MR2A..E ── vss      (replica)
-                                        MR3 ── e ── sink, MF ── vrg       (servo)
+ trim[5:0] ──► refbuf_trimdec           MR3 ── e ── sink, MF ── vrg       (servo)
  ibias 10 uA ──► refbuf_bias ──► nbias, ncas to the tail M5, M7, the servo sinks and the DAC units
  pd ──► refbuf_bias (clamps nbias and ncas, shunts ibias), out1, vrg and e pulled to vdd
 ```
@@ -42,6 +49,9 @@ sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -2
 | refbuf_stage2 | spice/refbuf_stage2.spice | | M6 common source, cascoded sink, pd clamp of out1 |
 | refbuf_trimdac | spice/refbuf_trimdac.spice | | five binary-weighted bits of matched units, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
 | refbuf_amp | spice/refbuf_amp.spice | | the five blocks, wired |
+| refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (routed for timing only) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written by spice/make_trimdec.tcl |
+| refbuf | spice/refbuf.spice | | the macro: refbuf_amp and refbuf_trimdec |
+| refbuf_model | model/refbuf_model.sv | | real-number model of refbuf_amp, same pins, for Icarus |
 
 ![refbuf_stage1](doc/refbuf_stage1.png) ![refbuf_comp](doc/refbuf_comp.png)
 
@@ -52,24 +62,28 @@ refbuf_comp 5433 um2, most of it the four Cc plates.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, shared with the logic |
+| vdd, vss | supply | 1.62 to 1.98 V, shared with the decoder |
 | ibias | input | 10 uA bias current, which must be present whenever pd is low |
 | vref | input | reference, 0.8 to 1.0 V |
 | vsense | input | feedback, tied to the line |
 | vout | output | line driver, 2 pF |
 | pd | input | power-down, active high. The bias is clamped, ibias is shunted to vss and vout is left at high impedance |
-| trim_sign, trim_mag[4:0] | input | static trim code in sign and magnitude |
+| trim5 to trim0 | input | static trim code in two's complement, trim5 the sign bit |
 
-Offset is vout - vref. A positive code (trim_sign low) sinks the DAC current from out1 and raises
-vout, and a negative code (trim_sign high) sinks it from mir and lowers vout. One code step is
-about 0.68 mV at tt.
+These are refbuf's pins. refbuf_amp and the model take the decoded code as trim_sign and
+trim_mag[4:0] in place of trim[5:0]. Offset is vout - vref. A positive code (trim_sign low)
+sinks the DAC current from out1 and raises vout, and a negative code (trim_sign high) sinks it
+from mir and lowers vout. One code step is about 0.68 mV at tt.
 
 ## Results
 
-The extracted column comes from `signoff run signoff/mau_refbuffer.toml` at commit cc4ab46 (the
-run of `.ci/run`), where refbuf_stage1 and refbuf_comp are simulated from their extracted layouts
-(capacitance only) and refbuf_bias, refbuf_stage2, refbuf_trimdac and the kit inverters from their
-schematics. Its worst-corner column covers the six sign-off corners: tt (1.8 V, 27 C), ss at
+The extracted column comes from `signoff run signoff/mau_refbuffer.toml` at commit 523e86d,
+where refbuf_stage1 and refbuf_comp are simulated from their extracted layouts (capacitance only)
+and refbuf_bias, refbuf_stage2, refbuf_trimdac, refbuf_trimdec and the kit inverters from their
+schematics. signoff's own table marks these rows "met on the schematic" because part of each
+netlist is a schematic; its notes and the run folders' cells.spice show the two drawn blocks
+extracted. The amplifier's figures are the same as in the sign-off run at cc4ab46, before the
+decoder was added. The macro rows now run on refbuf, with the code through the decoder. Its worst-corner column covers the six sign-off corners: tt (1.8 V, 27 C), ss at
 1.62 V and ff at 1.98 V, each at -20 and 85 C, and fs at 1.62 V and 85 C. Where a row has bounds
 on both sides, that column gives the range. The schematic column comes from
 `signoff sim signoff/mau_refbuffer.toml BENCH --corner tt` at commit 65ef63b, the last state with
@@ -83,6 +97,7 @@ every block a schematic with its estimated wire loads.
 | Settling to 0.1%, rise / fall | settle | 60.1 / 41.7 ns | 64.1 / 50.5 ns | 87.4 ns (ss_hot, rise) | 250 ns or less |
 | Trim range, smaller sign | trim | 20.3 mV | 20.6 mV | 17.5 mV (ss_cold) | 15 mV or more |
 | Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
+| Output shift at code +16 / -16 through the decoder | code_trim | | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
 | Offset at code 0, no mismatch (`--samples 0`) | offset | +0.04 mV | -0.15 mV | | |
 | Offset sigma before trim, 40 samples | offset | 1.61 mV | 1.44 mV | | 2 mV or less (stretch) |
 | Share within 1 mV after trim, 40 samples | trim_search | | | 1.0 (ss_cold) | 0.95 or more at ss_cold |
@@ -95,6 +110,33 @@ every block a schematic with its estimated wire loads.
 
 The schematic's power-down current at tt is higher than the extracted one because the pd
 inverter was changed after commit 65ef63b (doc/design_notes.rst, power-down current at fs, 85 C).
+
+### Model, decoder and flow
+
+| Figure | Run | Value | Specification |
+|---|---|---|---|
+| Model UGB against the transistors, magnitude of the error | model bench, sign-off run at 523e86d | 0.14% (ss_cold) to 0.46% (ss_hot) | 10% or less |
+| Model and transistor UGB at tt, vref 0.9 V | same | 17.49 and 17.51 MHz | |
+| Model's smallest trim step, codes -31 to 31 | same | 0.53 mV (ss_cold) to 0.76 mV (ff_hot) | 0.3 mV or more (project row) |
+| Model and transistor wake at tt | same | 317.0 and 317.4 ns | |
+| Logic bench failures, unknown outputs after power-up | logic, same run | 0 and 0 | 0 and 0 |
+| Setup and hold slack, slow and fast, 5% derate | flow, same run | 1.71 and 0.52 ns | 0 ns or more |
+| Routing violations | flow, same run | 0 | 0 |
+| Trim yield on the model, 200 parts at ss_cold | `make trim-yield` at b687075 (doc/trim_yield.rst) | 200 within 1 mV, worst residual 0.29 mV | 0.95 or more |
+
+The model bench derives every parameter of the model at each corner from transistor runs on
+the assembled amplifier: operating points at seven trim codes, currents into out1 and vout held
+at their operating point (at 10 Hz and 20 MHz), the tail steered to each side, and a wake
+transient, to which the model's bias time constant is fitted. It then finds the model's UGB by
+simulating it in Icarus and compares it with the transistors' openloop run at the same corner.
+The model's phase margin reads about 4 deg above the transistors' (86.9 against 82.8 deg at
+tt, from the model bench's own runs), because its mirror doublet is matched to the pair's
+magnitude at 20 MHz, which sets the UGB, and not to its extra phase lag.
+
+The decoder is timed against a 10 ns virtual clock with 3 ns of input and output delay, so it has
+4 ns from pin to pin (flow/refbuf_trimdec.sdc gives the reasons). The flow times the kit's
+ss_100C_1v60 and ff_n40C_1v95 Liberty in one session. Its parasitics come from one nominal rule
+set at both corners, and only the 5% derate covers the difference.
 
 Each drawn block has a configuration of its own, signoff/refbuf_stage1.toml and
 signoff/refbuf_comp.toml, with DRC in KLayout and Magic, LVS in netgen, extraction and one row on
@@ -158,32 +200,42 @@ corner is now a sign-off corner.
 
 ### Open items
 
-The model, the decoder and its flow and the datasheet are not built yet, so their rows stand open
-in signoff/pending. The stretch DC gain of 70 dB is missed at fs_hot (67.7 dB at vref 1.0 V) and
-at the crossing ff at 1.62 V and 85 C (68.8 dB), and is listed there too. Two internal budgets are
-missed, though every row is met: the trim range is 17.5 mV at ss_cold against the 18 mV budget,
-and the untrimmed copy error is 1.17 mV at fs_hot against the 1 mV budget for systematic offset.
+signoff/pending lists what is open. Every binding row is met. The stretch DC gain of 70 dB is
+missed at fs_hot (67.7 dB at vref 1.0 V) and at the crossing ff at 1.62 V and 85 C (68.8 dB).
+With mismatch the replica's k reaches 2.59 at sf, -20 C, and the extracted open loop passes the
+95 deg ceiling in a few of 80 mismatch runs (design review, finding 21). Two internal budgets
+are missed, though every row is met: the trim range is 17.5 mV at ss_cold against the 18 mV
+budget, and the untrimmed copy error is 1.17 mV at fs_hot against the 1 mV budget for
+systematic offset.
 
 ## Using it
 
-You need ngspice 45, tclsh 8.6, GNU make, Magic, netgen and KLayout, the SKY130 kit under
-`$PDK_ROOT` (sky130A) and the `signoff` command, which is the project's sign-off tool. `signoff run` ends in one verdict line,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
+You need ngspice 45, tclsh 8.6 with tcllib's tcltest, GNU make, Magic, netgen and KLayout, Yosys
+with read_slang, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`
+(default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd), and
+the `signoff` command, which is the project's sign-off tool. `signoff run` ends in one verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs every transistor bench at tt and prints each row's result |
-| `make check` | runs the trim procedure's tests, builds the layouts, then runs `signoff run` on each configuration in signoff/ |
+| `make check` | runs the tests, builds the layouts, then runs `signoff run` on each configuration in signoff/ |
+| `make test` | runs the trim procedure's, the yield script's and the flow reader's tests, and checks both generated netlists against their scripts |
 | `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
 | `make layout-png` | draws doc/refbuf_stage1.png and doc/refbuf_comp.png from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
 | `make crossings` | runs the shortest benches at the nine crossings and writes doc/crossings.rst |
-| `make test` | runs the trim procedure's tests and checks refbuf_trimdac.spice against its script |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
+| `make trimdec` | synthesises refbuf_trimdec and writes spice/refbuf_trimdec.spice again |
+| `make logic` | runs the decoder and model testbench in Icarus |
+| `make flow` | places and routes refbuf_trimdec with the stock flow into build/flow and prints its slack and violations |
+| `make trim-yield` | runs the trim search on the model for 200 parts and writes doc/trim_yield.rst and doc/trim_yield.csv (about 6 minutes) |
+| `make datasheet-data` | runs the openloop, settle, psrr, noise and trim_curve benches at every sign-off corner into build/datasheet |
+| `make datasheet` | writes doc/electrical.rst and the datasheet's curves from the last `make signoff` and `make datasheet-data` (installs matplotlib from PyPI into build/venv) |
 
 CI runs `.ci/run`, which checks the tools and calls `make check`. The three sign-off runs take
-under a minute on 8 cores, and `make crossings` about two minutes.
+about four minutes on 8 cores.
 
 ## Trim procedure
 
@@ -193,10 +245,13 @@ garbled reading. It reads the offset at code 0, picks the correcting sign and fi
 by successive approximation, in 6 readings. It keeps the code with the smallest reading and stops
 with an error when a correcting code drives the offset further out, which is what a reversed
 polarity would do. benches/trim_search.tcl runs it on the transistors, one ngspice process a
-mismatch sample.
+mismatch sample, and tcl/trim_yield.tcl runs it on the model, one Icarus process a part, reading
+the model's line through the same meter format (benches/trim_tester.sv).
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan with the test or run that covers each finding.
-doc/design_notes.rst keeps the design failures met on the way, with their causes and fixes.
-doc/crossings.rst is the generated record of the crossings run.
+doc/datasheet.rst is the user's guide, with the electrical characteristics (doc/electrical.rst,
+generated) and the main curves. doc/design_review.rst holds the review of the plan with the test
+or run that covers each finding. doc/design_notes.rst keeps the design failures met on the way,
+with their causes and fixes. doc/crossings.rst is the generated record of the crossings run, and
+doc/trim_yield.rst the generated record of the trim yield on the model.
