@@ -432,7 +432,8 @@ proc bench::compile {bench params {extra {}}} {
         lappend overrides ".$name\([dict get $params $name]\)"
     }
     lappend overrides {*}$extra
-    set output [exec iverilog -g2012 -Wall -DMODEL_PARAMS=[join $overrides ,] -o $bench.vvp \
+    set output [exec iverilog -g2012 -Wall -DMODEL_PARAMS=[join $overrides ,] \
+        -I [file join $root benches] -o $bench.vvp \
         [need [file join $root benches $bench.sv]] [need [file join $root model refbuf_model.sv]] 2>@1]
     if {$output ne {}} {
         note "iverilog on $bench: $output"

@@ -2,23 +2,11 @@
 
 `timescale 1s / 1fs
 
-// parameter overrides of the model, given as -DMODEL_PARAMS=.GM1(4.1e-4),.CC(3.7e-12)
-`ifndef MODEL_PARAMS
-`define MODEL_PARAMS .STEP(5e-12)
-`endif
-
 module model_gain_bench;
     localparam real PI = 3.141592653589793;
     localparam real AMPLITUDE = 1e-3;  // sine in series with vsense (V)
 
-    real vref;
-    real vsense;
-    real vout;
-    logic pd;
-    logic trim_sign;
-    logic [4:0] trim_mag;
-
-    refbuf_model #(`MODEL_PARAMS) model (.vref, .vsense, .vout, .pd, .trim_sign, .trim_mag);
+    `include "model_pins.svh"
 
     int period;
     int periods;

@@ -2,20 +2,8 @@
 
 `timescale 1s / 1fs
 
-// parameter overrides of the model, given as -DMODEL_PARAMS=.TAU_WAKE(60e-9),.VSTART(0.0)
-`ifndef MODEL_PARAMS
-`define MODEL_PARAMS .STEP(5e-12)
-`endif
-
 module model_wake_bench;
-    real vref;
-    real vsense;
-    real vout;
-    logic pd;
-    logic trim_sign;
-    logic [4:0] trim_mag;
-
-    refbuf_model #(`MODEL_PARAMS) model (.vref, .vsense, .vout, .pd, .trim_sign, .trim_mag);
+    `include "model_pins.svh"
 
     // unity gain, sensed at the output
     always @(vout) vsense = vout;

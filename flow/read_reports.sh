@@ -2,14 +2,7 @@
 # Trim decoder flow figures
 set -euo pipefail
 
-note() {
-    echo "flow: $*" >&2
-}
-
-fail() {
-    note "$*"
-    exit 1
-}
+source "$(dirname "$0")/messages.sh"
 
 [ $# -eq 1 ] || fail "usage: flow/read_reports.sh OUT_DIR"
 out=$1

@@ -2,14 +2,7 @@
 # Trim decoder flow
 set -euo pipefail
 
-note() {
-    echo "flow: $*" >&2
-}
-
-fail() {
-    note "$*"
-    exit 1
-}
+source "$(dirname "$0")/messages.sh"
 
 [ $# -eq 1 ] || fail "usage: flow/run.sh OUT_DIR"
 root=$(realpath "$(dirname "$0")/..")

@@ -1,0 +1,10 @@
+# Flow script messages
+
+note() {
+    echo "flow: $*" >&2
+}
+
+fail() {
+    note "$*"
+    exit 1
+}
