@@ -6,6 +6,11 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 namespace eval yield {
     variable parts 200
     variable seed 1
+
+    # The measured spread reaches only the low bits, so a second set of parts steps across the
+    # specification's trim range of 15 mV each way to exercise every bit.
+    variable range_mv 15
+    variable range_step_mv 1
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable channel {}
 
@@ -153,14 +158,35 @@ proc yield::trim_part {image} {
     return $result
 }
 
-# Write the record and the table of parts
-proc yield::record {path table run rows mean sigma samples} {
-    variable parts
-    variable seed
+# Trim every offset of a list and return a row for each part
+proc yield::trim_set {work parameters offsets label} {
+    set rows {}
+    set part 0
+    foreach offset $offsets {
+        incr part
+        set image [build $work $parameters $offset]
+        set result [trim_part $image]
+        if {[dict exists $result failed]} {
+            lappend rows [list $part $offset - - 0 [dict get $result failed]]
+            note [format "%s part %d: offset %.3f mV, search failed: %s" $label $part $offset \
+                [dict get $result failed]]
+            continue
+        }
+        set code [dict get $result code]
+        set residual [format %.3f [dict get $result residual_mv]]
+        lappend rows [list $part $offset $code $residual [dict get $result within] ""]
+        note [format "%s part %d: offset %.3f mV, code %d, residual %s mV" $label $part $offset \
+            $code $residual]
+    }
+    return $rows
+}
 
+# Count the parts within 1 mV, list the others and find the worst residual and largest code
+proc yield::summary {rows} {
     set passed 0
     set failing {}
     set worst 0.0
+    set largest 0
     foreach row $rows {
         lassign $row part offset code residual within message
         incr passed $within
@@ -169,7 +195,41 @@ proc yield::record {path table run rows mean sigma samples} {
         } elseif {abs($residual) > $worst} {
             set worst [expr {abs($residual)}]
         }
+        if {$code ne "-" && abs($code) > $largest} {
+            set largest [expr {abs($code)}]
+        }
     }
+    return [list $passed $failing $worst $largest]
+}
+
+# Write a table of failing parts
+proc yield::failures {failing} {
+    if {[llength $failing] == 0} {
+        return [list "No part failed." ""]
+    }
+    set lines [list "==== ========== ===== =========== ==========================================" \
+        "Part Offset, mV Code  Residual mV Reason" \
+        "==== ========== ===== =========== =========================================="]
+    foreach row $failing {
+        lassign $row part offset code residual within message
+        if {$message eq ""} {
+            set message "residual outside 1 mV"
+        }
+        lappend lines [format "%-4d %-10.3f %-5s %-11s %s" $part $offset $code $residual $message]
+    }
+    lappend lines "==== ========== ===== =========== ==========================================" ""
+    return $lines
+}
+
+# Write the record and the table of parts
+proc yield::record {path table run rows sweep mean sigma samples} {
+    variable parts
+    variable seed
+    variable range_mv
+    variable range_step_mv
+
+    lassign [summary $rows] passed failing worst largest
+    lassign [summary $sweep] swept sweep_failing sweep_worst sweep_largest
 
     set file [open $table w]
     puts $file "part,offset_mv,code,residual_mv,within"
@@ -203,38 +263,47 @@ proc yield::record {path table run rows mean sigma samples} {
         [format "%-31s %d of %d" "Parts within 1 mV" $passed $parts] \
         [format "%-31s %.3f" "Yield (share within 1 mV)" $share] \
         [format "%-31s %.3f mV" "Worst residual of those within" $worst] \
+        [format "%-31s %d" "Largest code chosen" $largest] \
         "=============================== ==================" \
         "" \
         "Failing parts" \
         "-------------" \
         ""]
-    if {[llength $failing] == 0} {
-        lappend lines "No part failed." ""
-    } else {
-        lappend lines "==== ========== ===== =========== ==========================================" \
-            "Part Offset, mV Code  Residual mV Reason" \
-            "==== ========== ===== =========== =========================================="
-        foreach row $failing {
-            lassign $row part offset code residual within message
-            if {$message eq ""} {
-                set message "residual outside 1 mV"
-            }
-            lappend lines [format "%-4d %-10.3f %-5s %-11s %s" $part $offset $code $residual $message]
-        }
-        lappend lines "==== ========== ===== =========== ==========================================" ""
-    }
-    lappend lines "Every part's offset, code and residual are in trim_yield.csv beside this record."
+    lappend lines {*}[failures $failing]
+    lappend lines "Every part's offset, code and residual are in trim_yield.csv beside this record." "" \
+        "Range check" \
+        "-----------" \
+        "" \
+        "The measured spread reaches only the lower bits of the DAC, so the same search was also" \
+        "run on [llength $sweep] parts with offsets from -$range_mv to $range_mv mV in steps of $range_step_mv mV, the" \
+        "specification's trim range, with the same model parameters. This set is not part of the" \
+        "yield." \
+        "" \
+        "=============================== ==================" \
+        "Item                            Value" \
+        "=============================== ==================" \
+        [format "%-31s %d of %d" "Parts within 1 mV" $swept [llength $sweep]] \
+        [format "%-31s %.3f mV" "Worst residual of those within" $sweep_worst] \
+        [format "%-31s %d" "Largest code chosen" $sweep_largest] \
+        "=============================== ==================" \
+        "" \
+        "Failing parts of the range check" \
+        "--------------------------------" \
+        ""
+    lappend lines {*}[failures $sweep_failing]
 
     set file [open $path w]
     puts $file [join $lines \n]
     close $file
-    return [list $passed $share]
+    return [list $passed $share $swept]
 }
 
 proc yield::main {folder path table} {
     variable parts
     variable root
     variable seed
+    variable range_mv
+    variable range_step_mv
 
     set offsets [offsets [file join $folder offset]]
     lassign [statistics $offsets] mean sigma
@@ -246,31 +315,21 @@ proc yield::main {folder path table} {
     set work [file join $folder parts]
     file mkdir $work
 
-    set rows {}
-    set part 0
-    foreach offset [draws $parts $mean $sigma $seed] {
-        incr part
-        set image [build $work $parameters $offset]
-        set result [trim_part $image]
-        if {[dict exists $result failed]} {
-            lappend rows [list $part $offset - - 0 [dict get $result failed]]
-            note [format "part %d: offset %.3f mV, search failed: %s" $part $offset \
-                [dict get $result failed]]
-            continue
-        }
-        set code [dict get $result code]
-        set residual [format %.3f [dict get $result residual_mv]]
-        lappend rows [list $part $offset $code $residual [dict get $result within] ""]
-        note [format "part %d: offset %.3f mV, code %d, residual %s mV" $part $offset $code $residual]
+    set rows [trim_set $work $parameters [draws $parts $mean $sigma $seed] yield]
+
+    set sweep_offsets {}
+    for {set offset [expr {-$range_mv}]} {$offset <= $range_mv} {set offset [expr {$offset + $range_step_mv}]} {
+        lappend sweep_offsets $offset
     }
+    set sweep [trim_set $work $parameters $sweep_offsets range]
 
     set commit [exec git -C $root rev-parse --short HEAD]
     if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
         append commit " with local changes"
     }
     set run "make trim-yield at $commit"
-    lassign [record $path $table $run $rows $mean $sigma [llength $offsets]] passed share
-    note "$passed of $parts parts within 1 mV (yield $share), written to $path"
+    lassign [record $path $table $run $rows $sweep $mean $sigma [llength $offsets]] passed share swept
+    note "$passed of $parts parts within 1 mV (yield $share), $swept of [llength $sweep] in the range check, written to $path"
 }
 
 # Run only when called as a script, so that the tests can source it

@@ -79,6 +79,23 @@ test draws-spread "200 draws have a mean near 0, a sigma near 1 and both signs" 
     expr {abs($mean) < 0.2 && $sigma > 0.85 && $sigma < 1.15 && $negative > 70 && $negative < 130}
 } -result 1
 
+test summary-known "parts within, the failing ones, the worst residual and the largest code" -body {
+    set rows {
+        {1 0.5 -1 0.200 1 ""}
+        {2 -9.0 13 -0.450 1 ""}
+        {3 16.0 -31 1.200 0 ""}
+        {4 2.0 - - 0 "no meter reading for code 0"}
+        {5 -3.0 4 0.300 1 ""}
+    }
+    lassign [yield::summary $rows] passed failing worst largest
+    list $passed [lmap row $failing {lindex $row 0}] $worst $largest
+} -result {3 {3 4} 0.45 31}
+
+test summary-order "the worst residual and the largest code do not depend on the order" -body {
+    set rows {{1 0.5 -7 -0.400 1 ""} {2 -9.0 12 0.100 1 ""}}
+    expr {[yield::summary $rows] eq [yield::summary [lreverse $rows]]}
+} -result 1
+
 tcltest::cleanupTests
 if {$tcltest::numTests(Failed) > 0} {
     exit 1
