@@ -12,12 +12,19 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/refbuf_trimdec.sv
 export SDC_FILE = $(FLOW_DIR)/refbuf_trimdec.sdc
 
-# Repair and time at both extremes
-# The kit has no 1.62 V or 1.98 V view. ss_100C_1v60 is slower than the macro's slow extreme
-# (1.62 V, 85 C), and ff_n40C_1v95, the kit's fastest view, is close to its fast one (1.98 V, -20 C).
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Repair and time at both extremes, each at both ends of its temperature range
+# The macro's extremes are 1.62 V and 1.98 V, each from -20 to 85 C, and the kit's views are at
+# -40 and 100 C. Neither temperature is slower on every arc (on the routed decoder's cells, middle
+# entry of each delay table, the cold delay is 0.75 to 1.32 times the hot one at 1.60 V and 0.83 to
+# 1.18 times at 1.95 V), so both are timed at each supply. 1.60 V is below the slow extreme, which
+# only adds margin. 1.95 V is the kit's highest supply, 30 mV short of the fast extreme. That is
+# worth 3.5% of delay at most (the same arcs are 9 to 22% slower at 1.76 V), inside the SDC's 5%
+# early derate.
+export CORNERS = slow_cold slow_hot fast_cold fast_hot
+export SLOW_COLD_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_COLD_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # Give ABC the decoder's 4 ns in ps
 # ORFS would take the SDC's period in ns as ps, a target 1000 times too tight.

@@ -10,17 +10,23 @@ out=$1
 reports=$out/reports/sky130hd/refbuf_trimdec/base
 logs=$out/logs/sky130hd/refbuf_trimdec/base
 
-# Take the worst slack over both corners
+# Take the worst slack over every corner that the flow times
+views=$(sed -n 's/^export CORNERS = //p' "$(dirname "$0")/config.mk")
+[ -n "$views" ] || fail "no CORNERS in flow/config.mk"
 corners=$reports/6_corner_slack.rpt
 [ -f "$corners" ] || fail "no $corners"
 sed 's/^/flow: /' "$corners" >&2
 worst() {
-    awk -v check="$1" '
+    awk -v check="$1" -v views="$views" '
         $2 == check && $3 ~ /^-?[0-9.]+$/ { seen[$1] = 1; if (!found || $3 < low) low = $3; found = 1 }
-        END { if (seen["slow"] && seen["fast"]) print low; else exit 1 }' "$corners"
+        END {
+            count = split(views, names, " ")
+            for (i = 1; i <= count; i++) if (!seen[names[i]]) exit 1
+            print low
+        }' "$corners"
 }
-setup=$(worst setup) || fail "no setup slack at both corners in $corners"
-hold=$(worst hold) || fail "no hold slack at both corners in $corners"
+setup=$(worst setup) || fail "no setup slack at every corner ($views) in $corners"
+hold=$(worst hold) || fail "no hold slack at every corner ($views) in $corners"
 
 # Count routing and antenna violations
 route=$logs/5_2_route.json

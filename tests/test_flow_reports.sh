@@ -44,7 +44,7 @@ refuse() {
     fi
 }
 
-expect slow_setup_fast_hold $'setup_slack_ns = 1.7085\nhold_slack_ns = 0.5245\nroute_violations = 0'
+expect slow_setup_fast_hold $'setup_slack_ns = 1.2845\nhold_slack_ns = 0.5245\nroute_violations = 0'
 expect fast_setup_slow_hold $'setup_slack_ns = 1.7085\nhold_slack_ns = 0.5245\nroute_violations = 0'
 expect negative_and_violations $'setup_slack_ns = -0.2500\nhold_slack_ns = -0.0100\nroute_violations = 4'
 refuse missing_corner
