@@ -45,6 +45,7 @@ test: | build
 	tclsh tests/test_trim.tcl
 	tclsh tests/test_trim_yield.tcl
 	bash tests/test_flow_reports.sh
+	bash tests/test_routed_function.sh
 	tclsh spice/make_trimdac.tcl build/refbuf_trimdac.spice
 	cmp spice/refbuf_trimdac.spice build/refbuf_trimdac.spice && echo "refbuf_trimdac.spice matches its script"
 	tclsh spice/make_trimdec.tcl build/refbuf_trimdec.spice

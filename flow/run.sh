@@ -19,7 +19,7 @@ esac
 mkdir -p "$out"
 
 # Clear the last run, so that no old report is read
-rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/flow.log"
+rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/routed" "$out/flow.log"
 
 # Run the stock flow stage by stage
 for stage in synth floorplan place cts route finish; do
@@ -31,5 +31,10 @@ for stage in synth floorplan place cts route finish; do
     fi
 done
 
-# Read the figures from the reports
-exec bash "$root/flow/read_reports.sh" "$out"
+# Read the timing and routing figures, then simulate the routed netlist
+# Both run even when one fails, so that the log shows every figure.
+status=0
+bash "$root/flow/read_reports.sh" "$out" || status=1
+bash "$root/flow/check_routed.sh" "$out/results/sky130hd/refbuf_trimdec/base/6_final.v" \
+    "$out/routed" || status=1
+exit $status
