@@ -314,3 +314,47 @@ model's node equations with the bench's other parameters (not the Icarus bench) 
 within 0.35% with FM taken from the magnitude. Only the magnitude sets the UGB, so the bench
 matches the doublet's magnitude at 20 MHz. The model's phase margin is then about 4 deg higher
 than the transistors' (86.9 against 82.8 deg at tt).
+
+Routed decoder not the one simulated
+------------------------------------
+
+The flow synthesises rtl/refbuf_trimdec.sv again with its own script, so its routed netlist
+(29 cells of 14 kinds) is not spice/refbuf_trimdec.spice (16 cells), which the macro simulates.
+Neither netlist was compared with the RTL over all 64 codes, and the transistor rows read only
+codes 0, +-16 and +-31. A decoder that negates in ones' complement passes those rows, because
+-16 read as 15 and -31 read as 30 still fall inside their bounds. The decoder bench now reads
+every code of the SPICE netlist on transistors, and the flow bench simulates the routed netlist
+against the RTL in Icarus. Scratch copies with one gate swapped (a nand2_1 made an and2_1) gave 96
+wrong bits in the SPICE netlist at tt and ss_cold and 42 in the routed one, and the ones'
+complement decoder gave 57 wrong bits over 31 codes (``signoff sim -j 2
+signoff/mau_refbuffer.toml decoder``, tt).
+
+Decoder readings past the end of the transient
+----------------------------------------------
+
+An index past the end of an ngspice vector returns the vector's last value with only a warning
+(a first decoder deck that read index 7000 of 6401 points). A transient that stopped early
+would then give every later code the outputs of the last one read. The deck now checks the time
+of each reading against its code, counts a code at the wrong time as not read, and prints no
+mismatch count unless all 64 codes were read. A scratch copy whose transient ended at 200 ns
+printed no count, and signoff also voided that run on the warnings.
+
+Bit of a concatenation in Icarus
+--------------------------------
+
+The first routed testbench compared ``{routed_sign, routed_mag}[bit_index]`` with the same bits
+of the RTL. Icarus 13 stops with a syntax error on a bit-select of a concatenation, so each
+netlist's outputs now go into one packed vector.
+
+Slow view warmer than the slowest corner
+----------------------------------------
+
+The first flow timed ss_100C_1v60 as its slow view and ff_n40C_1v95 as its fast one. At 1.60 V
+the kit's cells are not slower hot on every arc. On the routed decoder's cells (middle entry of
+each delay table) the -40 C delay is 0.75 to 1.32 times the 100 C one, and at 1.95 V it is 0.83
+to 1.18 times. A review timed the first routed netlist with the flow's SDC and SPEF in sta and
+found 1.2845 ns of setup slack at ss_n40C_1v60, against the 1.7085 ns that the flow had reported
+at ss_100C_1v60. flow/config.mk now repairs and times all four views, ss and ff at -40 C and
+100 C, and the figure reader needs a slack at each of them. The routed decoder then has
+1.2709 ns of setup slack (ss_n40C_1v60) and 0.5139 ns of hold slack (ff_n40C_1v95), with no
+routing violations (``signoff sim -j 2 signoff/mau_refbuffer.toml flow --corner tt``).
