@@ -324,10 +324,10 @@ Neither netlist was compared with the RTL over all 64 codes, and the transistor 
 codes 0, +-16 and +-31. A decoder that negates in ones' complement passes those rows, because
 -16 read as 15 and -31 read as 30 still fall inside their bounds. The decoder bench now reads
 every code of the SPICE netlist on transistors, and the flow bench simulates the routed netlist
-against the RTL in Icarus. Scratch copies with one gate swapped (a nand2_1 made an and2_1) gave 96
-wrong bits in the SPICE netlist at tt and ss_cold and 42 in the routed one, and the ones'
-complement decoder gave 57 wrong bits over 31 codes (``signoff sim -j 2
-signoff/mau_refbuffer.toml decoder``, tt).
+against the RTL in Icarus. In scratch copies with one nand2_1 made an and2_1, the decoder bench
+counted 96 wrong bits in the SPICE netlist at tt and at ss_cold, and flow/check_routed.sh counted
+42 in the routed netlist. A ones' complement decoder written by spice/make_trimdec.tcl gave 57
+wrong bits over 31 codes in the decoder bench at tt.
 
 Decoder readings past the end of the transient
 ----------------------------------------------
