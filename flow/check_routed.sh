@@ -16,7 +16,7 @@ for file in primitives.v sky130_fd_sc_hd.v; do
     [ -f "$models/$file" ] || fail "no kit cell models $models/$file"
 done
 mkdir -p "$work"
-rm -f "$work/routed.v" "$work/routed_tb.vvp" "$work/routed.log"
+rm -f "$work/routed.v" "$work/iverilog.log" "$work/routed_tb.vvp" "$work/routed.log"
 
 # Rename the routed module so that the RTL can sit beside it
 modules=$(grep -c '^module refbuf_trimdec\b' "$netlist" || true)
@@ -24,8 +24,8 @@ modules=$(grep -c '^module refbuf_trimdec\b' "$netlist" || true)
 sed 's/^module refbuf_trimdec\b/module refbuf_trimdec_routed/' "$netlist" > "$work/routed.v"
 
 # Compile with the kit's functional models
-# Without FUNCTIONAL the models carry timing checks, and flip-flops take UNIT_DELAY, which the
-# decoder has none of.
+# The flip-flop models need UNIT_DELAY although the decoder has no flip-flop, or Icarus warns at
+# every one of them.
 note "compiling $netlist against rtl/refbuf_trimdec.sv"
 if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s routed_tb -o "$work/routed_tb.vvp" \
         "$root/flow/routed_tb.sv" "$root/rtl/refbuf_trimdec.sv" \
