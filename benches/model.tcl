@@ -28,6 +28,14 @@ namespace eval bench {
     variable drift_limit_mv 1e-4
     variable runs 0
 
+    # The model's DC loop gain comes from its closed-loop offset at code 0 before and after
+    # this reference step. 50 mV keeps the pair well inside its tail current.
+    variable reference_step 0.05
+
+    # trim codes read on the transistors, and those compared with the model
+    variable codes {0 1 2 4 8 16 -16 31 -31}
+    variable compared_codes {0 31 -31}
+
     # wake from power-down with the line at 0 V, read as the macro bench reads it: pd released
     # at 1 us, line within 0.1% of 0.8 V of its value at 2.95 us
     variable wake_vref 0.8
@@ -37,7 +45,7 @@ namespace eval bench {
 
     # parameters that the bench writes, in the model's order
     variable names {
-        GM1 GO1 C1 FM ITAIL GM6 GO2 C2 ISINK CC RZ V1Q VOQ VDD VOUT_MIN VOUT_MAX
+        GM1 GO1 C1 FM FP ITAIL GM6 GO2 C2 ISINK CC RZ V1Q VOQ VDD VOUT_MIN VOUT_MAX
         VOS TRIM_RAISE TRIM_LOWER WEIGHT0 WEIGHT1 WEIGHT2 WEIGHT3 WEIGHT4
     }
 }
@@ -313,6 +321,52 @@ proc bench::open_loop {header netlist} {
     return [spice open_loop.sp]
 }
 
+# Read one figure of the operating point at a trim code
+proc bench::point {points code name} {
+    if {![dict exists $points $code $name]} {
+        error "no $name in the operating point at code $code"
+    }
+    return [number [dict get $points $code $name] "$name at code $code"]
+}
+
+# Fit the mirror doublet and the pair's excess pole to the pair's transadmittance at one frequency
+# The model's first stage gives y = D P per unit GM1, with D = (1 + ja/2) / (1 + ja) at
+# a = f/FM and P = 1 / (1 + jb) at b = f/FP. Re(D/y) = 1 is a quadratic in a, and b = Im(D/y).
+proc bench::fit_pair {ratio frequency} {
+    variable step
+
+    lassign [cinv $ratio] u v
+    if {$u >= 2.0} {
+        error [format "the pair's transadmittance at %g Hz is %.4f of its DC value, which no doublet and pole give" \
+            $frequency [cabs $ratio]]
+    }
+    set discriminant [expr {$v * $v - 8 * (2 - $u) * (1 - $u)}]
+    if {$discriminant < 0.0} {
+        error [format "no doublet and pole give the pair's transadmittance at %g Hz (%.4f at %.2f deg)" \
+            $frequency [cabs $ratio] [expr {atan2([lindex $ratio 1], [lindex $ratio 0]) * 180 / acos(-1)}]]
+    }
+
+    # Both roots fit the reading. The larger a (the lower FM) is taken first, because it is the
+    # only positive root when 1 - u < 0, and the pole must lag.
+    set root [expr {sqrt($discriminant)}]
+    foreach a [list [expr {($v + $root) / (2 * (2 - $u))}] [expr {($v - $root) / (2 * (2 - $u))}]] {
+        set b [expr {((1 + $a * $a / 2) * $v - $a * $u / 2) / (1 + $a * $a)}]
+        if {$a > 0.0 && $b > 0.0} {
+            set mirror [expr {$frequency / $a}]
+            set pole [expr {$frequency / $b}]
+
+            # The model's Euler step must resolve both frequencies
+            foreach {name value} [list FM $mirror FP $pole] {
+                if {2 * acos(-1) * $value * $step > 0.1} {
+                    error [format "%s of %.4g Hz is too fast for the model's %g s step" $name $value $step]
+                }
+            }
+            return [list $mirror $pole]
+        }
+    }
+    error [format "no mirror doublet with a lagging pole gives the pair's transadmittance at %g Hz" $frequency]
+}
+
 # Derive the model's parameters with the model's own node equations
 proc bench::derive {points held vdd} {
     variable high_hz
@@ -321,9 +375,9 @@ proc bench::derive {points held vdd} {
     set omega [expr {2 * acos(-1) * $high_hz}]
 
     # operating point at code 0
-    set params [dict create VDD $vdd]
-    dict set params V1Q [dict get $points 0 out1]
-    dict set params VOQ [dict get $points 0 vout]
+    set params [dict create VDD [number $vdd "vdd"]]
+    dict set params V1Q [point $points 0 out1]
+    dict set params VOQ [point $points 0 vout]
 
     # The holds must sit at the closed loop's point, where they carry no current.
     foreach name {hold_first_out1 hold_second_vout} {
@@ -334,8 +388,9 @@ proc bench::derive {points held vdd} {
     }
 
     # Injected currents are -i(V), because ngspice counts a source's current from + through it.
-    # With vsense driven, out1's source injects i1 = -GM1 D vsense, where D is the mirror
-    # doublet (1 + s/(2 wm)) / (1 + s/wm), so i(V) = GM1 D per volt.
+    # With vsense driven, out1's source injects i1 = -GM1 D P vsense, where D is the mirror
+    # doublet (1 + s/(2 wm)) / (1 + s/wm) and P the excess pole 1 / (1 + s/wp), so
+    # i(V) = GM1 D P per volt.
     set pair_low [phasor $held low_pair_out1]
     set pair_high [phasor $held high_pair_out1]
 
@@ -362,14 +417,15 @@ proc bench::derive {points held vdd} {
     }
     dict set params CC [expr {-1.0 / ($omega * [lindex $miller 1])}]
 
-    # The doublet's magnitude is sqrt((1 + x^2/4) / (1 + x^2)) at x = f/FM. It is matched to the
-    # pair's magnitude at 20 MHz, which sets the UGB, and not to its phase, which lags further.
-    set ratio [expr {[cabs $pair_high] / [dict get $params GM1]}]
-    if {$ratio >= 1.0 || $ratio <= 0.5} {
-        error [format "the pair's gain at %g Hz is %.4f of its DC value, which no mirror doublet gives" $high_hz $ratio]
+    # doublet and pole, in magnitude and phase
+    set gm1 [dict get $params GM1]
+    if {$gm1 <= 0.0} {
+        error "the pair's DC transadmittance is $gm1 S"
     }
-    set x [expr {sqrt((1 - $ratio ** 2) / ($ratio ** 2 - 0.25))}]
-    dict set params FM [expr {$high_hz / $x}]
+    set ratio [list [expr {[lindex $pair_high 0] / $gm1}] [expr {[lindex $pair_high 1] / $gm1}]]
+    lassign [fit_pair $ratio $high_hz] mirror pole
+    dict set params FM $mirror
+    dict set params FP $pole
 
     # tail steered to either side, M6 off, and the swing
     set rise [expr {-[value $held rise_out1]}]
@@ -383,11 +439,11 @@ proc bench::derive {points held vdd} {
     # Output shifts are scaled to the input by the model's own closed-loop gain.
     set gain [expr {[dict get $params GM1] / [dict get $params GO1] * [dict get $params GM6] / [dict get $params GO2]}]
     set closed [expr {$gain / (1 + $gain)}]
-    set zero [dict get $points 0 offset]
+    set zero [point $points 0 offset]
     dict set params VOS $zero
     set total 0.0
     for {set bit 0} {$bit <= 4} {incr bit} {
-        set raise($bit) [expr {([dict get $points [expr {1 << $bit}] offset] - $zero) / $closed}]
+        set raise($bit) [expr {([point $points [expr {1 << $bit}] offset] - $zero) / $closed}]
         set total [expr {$total + $raise($bit)}]
     }
 
@@ -398,7 +454,7 @@ proc bench::derive {points held vdd} {
     for {set bit 0} {$bit <= 4} {incr bit} {
         dict set params WEIGHT$bit [expr {$raise($bit) / $unit}]
     }
-    set lower [expr {($zero - [dict get $points -16 offset]) / $closed}]
+    set lower [expr {($zero - [point $points -16 offset]) / $closed}]
     dict set params TRIM_LOWER [expr {$lower / [dict get $params WEIGHT4]}]
 
     # Every parameter must be finite and positive, VOS and VOUT_MIN aside, and the
@@ -458,7 +514,7 @@ proc bench::simulate {bench args} {
     return [split $output \n]
 }
 
-# Read the model's loop gain at one sine period in model steps, as {frequency log_gain}
+# Read the model's loop gain at one sine period in model steps, as {frequency log_gain phase}
 proc bench::loop_gain {period} {
     variable vref
     variable settle
@@ -488,10 +544,26 @@ proc bench::loop_gain {period} {
         error [format "model_gain not settled at %.6g Hz: %.9g then %.9g" $hz $first $gain]
     }
     note [format "model loop gain %.6f at %.6f MHz, %.2f deg" $gain [expr {$hz / 1e6}] $degrees]
-    return [list $hz [expr {log($gain)}]]
+    return [list $hz [expr {log($gain)}] $degrees]
 }
 
-# Find where the model's loop gain crosses 1, by a bracketed search on the sine period
+# Interpolate the unity crossing between a reading above it and one below, each
+# {frequency log_gain phase}, and return {frequency phase_margin}
+# Log gain and phase are taken as straight in log frequency between the two.
+proc bench::unity {above below} {
+    lassign $above above_hz above_level above_deg
+    lassign $below below_hz below_level below_deg
+    if {!($above_level > 0.0 && $below_level <= 0.0)} {
+        error "loop gains of [expr {exp($above_level)}] and [expr {exp($below_level)}] do not bracket 1"
+    }
+    set fraction [expr {$above_level / ($above_level - $below_level)}]
+    set hz [expr {exp(log($above_hz) + $fraction * (log($below_hz) - log($above_hz)))}]
+    set degrees [expr {$above_deg + $fraction * ($below_deg - $above_deg)}]
+    return [list $hz [expr {180.0 + $degrees}]]
+}
+
+# Find where the model's loop gain crosses 1, by a bracketed search on the sine period, and
+# return {frequency phase_margin} there
 proc bench::model_ugb {params start_hz} {
     variable step
 
@@ -507,7 +579,8 @@ proc bench::model_ugb {params start_hz} {
         if {[incr tries] > 12} {
             error "no unity crossing of the model's loop gain near [expr {$start_hz / 1e6}] MHz"
         }
-        lassign [loop_gain $period] hz($period) level($period)
+        set reading($period) [loop_gain $period]
+        lassign $reading($period) hz($period) level($period)
         if {$level($period) > 0} {
             set long $period
             set period [expr {max(8, round($period / 1.25) - 1)}]
@@ -527,7 +600,8 @@ proc bench::model_ugb {params start_hz} {
         set low [expr {$level($short) * $weight(short)}]
         set position [expr {log($short) + (log($long) - log($short)) * (0 - $low) / ($high - $low)}]
         set period [expr {min($long - 1, max($short + 1, round(exp($position))))}]
-        lassign [loop_gain $period] hz($period) level($period)
+        set reading($period) [loop_gain $period]
+        lassign $reading($period) hz($period) level($period)
         if {$level($period) > 0} {
             set long $period
             set side long
@@ -541,36 +615,94 @@ proc bench::model_ugb {params start_hz} {
         set kept $side
     }
 
-    # Interpolate log gain against log frequency between the two neighbouring periods
-    set fraction [expr {$level($long) / ($level($long) - $level($short))}]
-    return [expr {exp(log($hz($long)) + $fraction * (log($hz($short)) - log($hz($long))))}]
+    # Interpolate between the two neighbouring periods
+    return [unity $reading($long) $reading($short)]
 }
 
-# Read the model's output offset in mV at every code from -31 to 31
+# Read the model's output offset in mV at every code from -31 to 31, and at code 0 after the
+# reference step under the key step
 proc bench::model_codes {params} {
     variable vref
     variable settle
     variable dwell
     variable drift_limit_mv
+    variable reference_step
 
     compile model_trim $params
     set offsets {}
-    foreach line [simulate model_trim +settle=$settle +dwell=$dwell +tolerance_mv=$drift_limit_mv +vref=$vref] {
+    foreach line [simulate model_trim +settle=$settle +dwell=$dwell +tolerance_mv=$drift_limit_mv \
+            +vref=$vref +step=$reference_step] {
         if {[regexp {^code (-?\d+) offset_mv (\S+) drift_mv (\S+)$} $line -> code offset drift]} {
-            set offset [number $offset "model_trim offset at code $code"]
-            set drift [number $drift "model_trim drift at code $code"]
-            if {abs($drift) > $drift_limit_mv} {
-                error "model_trim not settled at code $code: $drift mV in the last quarter of the dwell"
+            set key $code
+        } elseif {[regexp {^step_v (\S+) offset_mv (\S+) drift_mv (\S+)$} $line -> size offset drift]} {
+            if {abs([number $size "model_trim reference step"] - $reference_step) > 1e-6} {
+                error "model_trim stepped the reference by $size V, not $reference_step V"
             }
-            dict set offsets $code $offset
+            set key step
+        } else {
+            continue
         }
+        set offset [number $offset "model_trim offset at $key"]
+        set drift [number $drift "model_trim drift at $key"]
+        if {abs($drift) > $drift_limit_mv} {
+            error "model_trim not settled at $key: $drift mV in the last quarter of the dwell"
+        }
+        dict set offsets $key $offset
     }
     for {set code -31} {$code <= 31} {incr code} {
         if {![dict exists $offsets $code]} {
             error "model_trim gave no reading at code $code"
         }
     }
+    if {![dict exists $offsets step]} {
+        error "model_trim gave no reading after the reference step"
+    }
     return $offsets
+}
+
+# Take the smallest and the largest step in mV between neighbouring codes from -31 to 31
+proc bench::step_range {offsets} {
+    set steps {}
+    for {set code -31} {$code < 31} {incr code} {
+        foreach neighbour [list $code [expr {$code + 1}]] {
+            if {![dict exists $offsets $neighbour]} {
+                error "no model offset at code $neighbour"
+            }
+        }
+        set low [number [dict get $offsets $code] "model offset at code $code"]
+        set high [number [dict get $offsets [expr {$code + 1}]] "model offset at code [expr {$code + 1}]"]
+        lappend steps [expr {$high - $low}]
+    }
+    return [list [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps]]
+}
+
+# Take the DC loop gain in dB from the closed-loop offsets in mV before and after a reference
+# step in V
+# In unity gain the offset falls by step / (1 + A) when the reference rises by step.
+proc bench::dc_gain_db {before after step} {
+    set before [number $before "offset before the reference step"]
+    set after [number $after "offset after the reference step"]
+    set step [number $step "reference step"]
+    set fall [expr {($before - $after) / 1e3 / $step}]
+    if {!($fall > 0.0 && $fall < 1.0)} {
+        error [format "the offset moved by %.6g of the reference step, which no loop gain above 0 gives" $fall]
+    }
+    return [expr {20 * log10(1.0 / $fall - 1.0)}]
+}
+
+# Take the worst difference in mV between the model's offsets (mV) and the transistors'
+# operating points (V) at the given codes
+proc bench::offset_error {offsets points codes} {
+    set worst 0.0
+    foreach code $codes {
+        if {![dict exists $offsets $code]} {
+            error "no model offset at code $code"
+        }
+        set model [number [dict get $offsets $code] "model offset at code $code"]
+        set transistor [expr {[point $points $code offset] * 1e3}]
+        set worst [expr {max($worst, abs($model - $transistor))}]
+    }
+    return $worst
 }
 
 # Read the transistors' wake from power-down, with the line starting at 0 V
@@ -656,6 +788,9 @@ proc bench::main {} {
     variable root
     variable names
     variable runs
+    variable codes
+    variable compared_codes
+    variable reference_step
 
     set header [need [file normalize [setting SIGNOFF_HEADER]]]
     set netlist [need [file normalize [setting SIGNOFF_NETLIST]]]
@@ -670,13 +805,15 @@ proc bench::main {} {
     write .spiceinit {"set num_threads=1" "set ngbehavior=hsa" "set ng_nomodcheck"}
 
     # transistor runs
-    set points [operating_points $header $netlist {0 1 2 4 8 16 -16}]
-    set held [held_runs $header $netlist [dict get $points 0 out1] [dict get $points 0 vout] $vdd]
+    set points [operating_points $header $netlist $codes]
+    set held [held_runs $header $netlist [point $points 0 out1] [point $points 0 vout] $vdd]
     set open [open_loop $header $netlist]
     set transistor_wake [transistor_wake $header $netlist]
     set transistor_hz [value $open open_ugb_hz]
-    note [format "transistor open loop: %.3f dB, UGB %.4f MHz, %.2f deg" [value $open open_gain_db] \
-        [expr {$transistor_hz / 1e6}] [value $open open_pm_deg]]
+    set transistor_pm [value $open open_pm_deg]
+    set transistor_gain [value $open open_gain_db]
+    note [format "transistor open loop: %.3f dB, UGB %.4f MHz, %.2f deg" $transistor_gain \
+        [expr {$transistor_hz / 1e6}] $transistor_pm]
 
     # parameters, printed and written for other scripts
     set params [derive $points $held $vdd]
@@ -698,24 +835,41 @@ proc bench::main {} {
     note "STEP keeps the model's default"
 
     # model runs
-    set model_hz [model_ugb $params $transistor_hz]
+    lassign [model_ugb $params $transistor_hz] model_hz model_pm
     set offsets [model_codes $params]
-    set steps {}
-    for {set code -31} {$code < 31} {incr code} {
-        lappend steps [expr {[dict get $offsets [expr {$code + 1}]] - [dict get $offsets $code]}]
-    }
+    lassign [step_range $offsets] min_step max_step
+    set model_gain [dc_gain_db [dict get $offsets 0] [dict get $offsets step] $reference_step]
     note "$runs model runs"
 
+    # agreement with the transistors
     puts [format "ugb_error_pct = %.4f" [expr {abs($model_hz - $transistor_hz) / $transistor_hz * 100}]]
     puts [format "ugb_mhz = %.4f" [expr {$model_hz / 1e6}]]
     puts [format "transistor_ugb_mhz = %.4f" [expr {$transistor_hz / 1e6}]]
+    puts [format "pm_error_deg = %.3f" [expr {abs($model_pm - $transistor_pm)}]]
+    puts [format "pm_deg = %.3f" $model_pm]
+    puts [format "transistor_pm_deg = %.3f" $transistor_pm]
+    puts [format "gain_error_db = %.4f" [expr {abs($model_gain - $transistor_gain)}]]
+    puts [format "gain_db = %.4f" $model_gain]
+    puts [format "transistor_gain_db = %.4f" $transistor_gain]
+    puts [format "offset_error_mv = %.5f" [offset_error $offsets $points $compared_codes]]
+    foreach code $compared_codes {
+        set tag [expr {$code < 0 ? "m[expr {-$code}]" : "p$code"}]
+        puts [format "offset_%s_mv = %.5f" $tag [dict get $offsets $code]]
+        puts [format "transistor_offset_%s_mv = %.5f" $tag [expr {[point $points $code offset] * 1e3}]]
+    }
+
+    # trim steps and wake
     puts [format "trim_step_mv = %.5f" [expr {([dict get $offsets 31] - [dict get $offsets -31]) / 62}]]
-    puts [format "min_step_mv = %.5f" [tcl::mathfunc::min {*}$steps]]
+    puts [format "min_step_mv = %.5f" $min_step]
+    puts [format "max_step_mv = %.5f" $max_step]
     puts [format "wake_ns = %.1f" $model_wake]
     puts [format "transistor_wake_ns = %.1f" $transistor_wake]
 }
 
-if {[catch {bench::main} message]} {
-    puts stderr "model failed: $message"
-    exit 1
+# Run only when called as a script, so that the tests can source it
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {bench::main} message]} {
+        puts stderr "model failed: $message"
+        exit 1
+    }
 }

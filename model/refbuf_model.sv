@@ -8,6 +8,7 @@ module refbuf_model #(
     parameter real GO1   = 0.10e-6,   // conductance at out1 (S)
     parameter real C1    = 0.75e-12,  // capacitance at out1 (F)
     parameter real FM    = 250e6,     // mirror pole; its zero sits at 2 FM (Hz)
+    parameter real FP    = 200e6,     // excess pole of the pair, which lags beyond the doublet (Hz)
     parameter real ITAIL = 40e-6,     // tail current, the largest out1 current (A)
 
     // second stage
@@ -56,6 +57,7 @@ module refbuf_model #(
     real v1;       // out1 less V1Q
     real v2;       // vout less VOQ
     real vc;       // voltage across CC
+    real vp;       // input seen through the pair's excess pole
     real im;       // mirrored half of the pair current
     real bias;     // bias level, 0 in power-down and 1 when awake
     real units;
@@ -72,6 +74,7 @@ module refbuf_model #(
         v1   = VDD - V1Q;
         v2   = VSTART - VOQ;
         vc   = v1 - v2;
+        vp   = 0.0;
         im   = 0.0;
         bias = 0.0;
         vout = VSTART;
@@ -96,9 +99,11 @@ module refbuf_model #(
             bias = bias + (1.0 - bias) * STEP / TAU_WAKE;
         end
 
-        // first stage: direct half now, mirrored half through the mirror pole
-        im = im + (bias * GM1 / 2.0 * vd - im) * 2.0 * PI * FM * STEP;
-        i1 = bias * GM1 / 2.0 * vd + im;
+        // first stage: input through the excess pole, then the direct half now and the
+        // mirrored half through the mirror pole
+        vp = vp + (vd - vp) * 2.0 * PI * FP * STEP;
+        im = im + (bias * GM1 / 2.0 * vp - im) * 2.0 * PI * FM * STEP;
+        i1 = bias * GM1 / 2.0 * vp + im;
         if (i1 > bias * ITAIL) i1 = bias * ITAIL;
         if (i1 < -bias * ITAIL) i1 = -bias * ITAIL;
 
