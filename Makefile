@@ -44,6 +44,7 @@ trimdec:
 test: | build
 	tclsh tests/test_trim.tcl
 	tclsh tests/test_trim_yield.tcl
+	tclsh tests/test_model_bench.tcl
 	bash tests/test_flow_reports.sh
 	tclsh spice/make_trimdac.tcl build/refbuf_trimdac.spice
 	cmp spice/refbuf_trimdac.spice build/refbuf_trimdac.spice && echo "refbuf_trimdac.spice matches its script"

@@ -346,8 +346,8 @@ proc bench::fit_pair {ratio frequency} {
             $frequency [cabs $ratio] [expr {atan2([lindex $ratio 1], [lindex $ratio 0]) * 180 / acos(-1)}]]
     }
 
-    # Both roots fit the reading. The larger a (the lower FM) is taken first, because it is the
-    # only positive root when 1 - u < 0, and the pole must lag.
+    # Both roots fit the reading. The larger a (the lower FM) is tried first, because it is
+    # positive whenever either root is, and a root is kept only if its pole lags.
     set root [expr {sqrt($discriminant)}]
     foreach a [list [expr {($v + $root) / (2 * (2 - $u))}] [expr {($v - $root) / (2 * (2 - $u))}]] {
         set b [expr {((1 + $a * $a / 2) * $v - $a * $u / 2) / (1 + $a * $a)}]

@@ -312,5 +312,57 @@ phase with FM near 55 MHz and in magnitude with FM near 99 MHz. A scratch evalua
 model's node equations with the bench's other parameters (not the Icarus bench) gave a model UGB
 1.7 to 3.3% below the transistors' with FM taken from the phase, at the six sign-off corners, and
 within 0.35% with FM taken from the magnitude. Only the magnitude sets the UGB, so the bench
-matches the doublet's magnitude at 20 MHz. The model's phase margin is then about 4 deg higher
-than the transistors' (86.9 against 82.8 deg at tt).
+matches the doublet's magnitude at 20 MHz. The model's phase margin was then about 4 deg higher
+than the transistors' (86.9 against 82.8 deg at tt), which the next note mends.
+
+Excess pole of the pair
+-----------------------
+
+A scratch AC sweep of the held pair at tt (the bench's held deck with vsense driven, 1 MHz to
+1 GHz) shows a response close to a single pole near 110 MHz. The current is 0.996 of its DC value
+at -5.3 deg at 10 MHz, 0.985 at -10.4 deg at 20 MHz and 0.751 at -43.8 deg at 100 MHz. A doublet
+alone lags at most 19.5 deg and never falls below half its DC value, so it cannot follow both.
+The model now passes the pair's input through an excess pole (FP) before the doublet, and the
+bench fits FM and FP together to the magnitude and phase at 20 MHz.
+
+The fit has two roots, FM of 124 MHz with FP of 194 MHz, and FM of 898 MHz with FP of 116 MHz at
+tt. Both stay within 1% and 0.5 deg of the sweep up to 100 MHz (scratch evaluation of the two fits
+against the sweep). The bench takes the root with the lower FM, because it is positive whenever
+either root is. Over the six corners the model's phase
+margin is now 0.06 to 0.14 deg from the transistors', and its UGB 0.13 to 0.47%
+(``signoff sim -j 2 signoff/mau_refbuffer.toml model --corner C`` at each corner).
+
+Model bench blind to a factor of 2
+----------------------------------
+
+The model bench compared only the UGB, which hardly moves when a parameter of the compensation
+or the gain is wrong. Scratch runs of the bench's model procedures with the tt parameters, one
+parameter changed at a time, gave these results:
+
+=================== ============ ============ =========== =========================
+Change              UGB          Margin (deg) Gain (dB)   Offset error at -31
+=================== ============ ============ =========== =========================
+none                -0.14%       82.7         72.09       0.19 mV
+RZ halved           -6.95%       64.8         72.09       0.19 mV
+C2 doubled          -7.72%       70.8         72.09       0.19 mV
+GO1 doubled         -1.26%       82.9         66.07       0.20 mV
+VOS of wrong sign   -0.14%       82.7         72.09       0.49 mV (0.59 at ss_cold)
+=================== ============ ============ =========== =========================
+
+The transistors give 82.8 deg and 72.09 dB at tt. The bench now prints the model's and the
+transistors' phase margin, DC gain and offsets at codes 0, +31 and -31, and the rows model_pm,
+model_gain and model_offset hold them. The model's margin is read at its own simulated crossing,
+and its DC gain from the closed-loop offset before and after a 50 mV reference step. The
+derivation itself is tested with tcltest (``tests/test_model_bench.tcl`` in ``make test``) on
+readings computed from two known parameter sets with the model's equations, which it must
+return within one part in a million.
+
+Largest trim step unchecked
+---------------------------
+
+With bit 4 of the trim DAC drawn with 20 units, the model bench read a step of 3.40 mV from code
+15 to code 16 at tt, and each of its other rows was still met (a patched scratch copy,
+``signoff sim -j 2 signoff/mau_refbuffer.toml model --corner tt``). An offset in that gap cannot
+be trimmed to within 1 mV, yet model_min_step checks only that no step is too small. The bench
+now prints the largest step, the row model_max_step holds it to 1.4 mV, and the planted fault
+dac_bit4_wide must fail it.

@@ -8,7 +8,7 @@ module refbuf_model #(
     parameter real GO1   = 0.10e-6,   // conductance at out1 (S)
     parameter real C1    = 0.75e-12,  // capacitance at out1 (F)
     parameter real FM    = 250e6,     // mirror pole; its zero sits at 2 FM (Hz)
-    parameter real FP    = 200e6,     // excess pole of the pair, which lags beyond the doublet (Hz)
+    parameter real FP    = 200e6,     // excess pole of the pair, which lags more than the doublet alone (Hz)
     parameter real ITAIL = 40e-6,     // tail current, the largest out1 current (A)
 
     // second stage
