@@ -96,7 +96,7 @@ test summary-order "the worst residual and the largest code do not depend on the
     expr {[yield::summary $rows] eq [yield::summary [lreverse $rows]]}
 } -result 1
 
+# Report and set the exit status
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
-if {$tcltest::numTests(Failed) > 0} {
-    exit 1
-}
+exit [expr {$failed > 0}]
