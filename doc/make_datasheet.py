@@ -35,13 +35,17 @@ ROWS = [
     ("pd_current", "Supply current in power-down", "bench current left out", 3),
     ("wake", "Wake time", "pd release to 0.1%, line from 0 V", 0),
     ("model_ugb", "Model against transistors, UGB", "magnitude of the error", 2),
+    ("model_pm", "Model against transistors, margin", "magnitude of the error", 2),
+    ("model_gain", "Model against transistors, DC gain", "magnitude of the error, vref 0.9 V", 3),
+    ("model_offset", "Model against transistors, offset", "worst of codes 0, +31 and -31", 2),
     ("model_min_step", "Model, smallest trim step", "codes -31 to 31", 2),
+    ("model_max_step", "Model, largest trim step", "codes -31 to 31", 2),
 ]
 
 # Every transistor row runs refbuf_amp with refbuf_stage1 and refbuf_comp extracted; these differ
 SOURCES = {
-    "model_ugb": "model, extracted core",
-    "model_min_step": "model, extracted core",
+    row: "model, extracted core"
+    for row in ["model_ugb", "model_pm", "model_gain", "model_offset", "model_min_step", "model_max_step"]
 }
 
 # extra figures from the curve runs: bench, figure, parameter, unit, worst, decimals
