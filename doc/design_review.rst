@@ -10,8 +10,11 @@ circuit of its own, and findings 13, 14 and 19 rest on runs of the first-cut net
 rebuilt replica (finding 13) changed the architecture, so it was reviewed again by a reviewer
 who had only the specification, the plan and the changed netlists. That review ran its cases in
 ngspice, with 40 fixed-seed mismatch samples where mismatch matters, and added findings 21 to
-23. The table keeps every finding with its fix and the test or run that
-covers it. No limit of the specification was eased.
+23. The decoder, the top cell, the model with its bench, the logic bench, the flow and the
+trim yield record were then reviewed by a reviewer who had only the specification, the plan and
+those files. That review ran Icarus, ngspice, Yosys, OpenROAD's sta and the model bench in a
+copy of the project, and added findings 24 to 29. The table keeps every finding with its fix
+and the test or run that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +210,54 @@ covers it. No limit of the specification was eased.
      - The note is corrected, and ``make oppoint`` lists the ratio of MR3's current to MR1's
        (mr3_ratio).
      - ``make oppoint CORNER=fs_hot``.
+   * - 24
+     - The model bench passed a model wrong by a factor of 2, because its only agreement row was
+       UGB and nothing tested how it derives the parameters. With the tt parameters, half RZ gave
+       a UGB 7.0% low (passing) but 68.6 deg of margin instead of 86.9 deg, double C2 gave 7.6%
+       and 74.6 deg, and double GO1 a DC gain 6 dB low.
+     - serious
+     - The bench also prints the margin, DC gain and offset of the model against the
+       transistors, and rows hold them. tests/test_model_bench.tcl feeds the derivation with
+       readings made from known parameter sets and checks that it returns them, and that a
+       missing or garbled reading fails.
+     - Rows model_pm (2 deg), model_gain (1 dB) and model_offset (0.5 mV) at every corner, and
+       ``make test``. A doubled ITAIL still passes every row (only the slew moves), and a model
+       offset of the wrong sign passes model_offset at tt (0.49 mV) but not at ss_cold (0.59 mV).
+   * - 25
+     - The model's phase margin sat 3.5 to 4.7 deg above the transistors' at every corner (86.9
+       against 82.8 deg at tt), because the mirror doublet was matched to the pair's magnitude at
+       20 MHz only, and the pair lags -10.4 deg there against the doublet's -5.6 deg.
+     - minor
+     - An excess pole of the pair (FP) is fitted with the doublet to the pair's magnitude and
+       phase at 20 MHz.
+     - Row model_pm.
+   * - 26
+     - No row limited the largest trim step. With bit 4 drawn with 20 units every row passed,
+       while the step from code 15 to 16 was 3.40 mV at tt, so offsets in that gap could not be
+       trimmed within 1 mV.
+     - minor
+     - A row on the model's largest step between neighbouring codes.
+     - Row model_max_step (1.4 mV) and the planted fault dac_bit4_wide.
+   * - 27
+     - The yield record could not see bits 3 and 4. Its offsets reach only codes -6 to +6, and
+       with WEIGHT4 halved it still gave 200 of 200 parts with the same codes.
+     - minor
+     - The record adds a range check, the same search on offsets from -15 to 15 mV in 1 mV
+       steps, and gives the largest code chosen.
+     - ``make trim-yield`` (doc/trim_yield.rst). With WEIGHT4 halved the range check fails at
+       +-15 mV (a scratch run with 5 mV steps).
+   * - 28
+     - The flow timed ss_100C_1v60, but the routed decoder is slower at ss_n40C_1v60 (1.2845
+       against 1.7085 ns of setup slack in sta), so its slow view was not the slowest.
+     - minor
+     - The flow times four views, ss and ff at -40 and 100 C, with the 5% derate.
+     - Rows flow_setup and flow_hold.
+   * - 29
+     - The routed decoder and the simulated one are separate netlists, and nothing compared
+       either with the RTL over all 64 codes. The transistor rows read codes 0, +-16 and +-31
+       only, and would pass a ones' complement negation (-16 read as 15 gives -10.2 mV).
+     - minor
+     - The decoder bench runs spice/refbuf_trimdec.spice over all 64 codes at every corner, and
+       the flow simulates its routed netlist with the kit's cell models against the RTL.
+     - Rows decoder_codes and flow_function. A wrong gate planted in a scratch copy of either
+       netlist was counted (96 and 42 wrong bits).

@@ -305,6 +305,13 @@ proc yield::main {folder path table} {
     variable range_mv
     variable range_step_mv
 
+    # Name the run by the tree it starts from
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with local changes"
+    }
+    set run "make trim-yield at $commit"
+
     set offsets [offsets [file join $folder offset]]
     lassign [statistics $offsets] mean sigma
     note [format "offset mean %.3f mV, sigma %.3f mV from %d samples" $mean $sigma [llength $offsets]]
@@ -323,11 +330,6 @@ proc yield::main {folder path table} {
     }
     set sweep [trim_set $work $parameters $sweep_offsets range]
 
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with local changes"
-    }
-    set run "make trim-yield at $commit"
     lassign [record $path $table $run $rows $sweep $mean $sigma [llength $offsets]] passed share swept
     note "$passed of $parts parts within 1 mV (yield $share), $swept of [llength $sweep] in the range check, written to $path"
 }

@@ -49,7 +49,7 @@ sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -2
 | refbuf_stage2 | spice/refbuf_stage2.spice | | M6 common source, cascoded sink, pd clamp of out1 |
 | refbuf_trimdac | spice/refbuf_trimdac.spice | | five binary-weighted bits of matched units, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
 | refbuf_amp | spice/refbuf_amp.spice | | the five blocks, wired |
-| refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (routed for timing only) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written by spice/make_trimdec.tcl |
+| refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (routed to check its timing and function) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written by spice/make_trimdec.tcl |
 | refbuf | spice/refbuf.spice | | the macro: refbuf_amp and refbuf_trimdec |
 | refbuf_model | model/refbuf_model.sv | | real-number model of refbuf_amp, same pins, for Icarus |
 
@@ -77,7 +77,7 @@ from mir and lowers vout. One code step is about 0.68 mV at tt.
 
 ## Results
 
-The extracted column comes from `signoff run signoff/mau_refbuffer.toml` at commit 523e86d,
+The extracted column comes from `signoff run signoff/mau_refbuffer.toml` at commit 45fe021,
 where refbuf_stage1 and refbuf_comp are simulated from their extracted layouts (capacitance only)
 and refbuf_bias, refbuf_stage2, refbuf_trimdac, refbuf_trimdec and the kit inverters from their
 schematics. signoff's own table marks these rows "met on the schematic" because part of each
@@ -113,41 +113,42 @@ inverter was changed after commit 65ef63b (doc/design_notes.rst, power-down curr
 
 ### Model, decoder and flow
 
-| Figure | Run | Value | Specification |
+The figures come from the sign-off run at commit 45fe021 unless the run column names another.
+
+| Figure | Bench | Value | Specification |
 |---|---|---|---|
-| Model UGB against the transistors, magnitude of the error | model bench, sign-off run at 523e86d | 0.14% (ss_cold) to 0.46% (ss_hot) | 10% or less |
-| Model and transistor UGB at tt, vref 0.9 V | same | 17.49 and 17.51 MHz | |
-| Model's smallest trim step, codes -31 to 31 | same | 0.53 mV (ss_cold) to 0.76 mV (ff_hot) | 0.3 mV or more (project row) |
-| Model and transistor wake at tt | same | 317.0 and 317.4 ns | |
-| Logic bench failures, unknown outputs after power-up | logic, same run | 0 and 0 | 0 and 0 |
-| Setup and hold slack, slow and fast, 5% derate | flow, same run | 1.71 and 0.52 ns | 0 ns or more |
-| Routing violations | flow, same run | 0 | 0 |
-| Trim yield on the model, 200 parts at ss_cold | `make trim-yield` at b687075 (doc/trim_yield.rst) | 200 within 1 mV, worst residual 0.29 mV | 0.95 or more |
+| Model UGB against the transistors, magnitude of the error | model | 0.13% (ss_cold) to 0.47% (ss_hot) | 10% or less |
+| Model phase margin against the transistors | model | 0.06 to 0.14 deg | 2 deg or less (project row) |
+| Model DC gain against the transistors, vref 0.9 V | model | 0.002 dB or less | 1 dB or less (project row) |
+| Model offset against the transistors, codes 0, +31 and -31 | model | 0.16 to 0.25 mV | 0.5 mV or less (project row) |
+| Model's smallest and largest trim step, codes -31 to 31 | model | 0.53 to 0.76 mV, 0.59 to 0.82 mV | 0.3 mV or more, 1.4 mV or less (project rows) |
+| Model and transistor wake at tt | model | 317.0 and 317.4 ns | |
+| Decoder netlist, wrong output bits over 64 codes | decoder, every corner | 0 | 0 (project row) |
+| Logic bench failures, unknown outputs after power-up | logic | 0 and 0 | 0 and 0 |
+| Setup and hold slack, four views, 5% derate | flow | 1.27 and 0.51 ns | 0 ns or more |
+| Routing violations | flow | 0 | 0 |
+| Routed decoder against the RTL, wrong output bits over 64 codes | flow | 0 | 0 (project row) |
+| Trim yield on the model, 200 parts at ss_cold | `make trim-yield` at 45fe021 (doc/trim_yield.rst) | 200 within 1 mV, worst residual 0.29 mV | 0.95 or more |
+| Range check on the model, offsets -15 to 15 mV | same | 31 of 31 within 1 mV, codes up to 27 | |
 
 The model bench derives every parameter of the model at each corner from transistor runs on
-the assembled amplifier: operating points at seven trim codes, currents into out1 and vout held
+the assembled amplifier: operating points at nine trim codes, currents into out1 and vout held
 at their operating point (at 10 Hz and 20 MHz), the tail steered to each side, and a wake
-transient, to which the model's bias time constant is fitted. It then finds the model's UGB by
-simulating it in Icarus and compares it with the transistors' openloop run at the same corner.
-The model's phase margin reads about 4 deg above the transistors' (86.9 against 82.8 deg at
-tt, from the model bench's own runs), because its mirror doublet is matched to the pair's
-magnitude at 20 MHz, which sets the UGB, and not to its extra phase lag.
+transient, to which the model's bias time constant is fitted. The pair's current into a held
+out1 is matched in magnitude and phase at 20 MHz by the mirror doublet and one excess pole. The
+bench then simulates the model in Icarus for its UGB, phase margin, DC gain and offset against
+code, and compares them with the transistors' at the same corner. tests/test_model_bench.tcl
+checks the derivation against readings made from known parameter sets. A doubled tail current
+in the model would still pass every row, because only the slew depends on it.
 
 The decoder is timed against a 10 ns virtual clock with 3 ns of input and output delay, so it has
 4 ns from pin to pin (flow/refbuf_trimdec.sdc gives the reasons). The flow times the kit's
-ss_100C_1v60 and ff_n40C_1v95 Liberty in one session. Its parasitics come from one nominal rule
-set at both corners, and only the 5% derate covers the difference.
-
-Each drawn block has a configuration of its own, signoff/refbuf_stage1.toml and
-signoff/refbuf_comp.toml, with DRC in KLayout and Magic, LVS in netgen, extraction and one row on
-the block alone at tt, ss_cold and ff_hot. Both end in SIGNOFF PASS in the same `.ci/run`. The
-stage1_gm figures are from `signoff sim signoff/refbuf_stage1.toml stage1_gm` at commit 7c1b666,
-where that bench holds out1 at the mirror diode's voltage.
-
-| Block | Row | Extracted, tt / ss_cold / ff_hot | Bounds (project rows) | Wiring capacitance |
-|---|---|---|---|---|
-| refbuf_stage1 | pair transconductance (stage1_gm) | 0.413 / 0.445 / 0.375 mS | 0.25 to 0.7 mS | 140 fF |
-| refbuf_comp | nulling resistance Rz (comp_rz) | 1.76 / 1.71 / 1.83 kohm | 1.2 to 2.6 kohm | 403 fF |
+ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 Liberty in one session, because
+neither temperature is the slower on every arc. Its parasitics come from one nominal rule set at
+every view, and only the 5% derate covers the difference. The macro simulates the decoder as
+spice/refbuf_trimdec.spice, from its own Yosys run, while the flow routes a netlist of its own.
+The decoder bench checks the first over all 64 codes at every corner, and the flow checks the
+second against the RTL in Icarus with the kit's cell models.
 
 ### Before and after extraction
 
@@ -221,7 +222,7 @@ signoff/pending.
 |---|---|
 | `make` | runs every transistor bench at tt and prints each row's result |
 | `make check` | runs the tests, builds the layouts, then runs `signoff run` on each configuration in signoff/ |
-| `make test` | runs the trim procedure's, the yield script's and the flow reader's tests, and checks both generated netlists against their scripts |
+| `make test` | runs the tests of the trim procedure, the yield script, the model bench's arithmetic, the flow reader and the routed netlist check, and checks both generated netlists against their scripts |
 | `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
 | `make layout-png` | draws doc/refbuf_stage1.png and doc/refbuf_comp.png from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
@@ -229,13 +230,13 @@ signoff/pending.
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
 | `make trimdec` | synthesises refbuf_trimdec and writes spice/refbuf_trimdec.spice again |
 | `make logic` | runs the decoder and model testbench in Icarus |
-| `make flow` | places and routes refbuf_trimdec with the stock flow into build/flow and prints its slack and violations |
-| `make trim-yield` | runs the trim search on the model for 200 parts and writes doc/trim_yield.rst and doc/trim_yield.csv (about 6 minutes) |
+| `make flow` | places and routes refbuf_trimdec with the stock flow into build/flow and prints its slack, violations and wrong bits of the routed netlist against the RTL |
+| `make trim-yield` | runs the trim search on the model for 200 parts and for the range check and writes doc/trim_yield.rst and doc/trim_yield.csv (about 9 minutes) |
 | `make datasheet-data` | runs the openloop, settle, psrr, noise and trim_curve benches at every sign-off corner into build/datasheet |
 | `make datasheet` | writes doc/electrical.rst and the datasheet's curves from the last `make signoff` and `make datasheet-data` (installs matplotlib from PyPI into build/venv) |
 
 CI runs `.ci/run`, which checks the tools and calls `make check`. The three sign-off runs take
-about four minutes on 8 cores.
+about seven minutes on 8 cores, most of it the planted faults.
 
 ## Trim procedure
 
