@@ -27,7 +27,8 @@ Block diagram
    pd ──► refbuf_bias, refbuf_stage2, refbuf_comp
 
 refbuf holds refbuf_amp (the five analog blocks) and refbuf_trimdec, a combinational decoder
-built from the PDK's sky130_fd_sc_hd standard cells. The first stage (refbuf_stage1) and the
+built from the PDK's sky130_fd_sc_hd standard cells. The decoded code settles within 4 ns of a
+change on trim[5:0] at every timing view, far inside the line's own settling. The first stage (refbuf_stage1) and the
 nulling device with its replica and Miller capacitor (refbuf_comp) are drawn, and the figures
 below come from their extracted layouts.
 
@@ -157,12 +158,15 @@ model/refbuf_model.sv is a real-number SystemVerilog model of refbuf_amp for sys
 simulation. Its pins are refbuf_amp's, with vref, vsense and vout as reals and pd, trim_sign and
 trim_mag[4:0] as logic, so you drive it through refbuf_trimdec as on silicon. It holds the DC
 gain, the two poles and the zero of the Miller loop with the pole of Rz and the first-stage
-node and the mirror's pole-zero pair, the slew limits in both directions, the offset against
-code with its bit weights, and power-down with its wake. It runs in Icarus with a fixed step.
+node, the mirror's pole-zero pair and an excess pole of the pair, the slew limits in both
+directions, the offset against code with its bit weights, and power-down with its wake. It runs in Icarus with a fixed step.
 An unknown or floating logic input makes vout a NaN until the input is known.
 
-The model's parameters come from transistor runs at each corner (the model bench), and its
-unity-gain frequency agrees with the transistors' as given in the table's model row.
+The model's parameters come from transistor runs at each corner (the model bench). Its
+unity-gain frequency, phase margin, DC gain and offset against code agree with the transistors'
+as the table's model rows give, and its bias time constant is fitted to the transistors' wake.
+Its slew follows from the tail and sink currents read on the transistors, which no row compares,
+so treat the model's large-signal edges as an estimate.
 
 Layout
 ------
