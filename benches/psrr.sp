@@ -11,14 +11,14 @@ Rref vsrc vref 5k
 .include benches/fixture/code.spice
 
 * unity gain, sensed at the line
-Xamp vdd_amp 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
+Xamp vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
 + refbuf_amp
 Cline vout 0 2p
 
-* ripple on the macro's own supply only, so the bench current and the code drivers stay quiet
-Vripple vdd_amp vdd dc 0 ac 1
-
+* Ripple goes on the shared supply, as the decoder and the code drivers share it in the macro.
+* The bench current is an ideal source, so it stays quiet.
 .control
+alter @vdd[acmag] = 1
 ac dec 20 100 100meg
 let rejection_db = -db(v(vout))
 meas ac psrr_1k_db find rejection_db at=1k
