@@ -11,6 +11,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 export PDK_ROOT
 
+# the commit that a run starts from, for the records that name it
+RUN_STAMP = $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')
+
 .PHONY: all typical check test signoff oppoint trimdac trimdec crossings layout layout-png logic trim-yield \
 	datasheet-data datasheet flow clean
 
@@ -85,9 +88,12 @@ trim-yield: layout
 # curves and extra figures for the datasheet, every sign-off corner at vref 0.9 V
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,fs_hot
 datasheet-data: layout
+	@rm -f build/datasheet/run.txt
+	@stamp="$(RUN_STAMP)"; \
 	signoff sim $(CONFIG) openloop psrr noise --corner $(DATASHEET_CORNERS) --at vref=0.9 -j 3 \
-	  --out build/datasheet/ac
-	signoff sim $(CONFIG) settle trim_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/tran
+	  --out build/datasheet/ac && \
+	signoff sim $(CONFIG) settle trim_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/tran && \
+	echo "make datasheet-data at $$stamp" > build/datasheet/run.txt
 
 # draw the datasheet's curves and tables from the last sign-off run and the curve runs
 build/venv/bin/python: | build
@@ -102,10 +108,13 @@ flow: | build
 	bash flow/run.sh build/flow
 
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@rm -f build/signoff/run.txt
+	@stamp="$(RUN_STAMP)"; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
-	done
+	done; \
+	echo "make signoff at $$stamp" > build/signoff/run.txt
 
 check: test signoff
 

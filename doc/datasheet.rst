@@ -27,10 +27,11 @@ Block diagram
    pd ──► refbuf_bias, refbuf_stage2, refbuf_comp
 
 refbuf holds refbuf_amp (the five analog blocks) and refbuf_trimdec, a combinational decoder
-built from the PDK's sky130_fd_sc_hd standard cells. The decoded code settles within 4 ns of a
-change on trim[5:0] at every timing view, far inside the line's own settling. The first stage (refbuf_stage1) and the
-nulling device with its replica and Miller capacitor (refbuf_comp) are drawn, and the figures
-below come from their extracted layouts.
+built from the PDK's sky130_fd_sc_hd standard cells. The routed decoder passes a code change
+from trim[5:0] to the DAC within its 4 ns budget at every timing view (flow bench), far inside
+the line's own settling. The first stage (refbuf_stage1) and the nulling device with its replica
+and Miller capacitor (refbuf_comp) are drawn, and the figures below come from their extracted
+layouts.
 
 Pins
 ----
@@ -66,9 +67,10 @@ Electrical characteristics
 
 .. include:: electrical.rst
 
-Every binding row of the specification is met at every corner. The stretch DC gain of 70 dB is
-met at five of the six corners and missed at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C), where
-the gain is 67.7 dB at vref 1.0 V. The stretch offset sigma of 2 mV is met.
+In the same sign-off run every binding row of the specification is met at every corner. The
+stretch DC gain of 70 dB is met at five of the six corners and missed at fs_hot (fast PMOS, slow
+NMOS, 1.62 V, 85 C), where the extracted core gives 67.7 dB at vref 1.0 V. The stretch offset
+sigma of 2 mV is met.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate
@@ -77,10 +79,11 @@ needs no periodic noise analysis, but it is still a small-signal result at one o
 Typical curves
 --------------
 
+.. include:: curve_runs.rst
+
 .. image:: datasheet_openloop.png
 
-Open-loop gain and phase at tt with the loop broken at vsense (openloop bench, ``make
-datasheet-data``). The loop rests on a shelf above the crossing because the nulling zero sits
+Open-loop gain and phase at tt with the loop broken at vsense (openloop bench). The loop rests on a shelf above the crossing because the nulling zero sits
 near twice the unity-gain frequency.
 
 .. image:: datasheet_settle.png
@@ -99,7 +102,7 @@ positive code raises vout. Code -32 has no magnitude of 32 in the DAC and acts a
 .. image:: datasheet_trim.png
 
 Offset against code at the six sign-off corners without mismatch (trim_curve bench). The step is
-about 0.68 mV at tt, and the range stays above the specification's 15 mV at every corner
+0.68 mV at tt in that run, and the range stays above the specification's 15 mV at every corner
 because the DAC unit is mirrored from the same bias as the tail.
 
 .. image:: datasheet_offset.png
