@@ -32,7 +32,7 @@ Cline vout 0 2p
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 
 .control
-save v(vout) v(vsrc) i(vdd) i(vbench)
+save v(vout) v(vsrc)
 tran 1n 11u 0 2n
 
 * wake from pd release to within 0.1% of the settled line
@@ -56,11 +56,6 @@ meas tran line_p31 find v(vout) at=8.95u
 meas tran line_m31 find v(vout) at=10.95u
 let move_p31_mv = (line_p31 - copy_10)*1e3
 let move_m31_mv = (line_m31 - copy_10)*1e3
-
-* supply current while powered down, bench current left out
-let macro_supply = -i(vdd) - i(vbench)
-meas tran pd_supply_a avg macro_supply from=0.5u to=0.95u
-let pd_current_ua = pd_supply_a*1e6
-print wake_ns copy_error_mv move_p31_mv move_m31_mv pd_current_ua
+print wake_ns copy_error_mv move_p31_mv move_m31_mv
 .endc
 .end

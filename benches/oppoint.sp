@@ -32,10 +32,10 @@ let k_ratio = gm6_ms/mz/1e3
 let mz_isat_ua = mz_vov_v/(2*rz_kohm)*1e3
 
 * replica current and the servo's copy device
-let replica_ua = abs(@m.xamp.xcomp.xmr1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let mr3_ua = abs(@m.xamp.xcomp.xmr3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let replica_ua = (abs(@m.xamp.xcomp.xmr1a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xamp.xcomp.xmr1b.msky130_fd_pr__pfet_01v8_lvt[id]))*1e6
+let mr3_ua = (abs(@m.xamp.xcomp.xmr3a.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xamp.xcomp.xmr3b.msky130_fd_pr__pfet_01v8_lvt[id]))*1e6
 let mr3_ratio = mr3_ua/replica_ua
-let mr3_margin_v = abs(@m.xamp.xcomp.xmr3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xcomp.xmr3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mr3_margin_v = abs(@m.xamp.xcomp.xmr3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xcomp.xmr3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
 * headroom of the pair and the tail
 let m1_margin_v = @m.xamp.xstage1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xamp.xstage1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -40,11 +40,13 @@ lappend lines "" \
     [fet XMNEG mir trim_sign sum vss nfet_01v8 1 0.5]
 
 # Write the input inverters
-lappend lines "" "* input inverters, minimum size"
+lappend lines "" "* input inverters, minimum NMOS" \
+    "* Standard-threshold PMOS as in the pd inverter, because an lvt one leaks about 0.7 uA" \
+    "* while its bit is high (fs, 1.62 V, 85 C), and a trimmed part would miss the pd current."
 foreach input $inputs {
     set tag [string toupper [string range $input 5 end]]
     lappend lines [fet XMIN_$tag ${input}_n $input vss vss nfet_01v8 0.42 0.15]
-    lappend lines [fet XMIP_$tag ${input}_n $input vdd vdd pfet_01v8_lvt 0.84 0.35]
+    lappend lines [fet XMIP_$tag ${input}_n $input vdd vdd pfet_01v8 1 0.5]
 }
 
 # Write the wire estimates

@@ -64,19 +64,21 @@ XMD0 vdd trim_mag0_n leg0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as
 XMPOS out1 trim_sign_n sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNEG mir trim_sign sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input inverters, minimum size
+* input inverters, minimum NMOS
+* Standard-threshold PMOS as in the pd inverter, because an lvt one leaks about 0.7 uA
+* while its bit is high (fs, 1.62 V, 85 C), and a trimmed part would miss the pd current.
 XMIN_SIGN trim_sign_n trim_sign vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP_SIGN trim_sign_n trim_sign vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP_SIGN trim_sign_n trim_sign vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_MAG4 trim_mag4_n trim_mag4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP_MAG4 trim_mag4_n trim_mag4 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP_MAG4 trim_mag4_n trim_mag4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_MAG3 trim_mag3_n trim_mag3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP_MAG3 trim_mag3_n trim_mag3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP_MAG3 trim_mag3_n trim_mag3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_MAG2 trim_mag2_n trim_mag2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP_MAG2 trim_mag2_n trim_mag2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP_MAG2 trim_mag2_n trim_mag2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_MAG1 trim_mag1_n trim_mag1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP_MAG1 trim_mag1_n trim_mag1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP_MAG1 trim_mag1_n trim_mag1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_MAG0 trim_mag0_n trim_mag0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP_MAG0 trim_mag0_n trim_mag0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIP_MAG0 trim_mag0_n trim_mag0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 Cw_sum sum vss 5f
