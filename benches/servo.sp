@@ -9,7 +9,7 @@ XMB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=4
 
 * out1 held at its tt operating point and the line at mid reference, pd low
 * The servo loop does not pass through out1, which only sets Mz's source.
-Vout1 out1 0 {vdd - 0.64}
+Vout1 out1 0 {vdd - 0.65}
 Vout vout 0 0.9
 Xcomp vdd 0 out1 vout nbias vdd refbuf_comp
 

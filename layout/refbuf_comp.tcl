@@ -21,7 +21,7 @@ set sink_y -30.5
 # Every finger is 7 um wide or more, where the kit's models use the bin of the schematic's
 # single devices. MFS and the clamps keep the schematic's own width.
 set unit_width 10
-set mz_width 12.75
+set mz_width 13.25
 
 # left-hand risers and the servo riser between the sink and the follower
 set vrg_x -9.0
@@ -51,22 +51,34 @@ set mz_x 14.5
 device pfet_01v8_lvt MZ $mz_x $replica_y $mz_width 0.35 2 bottom [expr {$replica_y - 8.48}] \
     nz vrg out1 out1
 
-# Place the vdd row, MR1 and MR3 as a pair between the clamps. The clamps are shorter, so
-# each has a ring of its own 0.5 um from the pair's, inside the same well.
-set mr1_x 7.4
-set mr3_x [expr {$mr1_x + 2.43}]
-set ms5_x [expr {$mr1_x - 1.215 - 0.5 - 0.89}]
-set ms6_x [expr {$mr3_x + 1.215 + 0.5 + 0.89}]
+# Place the vdd row, MR1 and MR3 as an ABBA quad between the clamps. The clamps are shorter,
+# so each has a ring of its own 0.5 um from the quad's, inside the same well.
+set quad_pitch 2.93
+set quad_x 8.615
+set quad_row {
+    MR1A r1
+    MR3A e
+    MR3B e
+    MR1B r1
+}
+set column 0
+foreach {name drain} $quad_row {
+    set x [expr {$quad_x + ($column - 1.5) * $quad_pitch}]
+    device pfet_01v8_lvt $name $x $vdd_y 8.75 1.5 1 top [expr {$vdd_y + 7.23}] $drain r1 vdd vdd
+    incr column
+}
+set quad_left [expr {$quad_x - 2 * $quad_pitch}]
+set quad_right [expr {$quad_x + 2 * $quad_pitch}]
+set ms5_x [expr {$quad_left - 0.5 - 0.89}]
+set ms6_x [expr {$quad_right + 0.5 + 0.89}]
 device pfet_01v8_lvt MS5 $ms5_x $vdd_y 1 0.35 1 bottom [expr {$vdd_y - 3.6}] vrg pdb vdd vdd
-device pfet_01v8_lvt MR1 $mr1_x $vdd_y $unit_width 1 1 top [expr {$vdd_y + 7.23}] r1 r1 vdd vdd
-device pfet_01v8_lvt MR3 $mr3_x $vdd_y $unit_width 1 1 top [expr {$vdd_y + 7.23}] e r1 vdd vdd
 device pfet_01v8_lvt MS6 $ms6_x $vdd_y 1 0.35 1 bottom [expr {$vdd_y - 3.6}] vdd pdb e vdd
 
-# tie each clamp's vdd strip to its outer ring side, and its ring to the pair's, in metal1
+# tie each clamp's vdd strip to its outer ring side, and its ring to the quad's, in metal1
 foreach {strip_x ring_x} [list [expr {$ms5_x - 0.32}] [expr {$ms5_x - 0.89}] \
                               [expr {$ms6_x + 0.32}] [expr {$ms6_x + 0.89}] \
-                              [expr {$ms5_x + 0.89}] [expr {$mr1_x - 1.215}] \
-                              [expr {$ms6_x - 0.89}] [expr {$mr3_x + 1.215}]] {
+                              [expr {$ms5_x + 0.89}] $quad_left \
+                              [expr {$ms6_x - 0.89}] $quad_right] {
     paint_box metal1 [expr {min($strip_x, $ring_x) - 0.115}] [expr {$vdd_y - 0.2}] \
         [expr {max($strip_x, $ring_x) + 0.115}] [expr {$vdd_y + 0.2}]
 }
@@ -124,11 +136,11 @@ strap nz $replica_y [expr {$mz_x - 0.35}] 24.6
 strap vrg [expr {$replica_y - 8.08}] [expr {$vrg_x - 0.5}] [expr {$mz_x + 0.6}]
 
 # strap the vdd row
-strap r1 [expr {$vdd_y + 6.83}] 6.5 [expr {$mr3_x + 0.6}]
-strap vdd [expr {$vdd_y + 3.2}] [expr {$vdd_x - 0.5}] [expr {$mr3_x + 1.615}]
+strap r1 [expr {$vdd_y + 6.83}] [expr {$quad_left + 0.8}] [expr {$quad_right - 0.8}]
+strap vdd [expr {$vdd_y + 3.2}] [expr {$vdd_x - 0.5}] [expr {$quad_right + 0.4}]
+strap r1 [expr {$vdd_y + 1.6}] [expr {$quad_left + 1.5}] [expr {$quad_right - 0.2}]
 strap vrg $vdd_y [expr {$vrg_x - 0.5}] [expr {$ms5_x + 0.67}]
-strap r1 $vdd_y 6.6 [expr {$mr1_x + 1.0}]
-strap e $vdd_y [expr {$mr3_x + 0.295}] [expr {$e_x + 0.5}]
+strap e $vdd_y [expr {$quad_x - 1.0}] [expr {$e_x + 0.5}]
 strap pdb [expr {$vdd_y - 3.2}] [expr {$ms5_x - 0.6}] [expr {$ms6_x + 0.6}]
 
 # strap the sink row and the follower
@@ -148,7 +160,7 @@ puts "refbuf_comp: drawing risers and plate wiring"
 riser vrg $vrg_x $sink_y [expr {$replica_y - 8.08}]
 riser vdd $vdd_x [expr {$sink_y - 3.2}] [expr {$vdd_y + 3.2}]
 riser vss $vss_x [expr {$sink_y - 1.6}] [expr {$replica_y + 3.2}]
-riser r1 7.0 $vdd_y [expr {$replica_y + 3.2}]
+riser r1 7.0 [expr {$vdd_y + 1.6}] [expr {$replica_y + 3.2}]
 riser e $e_x $servo_tap_y $vdd_y
 
 # bring nz up to metal4 and across the gap between the Miller plate rows
@@ -186,7 +198,7 @@ port_label vss 2 metal3 $vss_x [expr {$replica_y - 4.0}]
 port_label out1 3 metal2 $mz_x [expr {$replica_y + 3.2}]
 port_label vout 4 metal3 [expr {$plate_x + $plate_column - 0.8}] $replica_y
 port_label nbias 5 metal2 $sink_x [expr {$sink_y + 6.785}]
-port_label pdb 6 metal2 $mr1_x [expr {$vdd_y - 3.2}]
+port_label pdb 6 metal2 $quad_x [expr {$vdd_y - 3.2}]
 
 # Check a flattened copy with the full rules. The kit's gate pads at L = 0.35 are below the
 # metal1 minimum area inside their own cells, and only the bars drawn here cover them.

@@ -9,14 +9,14 @@ XCC3 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 
 * nulling device in deep triode, own n-well on out1
-* 25.5 um against the 20 um replica units sets k = Rz gm6 near 2
-XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=25.5 L=0.35 ad=7.395 as=7.395 pd=51.58 ps=51.58
+* 26.5 um against the 20 um replica units sets k = Rz gm6 near 2
+XMZ nz vrg out1 out1 sky130_fd_pr__pfet_01v8_lvt W=26.5 L=0.35 ad=7.685 as=7.685 pd=53.58 ps=53.58
 
-* replica of M6 at its current per square and its length, so r1 copies out1
+* replica of M6 at its current per square and its length, so r1 copies out1 (17.5/1.5 at 10 uA)
 * MR1 and MR3 are drawn as one common-centroid quad. Their match sets the replica current and
 * so k, and at 10/1 they spread k to 2.59 over 40 samples (sf, -20 C).
-XMR1A r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMR1B r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMR1A r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.75 L=1.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08
+XMR1B r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.75 L=1.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08
 
 * replica of Mz, five units in series, own n-well on r1
 * A single saturated copy sits at a large Vds, where drain-induced barrier lowering gives it
@@ -33,8 +33,8 @@ XMR2E vss vrg s4 r1 sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.
 * would sit in triode at about 30 mV (sf, -20 C), so e drives vrg through a follower and
 * stays 0.35 V or more above it.
 * MR3 matched to MR1, so it copies the stack current one to one
-XMR3A e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMR3B e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMR3A e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.75 L=1.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08
+XMR3B e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.75 L=1.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08
 * 10 uA sink, two series pairs of nbias units for less drain-voltage dependence than one
 XMRS1A e nbias sk1 vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMRS1B sk1 nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
