@@ -47,6 +47,7 @@ trimdec:
 test: | build
 	tclsh tests/test_trim.tcl
 	tclsh tests/test_trim_yield.tcl
+	tclsh tests/test_drift.tcl
 	tclsh tests/test_model_bench.tcl
 	bash tests/test_flow_reports.sh
 	bash tests/test_routed_function.sh

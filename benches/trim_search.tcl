@@ -12,6 +12,10 @@ namespace eval bench {
     variable fault {}
     variable sequence 0
 
+    # Temperature of the readings in C, or empty for the corner's own. A reset restores the
+    # deck's temperature, so it is set again after every reset.
+    variable temperature {}
+
     # An operating point takes seconds, so a reading this late means ngspice
     # is stuck and the bench gives up.
     variable timeout_ms 300000
@@ -149,6 +153,7 @@ proc bench::await {marker} {
 proc bench::measure {code} {
     variable channel
     variable sequence
+    variable temperature
 
     # Destroy old plots first, so a failed op cannot leave a stale vout behind
     set magnitude [expr {abs($code)}]
@@ -160,7 +165,11 @@ proc bench::measure {code} {
     # Reset to apply the params, then mark the end of the reading
     incr sequence
     set marker "trim-sync $sequence"
-    lappend commands reset op \
+    lappend commands reset
+    if {$temperature ne ""} {
+        lappend commands "option temp=$temperature"
+    }
+    lappend commands op \
         "let vdiff = v(vout)-v(vrefsrc)" \
         "echo meter code=$code vdiff=\$&vdiff" \
         "echo $marker"
@@ -231,6 +240,11 @@ proc bench::main {} {
     puts [format "offset_mv = %.4f" [dict get $result offset_mv]]
     puts [format "residual_mv = %.4f" [dict get $result residual_mv]]
     puts "code = [dict get $result code]"
+}
+
+# Run the search unless another bench has sourced this file for its procedures
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
 }
 
 if {[catch {bench::main} message]} {
