@@ -1,0 +1,124 @@
+# refbuf_stage2 layout
+
+puts "refbuf_stage2: placing devices"
+drc off
+units internal
+snap internal
+file mkdir build/mag build/gds
+load refbuf_stage2
+
+source layout/draw.tcl
+
+# Rows from the top: M6 with the clamp MS4 in its well, the cascode M7C, then M7. Every row is
+# centred on x = 0. The out1 and pdb buses run in the channel under M6, and the ncas and nbias
+# buses share the channel between M7C and M7. vout joins both drain rows in a wide metal3 bar
+# on the left edge, the side that faces the Miller plates.
+set m6_y 27.585
+set m7c_y 13.77
+set m7_y 0
+
+# channel buses
+set out1_y 20.455
+set pdb_y 18.855
+set ncas_y 8.685
+set nbias_y 7.085
+
+# vout bar
+set vout_left -17.0
+set vout_right -15.0
+set vout_x [expr {($vout_left + $vout_right) / 2.0}]
+
+# common source, 18 fingers of 10 um, which keeps the row as wide as the sink rows
+device pfet_01v8_lvt M6 0 $m6_y 10 1.5 18 bottom [expr {$out1_y - 0.4}] vout out1 vdd vdd
+
+# Place the clamp 0.5 um from M6's ring, in the same well, with its ring bottom level with M6's.
+set m6_half_width [expr {18 * 1.79 / 2.0 + 0.57}]
+set ms4_x [expr {$m6_half_width + 0.5 + 0.89}]
+set ms4_y [expr {$m6_y - 5.83 + 1.33}]
+device pfet_01v8_lvt MS4 $ms4_x $ms4_y 1 0.35 1 bottom [expr {$pdb_y - 0.4}] out1 pdb vdd vdd
+
+# tie the clamp's vdd strip to its ring, and its ring to M6's, in metal1
+foreach {from_x to_x} [list [expr {$ms4_x - 0.32}] [expr {$ms4_x - 0.89}] \
+                            [expr {$ms4_x - 0.89}] $m6_half_width] {
+    paint_box metal1 [expr {min($from_x, $to_x) - 0.115}] [expr {$ms4_y - 0.2}] \
+        [expr {max($from_x, $to_x) + 0.115}] [expr {$ms4_y + 0.2}]
+}
+
+# cascode, 40 fingers of 6 um to fit the same width at L = 0.5
+device nfet_01v8 M7C 0 $m7c_y 6 0.5 40 bottom [expr {$ncas_y - 0.4}] vout ncas x7 vss
+
+# Place the sink, 24 fingers of 10 um, with vss on the outer strips, so x7 takes the odd ones.
+device nfet_01v8 M7 0 $m7_y 10 1 24 top [expr {$nbias_y + 0.4}] x7 nbias vss vss
+
+puts "refbuf_stage2: drawing straps"
+
+# strap M6 and the clamp
+strap vdd [expr {$m6_y + 1.6}] -17.0 17.0
+strap vout [expr {$m6_y - 1.6}] $vout_left 15.0
+strap out1 $ms4_y 14.6 [expr {$ms4_x + 0.6}]
+
+# strap the channel buses
+strap out1 $out1_y -1.0 15.6
+strap pdb $pdb_y [expr {$ms4_x - 0.6}] [expr {$ms4_x + 0.6}]
+strap ncas $ncas_y -6.0 6.0
+strap nbias $nbias_y -6.0 6.0
+
+# strap M7C
+strap vout [expr {$m7c_y + 1.6}] $vout_left 15.4
+strap x7 $m7c_y -16.0 16.0
+strap vss [expr {$m7c_y - 1.6}] -16.8 16.8
+
+# strap M7
+strap x7 [expr {$m7_y + 1.6}] -16.0 16.0
+strap vss [expr {$m7_y - 1.6}] -16.5 16.5
+
+puts "refbuf_stage2: drawing risers and the vout bar"
+
+# join the rows
+riser out1 15.0 $out1_y $ms4_y
+foreach x {-6.0 0 6.0} {
+    riser x7 $x [expr {$m7_y + 1.6}] $m7c_y
+}
+foreach x {-12.0 12.0} {
+    riser vss $x [expr {$m7_y - 1.6}] [expr {$m7c_y - 1.6}]
+}
+
+# join both drain straps in the vout bar, two vias on each
+set vout_bottom [expr {$m7c_y + 1.6}]
+set vout_top [expr {$m6_y - 1.6}]
+paint_box metal3 $vout_left [expr {$vout_bottom - 0.4}] $vout_right [expr {$vout_top + 0.4}]
+foreach y [list $vout_bottom $vout_top] {
+    foreach x [list [expr {$vout_x - 0.5}] [expr {$vout_x + 0.5}]] {
+        via2_at $x $y
+    }
+}
+
+puts "refbuf_stage2: labelling ports"
+
+# label the ports in schematic order
+port_label vdd 1 metal2 0 [expr {$m6_y + 1.6}]
+port_label vss 2 metal2 0 [expr {$m7_y - 1.6}]
+port_label out1 3 metal2 7.0 $out1_y
+port_label vout 4 metal3 $vout_x [expr {($vout_bottom + $vout_top) / 2.0}]
+port_label nbias 5 metal2 3.0 $nbias_y
+port_label ncas 6 metal2 3.0 $ncas_y
+port_label pdb 7 metal2 $ms4_x $pdb_y
+
+# Check a flattened copy with the full rules. The clamp's gate pads at L = 0.35 are below the
+# metal1 minimum area inside their own cell, and only the bars drawn here cover them.
+flatten refbuf_stage2_flat
+load refbuf_stage2_flat
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "refbuf_stage2: [drc listall count total] Magic DRC errors"
+
+# write the cell
+load refbuf_stage2
+cellname filepath refbuf_stage2 build/mag
+save
+gds write build/gds/refbuf_stage2.gds
+puts "refbuf_stage2: wrote build/gds/refbuf_stage2.gds"
+quit -noprompt
