@@ -413,3 +413,68 @@ With bit 4 of the trim DAC drawn with 20 units, the model bench read a step of 3
 be trimmed to within 1 mV, yet model_min_step checks only that no step is too small. The bench
 now prints the largest step, the row model_max_step holds it to 1.4 mV, and the planted fault
 dac_bit4_wide must fail it.
+
+Replica spread by mismatch
+--------------------------
+
+Over 40 mismatch samples at sf, 1.62 V, -20 C, k = Rz gm6 spread from 1.87 to 2.59 (sigma 0.17)
+and the open-loop margin reached 96.0 deg on the schematic (``make oppoint`` and the openloop
+bench with ``--samples 40``, commit af98c32). MR3 copied MR1 with a sigma of 6%, so the replica
+current, and with it k, followed the pair's match. Four repairs were tried on scratch copies of
+the schematic, with the same seeds and the same runs:
+
+=============================================== ========== ====================== ==========
+Change                                          k sigma    Margin, worst sample   Power, tt
+=============================================== ========== ====================== ==========
+none (MR1, MR3 10/1, 10 uA)                     0.172      96.0 deg               0.397 mW
+MR1, MR3 two 10/1 units each, 20 uA             0.100      93.9 deg               0.433 mW
+MR1, MR3 four 10/1 units each, 40 uA            0.101      94.4 deg               0.505 mW
+the same with Mz as two 51/0.35 units in series 0.082      91.3 deg               0.505 mW
+M6 and the replica pair at L = 1.5, 10 uA       0.125      87.6 deg               0.397 mW
+=============================================== ========== ====================== ==========
+
+k sigma is at vref 1.0 V, the margin is the worst of 80 runs (40 samples at vref 0.8 and 1.0 V)
+and the power comes from the power bench, all on the schematic. The larger replica currents need a stack and a servo sink as large. With Mz split as well, the
+servo's follower drives 1.4 pF of gates and overshot by 8.3% at ss, -20 C until its own current
+was raised to 8 uA (0.516 mW). The last repair costs no current. A longer M6 raises its output resistance (see the stretch
+gain below), and the replica pair follows M6's length so that r1 still copies out1. MR1 and MR3
+are now 17.5/1.5 each, drawn as two 8.75 um units each in one ABBA quad, which gives them 2.6
+times the area of the 10/1 devices. Over 40 samples k now spans 1.98 to 2.30 at sf, -20 C, 1.94
+to 2.25 at ss, -20 C and 1.72 to 1.89 at fs, 85 C (``make oppoint`` with ``--samples 40``, vref
+0.8 and 1.0 V). The extracted openloop reaches 87.4 deg in its worst sample at sf, -20 C, and
+the row phase_margin_ceiling_sampled holds it under 95 deg at ss and sf, -20 C, both now
+sign-off corners.
+
+Stretch gain at fs, 85 C
+------------------------
+
+The DC gain was 67.7 dB at fs, 1.62 V, 85 C and vref 1.0 V (extracted core, commit af98c32), and
+68.8 dB at the crossing ff, 1.62 V, 85 C. An operating-point listing there split it into 33.3 dB
+in the first stage (ro2 and ro4 about equal) and 35.8 dB in the second, where M6's ro is 64 kohm
+against more than 6 Mohm for the cascoded sink, so M6's channel length is the lever. Three
+attempts on the schematic, each at every sign-off corner and at ff, 1.62 V, 85 C:
+
+================================ =============== ========================= =====================
+Attempt                          Gain, worst     Margin, worst             Copy error, tt/fs_hot
+================================ =============== ========================= =====================
+M6 240/2, replica pair at L = 2  74.2 dB         55.2 deg (ff, -20 C)      not run
+M6 180/1.5, replica at L = 1.5   71.2 dB         65.9 deg (ff, -20 C)      0.33 / 1.43 mV
+M6 210/1.5, replica 17.5/1.5     71.0 dB         68.5 deg (ff, -20 C)      0.04 / 0.94 mV
+================================ =============== ========================= =====================
+
+L = 2 leaves the margin at the specification's floor, because M6's gate doubles out1's
+capacitance. At 180/1.5, M6 carries the L = 1 mirror's current per square but needs more VSG,
+so out1 sat below mir and the copy error tripled. At 210/1.5 M6's VSG matches the mirror's at
+120 uA, and the replica pair moves to the same current per square. The stretch row now holds at
+every corner, 71.0 dB worst at fs, 85 C on the schematic.
+
+Power-down leak through the trim inputs
+---------------------------------------
+
+With the code held at -31 and pd high, the macro drew 4.22 uA at fs, 1.62 V, 85 C (3.54 uA at
++31, 0.11 uA at code 0; 2.42 uA at ff, 1.98 V, 85 C), in the pd bench of this change run on the
+previous DAC netlist. Each input inverter of the DAC had an lvt PMOS (0.84/0.35) that leaks
+about 0.7 uA while its input is high, and the pd_current row read code 0 only. The inverters now
+use standard-threshold PMOS (1/0.5), as the pd inverter does, and the pd bench reads the macro's
+supply current at codes 0, +31 and -31 with the code drivers on their own supply. It reads
+0.11 uA worst, at fs, 85 C.

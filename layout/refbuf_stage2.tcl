@@ -28,11 +28,12 @@ set vout_left -17.0
 set vout_right -15.0
 set vout_x [expr {($vout_left + $vout_right) / 2.0}]
 
-# common source, 18 fingers of 10 um, which keeps the row as wide as the sink rows
-device pfet_01v8_lvt M6 0 $m6_y 10 1.5 18 bottom [expr {$out1_y - 0.4}] vout out1 vdd vdd
+# common source, 21 fingers of 10 um, a little wider than the sink rows
+set m6_fingers 21
+device pfet_01v8_lvt M6 0 $m6_y 10 1.5 $m6_fingers bottom [expr {$out1_y - 0.4}] vout out1 vdd vdd
 
 # Place the clamp 0.5 um from M6's ring, in the same well, with its ring bottom level with M6's.
-set m6_half_width [expr {18 * 1.79 / 2.0 + 0.57}]
+set m6_half_width [expr {$m6_fingers * 1.79 / 2.0 + 0.57}]
 set ms4_x [expr {$m6_half_width + 0.5 + 0.89}]
 set ms4_y [expr {$m6_y - 5.83 + 1.33}]
 device pfet_01v8_lvt MS4 $ms4_x $ms4_y 1 0.35 1 bottom [expr {$pdb_y - 0.4}] out1 pdb vdd vdd
@@ -53,8 +54,8 @@ device nfet_01v8 M7 0 $m7_y 10 1 24 top [expr {$nbias_y + 0.4}] x7 nbias vss vss
 puts "refbuf_stage2: drawing straps"
 
 # strap M6 and the clamp
-strap vdd [expr {$m6_y + 1.6}] -17.0 17.0
-strap vout [expr {$m6_y - 1.6}] $vout_left 15.0
+strap vdd [expr {$m6_y + 1.6}] [expr {-$m6_half_width - 0.3}] [expr {$m6_half_width + 0.3}]
+strap vout [expr {$m6_y - 1.6}] [expr {$vout_left - 0.4}] [expr {$m6_half_width - 0.2}]
 strap out1 $ms4_y 14.6 [expr {$ms4_x + 0.6}]
 
 # strap the channel buses
