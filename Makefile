@@ -66,13 +66,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl | build
 	@grep '^$*:' build/$*.magic.log || true
 	@test -f $@ || { cat build/$*.magic.log; echo "$@ was not written"; exit 1; }
 
-# pictures of the drawn blocks for the notes
-layout-png: doc/refbuf_stage1.png doc/refbuf_comp.png
+# pictures of the drawn blocks for the notes, the first stage wider for its fine rows
+layout-png: $(patsubst build/gds/%.gds,doc/%.png,$(LAYOUTS))
 
 doc/refbuf_stage1.png: build/gds/refbuf_stage1.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $< $@ 800
 
-doc/refbuf_comp.png: build/gds/refbuf_comp.gds layout/layout_png.py
+doc/%.png: build/gds/%.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $< $@ 600
 
 # run the decoder and model testbench in Icarus
