@@ -28,11 +28,4 @@ XMS3 pg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.
 XMI1 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * standard-threshold PMOS, because an lvt device here leaks 1.2 uA in power-down at fs, 85 C
 XMI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cw_nbias nbias vss 40f
-Cw_ncas ncas vss 20f
-Cw_xb1 xb1 vss 2f
-Cw_pg pg vss 3f
-Cw_pdb pdb vss 20f
 .ends refbuf_bias
