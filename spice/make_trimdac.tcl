@@ -49,14 +49,6 @@ foreach input $inputs {
     lappend lines [fet XMIP_$tag ${input}_n $input vdd vdd pfet_01v8 1 0.5]
 }
 
-# Write the wire estimates
-lappend lines "" "* wire estimates" "Cw_sum sum vss 5f"
-foreach bit {4 3 2 1 0} load {4 3 2 1.5 1} {
-    lappend lines "Cw_leg$bit leg$bit vss ${load}f"
-}
-foreach input $inputs {
-    lappend lines "Cw_${input}_n ${input}_n vss 2f"
-}
 lappend lines ".ends refbuf_trimdac"
 
 set output [expr {$argc > 0 ? [lindex $argv 0] : "spice/refbuf_trimdac.spice"}]

@@ -79,18 +79,4 @@ XMIN_MAG1 trim_mag1_n trim_mag1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad
 XMIP_MAG1 trim_mag1_n trim_mag1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_MAG0 trim_mag0_n trim_mag0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP_MAG0 trim_mag0_n trim_mag0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-Cw_sum sum vss 5f
-Cw_leg4 leg4 vss 4f
-Cw_leg3 leg3 vss 3f
-Cw_leg2 leg2 vss 2f
-Cw_leg1 leg1 vss 1.5f
-Cw_leg0 leg0 vss 1f
-Cw_trim_sign_n trim_sign_n vss 2f
-Cw_trim_mag4_n trim_mag4_n vss 2f
-Cw_trim_mag3_n trim_mag3_n vss 2f
-Cw_trim_mag2_n trim_mag2_n vss 2f
-Cw_trim_mag1_n trim_mag1_n vss 2f
-Cw_trim_mag0_n trim_mag0_n vss 2f
 .ends refbuf_trimdac
