@@ -87,7 +87,7 @@ trim-yield: layout
 	tclsh tcl/trim_yield.tcl build/trim_yield doc/trim_yield.rst doc/trim_yield.csv
 
 # curves and extra figures for the datasheet, every sign-off corner at vref 0.9 V
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,fs_hot
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,fs_hot,sf_cold
 datasheet-data: layout
 	@rm -f build/datasheet/run.txt
 	@stamp="$(RUN_STAMP)"; \

@@ -4,7 +4,7 @@
 package require Tcl 8.6
 
 namespace eval record {
-    variable benches {openloop settle trim macro servo}
+    variable benches {openloop settle trim macro pd servo}
     variable columns {Row Limit Worst Unit Where Status}
     variable vrefs {0.8 1.0}
 

@@ -13,7 +13,10 @@ ngspice, with 40 fixed-seed mismatch samples where mismatch matters, and added f
 23. The decoder, the top cell, the model with its bench, the logic bench, the flow and the
 trim yield record were then reviewed by a reviewer who had only the specification, the plan and
 those files. That review ran Icarus, ngspice, Yosys, OpenROAD's sta and the model bench in a
-copy of the project, and added findings 24 to 29. The table keeps every finding with its fix
+copy of the project, and added findings 24 to 29. The plan for the work beyond the
+specification (the leaves drawn, the assembled macro, the ramp buffer and a low-power mode) was
+read by one reviewer with the specification, the plan, the netlists and the measured results,
+who ran short ngspice cases on scratch copies of the schematics. Its findings are L1 to L10. The table keeps every finding with its fix
 and the test or run that covers it. No limit of the specification was eased.
 
 .. list-table::
@@ -188,12 +191,13 @@ and the test or run that covers it. No limit of the specification was eased.
        85 C. The extracted openloop reaches 96.1 deg at ss, -20 C and 97.2 deg at sf, -20 C, above
        the 95 deg ceiling in 3 and 4 of 80 runs (40 samples at two vref each). Settling is unaffected (60 to 83 ns at sf, -20 C).
      - minor
-     - None in this change. k's budget and the phase_margin_ceiling row are nominal, and every
-       row of the specification holds with mismatch in these runs. MR1 and MR3 as four 10/1
-       units each (two in series, two in parallel) would halve the largest term, at the cost of
-       a systematic shift of r1 against out1. It is listed in signoff/pending.
-     - The review's 40-sample operating-point and openloop runs at ss_cold, sf_cold and fs_hot.
-       The project has no sampled k listing yet.
+     - Repaired later. M6 went to L = 1.5 for the stretch gain, and MR1 and MR3 followed it
+       to 17.5/1.5 each at M6's current per square, drawn as one ABBA quad of 8.75 um units.
+       Over 40 samples k now spans 1.98 to 2.30 at sf, -20 C and 1.72 to 1.89 at fs, 85 C, and
+       the extracted margin reaches 87.8 deg. Larger replica currents were tried and dropped
+       (design notes, replica spread by mismatch). sf, 1.62 V, -20 C is now a sign-off corner.
+     - Row phase_margin_ceiling_sampled (95 deg in every one of 40 samples at ss_cold and
+       sf_cold, vref 0.8 and 1.0 V, extracted), and ``make oppoint`` with ``--samples 40``.
    * - 22
      - Mz's square-law saturation current is 38.8 uA at sf, -20 C and vref 1.0 V, below the
        40 uA tail, and 30 to 35 uA in the worst mismatch samples.
@@ -261,3 +265,67 @@ and the test or run that covers it. No limit of the specification was eased.
        the flow simulates its routed netlist with the kit's cell models against the RTL.
      - Rows decoder_codes and flow_function. A wrong gate planted in a scratch copy of either
        netlist was counted (96 and 42 wrong bits).
+   * - L1
+     - The ramp buffer with M6, M7 and Mz doubled keeps 47.7 to 51.7 deg at 15 pF, because M6's
+       gate is most of out1's capacitance. With Cc doubled it holds 63 to 91 deg, near the
+       95 deg ceiling at 5 pF and ss, -20 C.
+     - serious
+     - The compensation is to be chosen on margin at 5, 10 and 15 pF with 40 samples, with the
+       ceiling applied at 10 pF only.
+     - Not built yet (rampbuf).
+   * - L2
+     - The ramp buffer on this first stage reads 100 to 119 uV rms of output noise from 10 Hz to
+       100 MHz, above its 100 uV budget.
+     - serious
+     - A narrower loop or a first stage of higher gm1, to be chosen with the ramp buffer.
+     - Not built yet (rampbuf's noise bench).
+   * - L3
+     - Halving every current for a low-power mode drops k to 1.39 at fs, 85 C and the UGB to
+       8.35 MHz, because M6 runs in moderate inversion.
+     - serious
+     - The mode needs its own design before it is built.
+     - Not built yet.
+   * - L4
+     - A trimmed part drew up to 4.22 uA in power-down at fs, 1.62 V, 85 C (code -31), through
+       the lvt PMOS of the DAC's input inverters, and the pd_current row read code 0 only.
+     - serious
+     - Standard-threshold PMOS (1/0.5) in the DAC's input inverters. The pd bench reads the
+       macro's own supply current at codes 0, +31 and -31.
+     - Row pd_current at every corner (0.13 uA worst, fs_hot, with the DAC extracted), and the pd
+       bench at the crossings.
+   * - L5
+     - The flow resynthesises the decoder and adds hold buffers, so its routed netlist is not the
+       one that the macro simulates, and LVS of an assembled macro could not match.
+     - serious
+     - One decoder netlist, routed without hold buffers on the static code.
+     - Not built yet (the assembled macro).
+   * - L6
+     - The leaves and the decoder do not fit a 12,000 um2 macro once the dummy rings and the
+       supply ring are counted.
+     - minor
+     - The area budget is 15,000 um2. The five leaves now take 11,173 um2 before assembly.
+     - Not built yet (an area row on the assembled macro).
+   * - L7
+     - A capacitance-only extraction cannot check a resistance budget for the vout strap.
+     - minor
+     - The budget is dropped, and vout stays one wide strap.
+     - None.
+   * - L8
+     - Under a layout fault only nets labelled in the top cell can be probed, and the model bench
+       drives out1.
+     - minor
+     - out1 and every other probed net are to be labelled in refbuf_amp's top cell.
+     - Not built yet (the assembled macro).
+   * - L9
+     - Once refbuf_amp is drawn and listed, command benches that list only the leaves lose the
+       assembly's extraction without a word.
+     - minor
+     - The cell lists of trim_search, drift and model are to follow the listed levels.
+     - Not built yet (the assembled macro).
+   * - L10
+     - The flow must run twice in CI once refbuf is assembled, for its GDS and as its bench, and
+       the two runs must agree.
+     - minor
+     - The decoder's SPICE is to be written from the routed result and checked by the flow bench.
+     - Not built yet (the assembled macro).
+

@@ -11,8 +11,8 @@ temperature and the compensation zero stays at a fixed ratio of the second pole.
 is five of its units in series, so that it carries the threshold that Mz has at zero Vds, and a
 small servo holds the replica current while vrg may fall to about 30 mV. A 6-bit signed current
 DAC into the first-stage load trims the offset once in production. The first stage and the
-nulling device with its replica and Miller capacitor are drawn in Magic and simulated from their
-extraction.
+nulling device with its replica and Miller capacitor, the second stage, the bias and the trim
+DAC are drawn in Magic, one script a block, and simulated from their extraction.
 
 The top cell refbuf takes its trim code in two's complement on trim[5:0]. A combinational
 decoder, refbuf_trimdec, turns it into the DAC's sign and magnitude. It is synthesised to the
@@ -43,20 +43,33 @@ sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -2
 
 | Block | Schematic | Layout | Contents |
 |---|---|---|---|
-| refbuf_bias | spice/refbuf_bias.spice | | 10 uA input, low-voltage cascode reference, pd clamps and inverter |
+| refbuf_bias | spice/refbuf_bias.spice | layout/refbuf_bias.tcl | 10 uA input, low-voltage cascode reference, pd clamps and inverter |
 | refbuf_stage1 | spice/refbuf_stage1.spice | layout/refbuf_stage1.tcl | nfet_01v8_lvt pair and pfet_01v8_lvt mirror as ABBA rows with end dummies, tail |
-| refbuf_comp | spice/refbuf_comp.spice | layout/refbuf_comp.tcl | Mz in deep triode, Cc, replica MR1 and MR2A..E, servo MR3, MF and its sinks, pd clamps of vrg and e |
-| refbuf_stage2 | spice/refbuf_stage2.spice | | M6 common source, cascoded sink, pd clamp of out1 |
-| refbuf_trimdac | spice/refbuf_trimdac.spice | | five binary-weighted bits of matched units, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
+| refbuf_comp | spice/refbuf_comp.spice | layout/refbuf_comp.tcl | Mz in deep triode, Cc, replica MR1 and MR2A..E, servo MR3 (MR1 and MR3 as one ABBA quad), MF and its sinks, pd clamps of vrg and e |
+| refbuf_stage2 | spice/refbuf_stage2.spice | layout/refbuf_stage2.tcl | M6 common source, cascoded sink, pd clamp of out1 |
+| refbuf_trimdac | spice/refbuf_trimdac.spice | layout/refbuf_trimdac.tcl | five binary-weighted bits of matched units in one common-centroid array with a dummy ring, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
 | refbuf_amp | spice/refbuf_amp.spice | | the five blocks, wired |
 | refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (routed to check its timing and function) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written by spice/make_trimdec.tcl |
 | refbuf | spice/refbuf.spice | | the macro: refbuf_amp and refbuf_trimdec |
 | refbuf_model | model/refbuf_model.sv | | real-number model of refbuf_amp, same pins, for Icarus |
 
 ![refbuf_stage1](doc/refbuf_stage1.png) ![refbuf_comp](doc/refbuf_comp.png)
+![refbuf_stage2](doc/refbuf_stage2.png) ![refbuf_bias](doc/refbuf_bias.png)
+![refbuf_trimdac](doc/refbuf_trimdac.png)
 
-The pictures are drawn from the GDS by `make layout-png`. refbuf_stage1 is 1416 um2 and
-refbuf_comp 5433 um2, most of it the four Cc plates.
+The pictures are drawn from the GDS by `make layout-png`. Each drawn block has its own sign-off
+configuration (signoff/CELL.toml) with DRC, LVS, a capacitance-only extraction and one row on
+the block alone.
+
+| Block | Area | Own row, bench |
+|---|---|---|
+| refbuf_stage1 | 1416 um2 | pair transconductance, stage1_gm |
+| refbuf_comp | 5433 um2, most of it the four Cc plates | nulling resistance, comp_rz |
+| refbuf_stage2 | 1650 um2 | M6 transconductance at a held out1, stage2_gm |
+| refbuf_bias | 458 um2 | nbias copy into a 20/1 test sink, bias_copy |
+| refbuf_trimdac | 2217 um2 | full-scale current of each sign and bit 4 against bits 0 to 3 plus one unit, trimdac_dc |
+
+The five leaves take 11,173 um2 before they are assembled.
 
 ## Pins
 
