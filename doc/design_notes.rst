@@ -478,3 +478,32 @@ about 0.7 uA while its input is high, and the pd_current row read code 0 only. T
 use standard-threshold PMOS (1/0.5), as the pd inverter does, and the pd bench reads the macro's
 supply current at codes 0, +31 and -31 with the code drivers on their own supply. It reads
 0.11 uA worst, at fs, 85 C.
+
+Open-loop curve ragged with the bias extracted
+----------------------------------------------
+
+Once refbuf_bias was simulated from its extraction, the openloop bench read 48.8 deg of phase
+margin at ff, 1.98 V, 85 C and vref 0.8 V, against 68.8 deg with its schematic, and the loop's
+phase jumped by tens of degrees between neighbouring points near the crossing. The bench breaks
+the loop with 1 F and 1 GH, so its matrix spans many decades, and with the extracted devices the
+sparse solver's default pivots lost precision. The same deck gave the schematic's smooth curve
+with KLU or with a pivot ratio of 0.1 (68.85 deg), and the models configuration now sets
+pivrel = 0.1 for every simulation.
+
+Second stage wider after the channel grew
+-----------------------------------------
+
+refbuf_stage2 was first drawn with M6 as 18 fingers of 10/1.5 (180 um). M6 then went to 210 um
+for the copy error (see the stretch gain above), so the script now draws 21 fingers, and its
+own row's held out1 moved to the closed buffer's new operating point (0.637 V below vdd at tt,
+``make oppoint VREF=0.9``). The first build at 21 fingers failed LVS, because the vout strap
+ended exactly on the leftmost drain strip, where the strap procedure places no via. The strap
+now starts 0.4 um further out.
+
+Bias mirror fingers
+-------------------
+
+refbuf_bias was first drawn with MB1 and MB2 as 5 um fingers. Its own bench then read the nbias
+copy into a 20/1 sink 7% high at tt (10.64 uA, and 11.2 uA at ss, -20 C), because the narrow
+fingers do not match a 20 um device. With 10 um units, as in the other drawn nbias sinks, the
+copy is within 1% (10.04 uA at tt, extracted).
