@@ -29,9 +29,8 @@ Block diagram
 refbuf holds refbuf_amp (the five analog blocks) and refbuf_trimdec, a combinational decoder
 built from the PDK's sky130_fd_sc_hd standard cells. The routed decoder passes a code change
 from trim[5:0] to the DAC within its 4 ns budget at every timing view (flow bench), far inside
-the line's own settling. The first stage (refbuf_stage1) and the nulling device with its replica
-and Miller capacitor (refbuf_comp) are drawn, and the figures below come from their extracted
-layouts.
+the line's own settling. The five analog blocks are drawn, and the figures below come from their
+extracted layouts.
 
 Pins
 ----
@@ -67,10 +66,15 @@ Electrical characteristics
 
 .. include:: electrical.rst
 
-In the same sign-off run every binding row of the specification is met at every corner. The
-stretch DC gain of 70 dB is met at five of the six corners and missed at fs_hot (fast PMOS, slow
-NMOS, 1.62 V, 85 C), where the extracted core gives 67.7 dB at vref 1.0 V. The stretch offset
-sigma of 2 mV is met.
+In the same sign-off run every binding row of the specification is met at every corner, and so
+are both stretch rows. The lowest DC gain is 70.9 dB, at fs_hot (fast PMOS, slow NMOS, 1.62 V,
+85 C) and vref 1.0 V.
+
+The offset drift after trim is the change of the offset of a part trimmed at 27 C when it runs
+at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.36 mV or less at tt, 0.39 mV
+at ss_cold and 0.54 mV at ff_hot, and a trimmed part stays within 0.80 mV of zero offset from -20
+to 85 C (drift bench in the sign-off run above). You therefore trim once, at any temperature in
+the range, and need no trim over temperature.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate
@@ -88,7 +92,7 @@ near twice the unity-gain frequency.
 
 .. image:: datasheet_settle.png
 
-Settling of both edges at tt and at the slowest of the six sign-off corners (settle bench). The
+Settling of both edges at tt and at the slowest of the seven sign-off corners (settle bench). The
 dashed lines are the 0.2 mV band of 0.1% of the step.
 
 Trim
@@ -101,7 +105,7 @@ positive code raises vout. Code -32 has no magnitude of 32 in the DAC and acts a
 
 .. image:: datasheet_trim.png
 
-Offset against code at the six sign-off corners without mismatch (trim_curve bench). The step is
+Offset against code at the seven sign-off corners without mismatch (trim_curve bench). The step is
 0.68 mV at tt in that run, and the range stays above the specification's 15 mV at every corner
 because the DAC unit is mirrored from the same bias as the tail.
 
@@ -178,5 +182,16 @@ Layout
 
 .. image:: refbuf_comp.png
 
+.. image:: refbuf_stage2.png
+
+.. image:: refbuf_bias.png
+
+.. image:: refbuf_trimdac.png
+
 refbuf_stage1 holds the pair and the mirror as ABBA rows with dummies at each end.
-refbuf_comp holds the nulling device, its replica and servo, and the four Miller capacitor plates.
+refbuf_comp holds the nulling device, its replica and servo with MR1 and MR3 as one ABBA quad,
+and the four Miller capacitor plates. refbuf_stage2 holds M6 and the cascoded sink as finger
+rows joined by one vout bar. refbuf_bias holds the input and PMOS mirrors, each pair
+interdigitated. refbuf_trimdac holds the 31 DAC units in one common-centroid array inside a ring
+of dummy units, with the switches and input inverters in one row below it. The blocks are not
+yet assembled into one layout.

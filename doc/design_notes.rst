@@ -507,3 +507,15 @@ refbuf_bias was first drawn with MB1 and MB2 as 5 um fingers. Its own bench then
 copy into a 20/1 sink 7% high at tt (10.64 uA, and 11.2 uA at ss, -20 C), because the narrow
 fingers do not match a 20 um device. With 10 um units, as in the other drawn nbias sinks, the
 copy is within 1% (10.04 uA at tt, extracted).
+
+Offset sigma of the schematic above the layout's
+------------------------------------------------
+
+The offset bench over 40 samples at tt gives a sigma of 2.26 mV with every block from its
+schematic (``signoff sim signoff/mau_refbuffer.toml offset --corner tt --samples 40
+--schematic``, commit e306124, and the same at af98c32), against 1.50 mV in the sign-off run,
+where refbuf_stage1 is extracted. Extraction keeps each drawn finger as its own device, so each
+30/1 pair half becomes two 15/1 devices and each 10/1 mirror half two 5/1 devices, each with its
+own mismatch draw. A scratch copy of the schematic split the same way gives 1.66 mV, so the
+kit's mismatch model spreads one wide device more than Pelgrom's area law would, and most of the
+gap is the model's. The stretch row is judged on the extracted stage, as the layout is drawn.

@@ -91,52 +91,56 @@ bench, the run that doc/curve_runs.rst names).
 
 ## Results
 
-The extracted column comes from `signoff run signoff/mau_refbuffer.toml` at commit 45fe021,
-where refbuf_stage1 and refbuf_comp are simulated from their extracted layouts (capacitance only)
-and refbuf_bias, refbuf_stage2, refbuf_trimdac, refbuf_trimdec and the kit inverters from their
-schematics. signoff's own table marks these rows "met on the schematic" because part of each
-netlist is a schematic; its notes and the run folders' cells.spice show the two drawn blocks
-extracted. The amplifier's figures are the same as in the sign-off run at cc4ab46, before the
-decoder was added. The macro rows now run on refbuf, with the code through the decoder. Its worst-corner column covers the six sign-off corners: tt (1.8 V, 27 C), ss at
-1.62 V and ff at 1.98 V, each at -20 and 85 C, and fs at 1.62 V and 85 C. Where a row has bounds
-on both sides, that column gives the range. The schematic column comes from
-`signoff sim signoff/mau_refbuffer.toml BENCH --corner tt` at commit 65ef63b, the last state with
-every block a schematic with its estimated wire loads.
+The extracted column comes from `make signoff` at commit e306124, where the five analog blocks
+are simulated from their extracted layouts (capacitance only) and refbuf_trimdec and the kit
+inverters that drive the code pins from their schematics. signoff's own table marks these rows
+"met on the schematic" because part of each netlist is a schematic; its notes and the run
+folders' cells.spice show the five drawn blocks extracted. The macro rows run on refbuf, with
+the code through the decoder. The worst-corner column covers the seven sign-off corners: tt
+(1.8 V, 27 C), ss at 1.62 V and ff at 1.98 V, each at -20 and 85 C, fs at 1.62 V and 85 C, and sf
+at 1.62 V and -20 C. Where a row has bounds on both sides, that column gives the range. The
+schematic column comes from `signoff sim signoff/mau_refbuffer.toml BENCH --corner tt
+--schematic` at the same commit, where every block is its schematic without wire loads.
 
 | Figure | Bench | Schematic, tt | Extracted, tt | Extracted, worst corner | Specification |
 |---|---|---|---|---|---|
-| DC gain, vref 0.8 / 1.0 V | openloop | 72.7 / 72.2 dB | 72.3 / 71.8 dB | 67.7 dB (fs_hot) | 60 dB or more, stretch 70 dB |
-| UGB, vref 0.8 / 1.0 V | openloop | 18.2 / 19.0 MHz | 17.2 / 17.9 MHz | 13.2 MHz (fs_hot) | 10 MHz or more |
-| Phase margin, vref 0.8 / 1.0 V | openloop | 81.5 / 81.8 deg | 82.6 / 83.0 deg | 76.5 to 89.3 deg | 55 deg or more, 95 deg or less (project row) |
-| Settling to 0.1%, rise / fall | settle | 60.1 / 41.7 ns | 64.1 / 50.5 ns | 87.4 ns (ss_hot, rise) | 250 ns or less |
+| DC gain, vref 0.8 / 1.0 V | openloop | 76.0 / 75.5 dB | 75.6 / 75.2 dB | 70.9 dB (fs_hot) | 60 dB or more, stretch 70 dB |
+| UGB, vref 0.8 / 1.0 V | openloop | 18.3 / 19.0 MHz | 17.2 / 17.9 MHz | 13.3 MHz (fs_hot) | 10 MHz or more |
+| Phase margin, vref 0.8 / 1.0 V | openloop | 75.1 / 74.8 deg | 75.2 / 75.0 deg | 68.3 to 83.4 deg | 55 deg or more, 95 deg or less (project row) |
+| Phase margin, worst of 40 samples at ss_cold and sf_cold | openloop | | | 87.7 deg (sf_cold) | 95 deg or less (project row) |
+| Settling to 0.1%, rise / fall | settle | 54.6 / 57.9 ns | 55.4 / 63.1 ns | 77.6 ns (ss_hot, rise) | 250 ns or less |
 | Trim range, smaller sign | trim | 20.3 mV | 20.6 mV | 17.5 mV (ss_cold) | 15 mV or more |
 | Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
-| Output shift at code +16 / -16 through the decoder | code_trim | | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
-| Offset at code 0, no mismatch (`--samples 0`) | offset | +0.04 mV | -0.15 mV | | |
-| Offset sigma before trim, 40 samples | offset | 1.61 mV | 1.44 mV | | 2 mV or less (stretch) |
+| Output shift at code +16 / -16 through the decoder | code_trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
+| Offset at code 0, no mismatch (`--samples 0`) | offset | +0.15 mV | -0.02 mV | | |
+| Offset sigma before trim, 40 samples | offset | 2.26 mV | 1.50 mV | | 2 mV or less (stretch) |
 | Share within 1 mV after trim, 40 samples | trim_search | | | 1.0 (ss_cold) | 0.95 or more at ss_cold |
-| Power, bench current included | power | 0.398 mW | 0.397 mW | | 0.6 mW or less |
-| Copy error, worst of 0.8, 0.9 and 1.0 V | macro | 0.04 mV | 0.15 mV | 1.17 mV (fs_hot) | 2 mV at tt, 3 mV |
-| Wake from pd release | macro | 307 ns | 317 ns | 348 ns (ss_hot) | 2000 ns or less |
-| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +21.0 / -20.2 mV | +17.8 to +25.2 / -17.2 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) |
-| Supply current in power-down | macro | 0.009 uA | 0.001 uA | 0.27 uA (fs_hot) | 1 uA or less (project row) |
-| Replica servo overshoot on vrg | servo | 0% | 0% | 0.0005% (fs_hot) | 5% or less (project row) |
+| Offset drift after trim, 27 C to -20 and 85 C, worst of 40 samples | drift | | 0.36 mV | 0.54 mV (ff_hot) | 1 mV or less (project row) |
+| Power, bench current included | power | 0.399 mW | 0.397 mW | | 0.6 mW or less |
+| Copy error, worst of 0.8, 0.9 and 1.0 V | macro | 0.16 mV | 0.03 mV | 0.84 mV (fs_hot) | 2 mV at tt, 3 mV |
+| Wake from pd release | macro | 316 ns | 339 ns | 363 ns (ss_hot) | 2000 ns or less |
+| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +21.1 / -20.2 mV | +17.9 to +25.2 / -17.2 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) |
+| Supply current in power-down, worst of codes 0, +31 and -31 | pd | 0.0004 uA | 0.0006 uA | 0.13 uA (fs_hot) | 1 uA or less (project row) |
+| Replica servo overshoot on vrg | servo | 0% | 0.003% | 0.06% (ff_hot) | 5% or less (project row) |
 
-The schematic's power-down current at tt is higher than the extracted one because the pd
-inverter was changed after commit 65ef63b (doc/design_notes.rst, power-down current at fs, 85 C).
+The schematic's offset sigma is higher than the extracted one because the kit's mismatch model
+spreads one wide device more than the fingers it is drawn as. With the pair and mirror of the
+schematic split into the drawn fingers (two of 15 um and two of 5 um each), the same 40 samples
+give 1.66 mV (a scratch copy, doc/design_notes.rst). The extraction keeps each finger as its own
+device, so the sign-off figure follows the layout.
 
 ### Model, decoder and flow
 
-The figures come from the sign-off run at commit 45fe021 unless the run column names another.
+The figures come from `make signoff` at commit e306124 unless the run column names another.
 
 | Figure | Bench | Value | Specification |
 |---|---|---|---|
-| Model UGB against the transistors, magnitude of the error | model | 0.13% (ss_cold) to 0.47% (ss_hot) | 10% or less |
-| Model phase margin against the transistors | model | 0.06 to 0.14 deg | 2 deg or less (project row) |
+| Model UGB against the transistors, magnitude of the error | model | 0.65% (sf_cold) to 1.97% (ff_cold) | 10% or less |
+| Model phase margin against the transistors | model | 0.10 to 0.51 deg | 2 deg or less (project row) |
 | Model DC gain against the transistors, vref 0.9 V | model | 0.002 dB or less | 1 dB or less (project row) |
 | Model offset against the transistors, codes 0, +31 and -31 | model | 0.16 to 0.25 mV | 0.5 mV or less (project row) |
 | Model's smallest and largest trim step, codes -31 to 31 | model | 0.53 to 0.76 mV, 0.59 to 0.82 mV | 0.3 mV or more, 1.4 mV or less (project rows) |
-| Model and transistor wake at tt | model | 317.0 and 317.4 ns | |
+| Model and transistor wake at tt | model | 343.0 and 338.6 ns | |
 | Decoder netlist, wrong output bits over 64 codes | decoder, every corner | 0 | 0 (project row) |
 | Logic bench failures, unknown outputs after power-up | logic | 0 and 0 | 0 and 0 |
 | Setup and hold slack, four views, 5% derate | flow | 1.27 and 0.51 ns | 0 ns or more |
@@ -167,43 +171,52 @@ second against the RTL in Icarus with the kit's cell models.
 ### Before and after extraction
 
 UGB and phase margin at each corner and both ends of the reference range. The schematic figures
-come from `signoff sim signoff/mau_refbuffer.toml openloop --corner CORNER` at commit 65ef63b, with
-the estimated wire loads (fs_hot from a scratch copy of that configuration with the corner added),
-and the extracted ones from the sign-off run at commit cc4ab46.
+come from `signoff sim signoff/mau_refbuffer.toml openloop --schematic` at commit e306124, every
+block its schematic without wire loads, and the extracted ones from `make signoff` at the same
+commit, with the five analog blocks extracted.
 
 | Corner | UGB, schematic (MHz) | UGB, extracted (MHz) | Margin, schematic (deg) | Margin, extracted (deg) |
 |---|---|---|---|---|
-| tt | 18.2 / 19.0 | 17.2 / 17.9 | 81.5 / 81.8 | 82.6 / 83.0 |
-| ss_cold | 18.3 / 19.3 | 17.2 / 18.0 | 87.3 / 88.0 | 88.7 / 89.3 |
-| ss_hot | 14.7 / 15.3 | 13.8 / 14.3 | 85.8 / 86.3 | 86.9 / 87.5 |
-| ff_cold | 22.0 / 22.9 | 20.9 / 21.7 | 75.8 / 75.8 | 76.8 / 76.9 |
-| ff_hot | 17.7 / 18.3 | 16.8 / 17.3 | 75.5 / 75.6 | 76.5 / 76.7 |
-| fs_hot | 14.1 / 14.6 | 13.2 / 13.7 | 80.9 / 81.1 | 82.0 / 82.3 |
+| tt | 18.3 / 19.0 | 17.2 / 17.9 | 75.1 / 74.8 | 75.2 / 75.0 |
+| ss_cold | 18.4 / 19.3 | 17.2 / 18.0 | 81.8 / 81.8 | 81.5 / 81.5 |
+| ss_hot | 14.8 / 15.4 | 13.9 / 14.4 | 80.3 / 80.4 | 80.3 / 80.3 |
+| ff_cold | 22.1 / 23.0 | 20.7 / 21.6 | 68.4 / 67.9 | 68.8 / 68.3 |
+| ff_hot | 17.8 / 18.4 | 16.6 / 17.2 | 68.4 / 68.1 | 68.8 / 68.6 |
+| fs_hot | 14.2 / 14.8 | 13.3 / 13.8 | 75.1 / 74.9 | 74.7 / 74.6 |
+| sf_cold | 18.6 / 19.4 | 17.7 / 18.6 | 83.1 / 83.2 | 83.3 / 83.4 |
 
-The extraction lowers the UGB by 5.0 to 6.6% at every corner and raises the margin by 1.0 to
-1.4 deg.
-Most of it is 170 fF of fringe capacitance between nz and vout that Magic finds around the four
-Cc plates (`signoff extract signoff/refbuf_comp.toml`), which the kit's MIM model, counting area
-only, leaves out. The schematic
-estimates had put 60 fF on the bottom plate instead.
+The extraction lowers the UGB by 4.1 to 6.7% and moves the margin by -0.3 to +0.5 deg. Most of
+the UGB's share is the 170 fF of fringe capacitance between nz and vout that Magic finds around
+the four Cc plates (`signoff extract signoff/refbuf_comp.toml`), which the kit's MIM model,
+counting area only, leaves out. The same shift, 5.0 to 6.6%, was seen when only the first stage
+and refbuf_comp were drawn (commit cc4ab46, against the schematic with estimated wire loads at
+65ef63b).
 
 ### Replica
 
-`make oppoint` lists the replica's operating point on the schematic. Over the six sign-off
-corners and the nine crossings, at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.79 to 2.25 against its
-budget of 1.7 to 2.3, Mz has 0.13 to 0.27 V of overdrive, and its square-law saturation current
-is 44 to 72 uA at the sign-off corners and 39 uA at sf, -20 C and vref 1.0 V, against the 40 uA
-tail. The first cut spread k from 1.85 to 3.61 over the five corners. These are nominal figures.
-With mismatch k reaches 2.59 at sf, -20 C (40 samples, design review finding 21), which stays
-open in signoff/pending. doc/design_notes.rst gives the failures met on the way.
+`make oppoint` lists the replica's operating point on the schematic. Over the seven sign-off
+corners and the eight crossings, at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.81 to 2.19 against
+its budget of 1.7 to 2.3, and Mz's square-law saturation current is 43 uA or more against the
+40 uA tail. With 40 mismatch samples (`signoff sim signoff/mau_refbuffer.toml oppoint
+--schematic --samples 40`, commit e306124) k spans 1.94 to 2.25 at ss_cold, 1.98 to 2.30 at
+sf_cold and 1.72 to 1.89 at fs_hot. MR1 and MR3, whose match sets the replica current, are one
+ABBA quad at M6's channel length. The first cut spread k from 1.85 to 3.61 over the five corners,
+and the first rebuilt replica reached 2.59 with mismatch. doc/design_notes.rst gives the
+failures met on the way.
 
 ### Offset before and after trim
 
 | Figure | Run | Value |
 |---|---|---|
-| Offset before trim, tt, 40 samples | offset bench in the sign-off run at cc4ab46 | sigma 1.44 mV, worst 3.76 mV |
-| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.52 mV, worst 3.87 mV |
+| Offset before trim, tt, 40 samples | offset bench in `make signoff` at e306124 | sigma 1.50 mV, worst 3.38 mV |
+| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.55 mV, worst 3.48 mV |
 | Residual after trim, ss_cold, 40 samples | residual_mv of trim_search in the same run | worst 0.30 mV, every sample within 1 mV |
+| Drift after trim, 40 samples trimmed at 27 C, read at -20 and 85 C | drift bench in the same run, tt, ss_cold and ff_hot | worst 0.36, 0.39 and 0.54 mV |
+| Offset of a trimmed part at -20 and 85 C, 40 samples | the same runs | worst 0.53, 0.55 and 0.80 mV |
+
+The drift bench trims each sample with tcl/trim.tcl at 27 C, as the tester does, and then reads
+the offset at the same code at -20 and 85 C in the same ngspice session. It runs on the corner's
+process and supply, and sets its own temperatures.
 
 ### Crossings
 
@@ -215,13 +228,11 @@ corner is now a sign-off corner.
 
 ### Open items
 
-signoff/pending lists what is open. Every binding row is met. The stretch DC gain of 70 dB is
-missed at fs_hot (67.7 dB at vref 1.0 V) and at the crossing ff at 1.62 V and 85 C (68.8 dB).
-With mismatch the replica's k reaches 2.59 at sf, -20 C, and the extracted open loop passes the
-95 deg ceiling in a few of 80 mismatch runs (design review, finding 21). Two internal budgets
-are missed, though every row is met: the trim range is 17.5 mV at ss_cold against the 18 mV
-budget, and the untrimmed copy error is 1.17 mV at fs_hot against the 1 mV budget for
-systematic offset.
+signoff/pending lists what is open, and is empty: every binding, stretch and project row is met
+at every sign-off corner. One internal budget is missed, though every row is met: the trim range
+is 17.5 mV at ss_cold against the 18 mV budget. The longer M6 cost phase margin, which is now
+75 deg at tt and 68.3 deg at ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the
+budgets of 65 and 60 deg. The drawn blocks are not yet assembled into one macro.
 
 ## Using it
 
@@ -236,9 +247,9 @@ signoff/pending.
 |---|---|
 | `make` | runs every transistor bench at tt and prints each row's result |
 | `make check` | runs the tests, builds the layouts, then runs `signoff run` on each configuration in signoff/ |
-| `make test` | runs the tests of the trim procedure, the yield script, the model bench's arithmetic, the flow reader and the routed netlist check, and checks both generated netlists against their scripts |
+| `make test` | runs the tests of the trim procedure, the yield script, the drift bench's arithmetic, the model bench's arithmetic, the flow reader and the routed netlist check, and checks both generated netlists against their scripts |
 | `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
-| `make layout-png` | draws doc/refbuf_stage1.png and doc/refbuf_comp.png from the GDS (needs `$PYTHON_EXE` with the klayout module) |
+| `make layout-png` | draws doc/CELL.png of every drawn block from its GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
 | `make crossings` | runs the shortest benches at the nine crossings and writes doc/crossings.rst |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
