@@ -3,14 +3,14 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit c9c9211f6839. Edit the script or rerun the target, never this file.
+from commit 69dcabd8e979. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
-openloop, settle, trim and macro and ``configured`` for servo. signoff names a table ``schematic``
-while any block of its bench is still simulated from its schematic. In these runs that was
-refbuf_bias, refbuf_stage2 and refbuf_trimdac (and the kit's standard cells), as each run's log
-says. Every other block was simulated from its extracted layout. The operating point is always taken
-on the schematic (``--schematic``), because its device probes need the schematic's device names.
+openloop, settle, trim, macro and pd and ``configured`` for servo. signoff names a table
+``schematic`` while any block of its bench is still simulated from its schematic. In these runs that
+was refbuf_trimdec (and the kit's standard cells), as each run's log says. Every other block was
+simulated from its extracted layout. The operating point is always taken on the schematic
+(``--schematic``), because its device probes need the schematic's device names.
 
 Crossings
 ---------
@@ -19,7 +19,7 @@ The sign-off configuration judges every row at its own corners. The crossings be
 combinations of the specification's ranges (1.62 to 1.98 V, -20 to 85 C, every process corner,
 passives against transistors). Each was run once, outside CI, from
 crossings/mau_refbuffer_crossings.toml, which includes the sign-off configuration and adds the
-crossing corners. The benches are the shortest of each block (openloop, settle, trim, macro and
+crossing corners. The benches are the shortest of each block (openloop, settle, trim, macro, pd and
 servo).
 
 .. list-table::
@@ -61,11 +61,6 @@ servo).
      - 1.98
      - 85
      - high
-   * - sf_cold
-     - sf
-     - 1.62
-     - -20
-     - high
    * - sf_hot
      - sf
      - 1.62
@@ -90,24 +85,7 @@ specification holds at tt only, such as the typical copy error, is judged at eac
 same, because ``--corner`` takes the place of each row's own corners. The table lists every row
 whose status, as signoff printed it, is not met.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 30 10 6 14 14 12
-
-   * - Crossing
-     - Row
-     - Worst
-     - Unit
-     - Where
-     - Limit
-     - Status
-   * - ff_1v62_hot
-     - DC open-loop gain, stretch, extracted core
-     - 68.819
-     - dB
-     - ff_1v62_hot vref=1.0
-     - at least 70
-     - missed on the schematic (stretch)
+signoff printed every row as met at every crossing.
 
 Bench openloop
 --------------
@@ -123,55 +101,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 72.365
+     - 75.632
      - dB
      - ss_1v98_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ff_1v62_hot
-     - 68.819
+     - 72.25
      - dB
      - ff_1v62_hot vref=1.0
      - at least 60
      - met on the schematic
    * - ss_lowrc_cold
-     - 70.728
+     - 74.182
      - dB
      - ss_lowrc_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ss_lowrc_hot
-     - 70.368
+     - 73.927
      - dB
      - ss_lowrc_hot vref=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_cold
-     - 72.344
+     - 75.635
      - dB
      - ff_highrc_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_hot
-     - 70.664
+     - 73.922
      - dB
      - ff_highrc_hot vref=1.0
      - at least 60
      - met on the schematic
-   * - sf_cold
-     - 70.143
-     - dB
-     - sf_cold vref=1.0
-     - at least 60
-     - met on the schematic
    * - sf_hot
-     - 70.066
+     - 73.66
      - dB
      - sf_hot vref=1.0
      - at least 60
      - met on the schematic
    * - fs_cold
-     - 70.879
+     - 74.348
      - dB
      - fs_cold vref=1.0
      - at least 60
@@ -188,55 +160,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 16.751
+     - 16.917
      - MHz
      - ss_1v98_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_1v62_hot
-     - 17.024
+     - 16.904
      - MHz
      - ff_1v62_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_cold
-     - 21.25
+     - 21.157
      - MHz
      - ss_lowrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_hot
-     - 17.01
+     - 16.998
      - MHz
      - ss_lowrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_cold
-     - 16.909
+     - 16.988
      - MHz
      - ff_highrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_hot
-     - 13.592
+     - 13.627
      - MHz
      - ff_highrc_hot vref=0.8
      - at least 10
      - met on the schematic
-   * - sf_cold
-     - 17.801
-     - MHz
-     - sf_cold vref=0.8
-     - at least 10
-     - met on the schematic
    * - sf_hot
-     - 14.103
+     - 14.09
      - MHz
      - sf_hot vref=0.8
      - at least 10
      - met on the schematic
    * - fs_cold
-     - 16.732
+     - 16.833
      - MHz
      - fs_cold vref=0.8
      - at least 10
@@ -253,57 +219,51 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 86.712
+     - 80.437
      - deg
-     - ss_1v98_cold vref=0.8
+     - ss_1v98_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ff_1v62_hot
-     - 77.898
+     - 69.365
      - deg
-     - ff_1v62_hot vref=0.8
+     - ff_1v62_hot vref=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_cold
-     - 82.208
+     - 73.209
      - deg
-     - ss_lowrc_cold vref=0.8
+     - ss_lowrc_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_hot
-     - 80.638
+     - 72.09
      - deg
-     - ss_lowrc_hot vref=0.8
+     - ss_lowrc_hot vref=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_cold
-     - 83.35
+     - 77.005
      - deg
-     - ff_highrc_cold vref=0.8
+     - ff_highrc_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_hot
-     - 82.822
+     - 76.909
      - deg
-     - ff_highrc_hot vref=0.8
-     - at least 55
-     - met on the schematic
-   * - sf_cold
-     - 89.258
-     - deg
-     - sf_cold vref=0.8
+     - ff_highrc_hot vref=1.0
      - at least 55
      - met on the schematic
    * - sf_hot
-     - 86.886
+     - 81.192
      - deg
      - sf_hot vref=0.8
      - at least 55
      - met on the schematic
    * - fs_cold
-     - 84.689
+     - 75.98
      - deg
-     - fs_cold vref=0.8
+     - fs_cold vref=1.0
      - at least 55
      - met on the schematic
 
@@ -318,55 +278,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 72.365
+     - 75.632
      - dB
      - ss_1v98_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_1v62_hot
-     - 68.819
+     - 72.25
      - dB
      - ff_1v62_hot vref=1.0
      - at least 70
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - ss_lowrc_cold
-     - 70.728
+     - 74.182
      - dB
      - ss_lowrc_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ss_lowrc_hot
-     - 70.368
+     - 73.927
      - dB
      - ss_lowrc_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_highrc_cold
-     - 72.344
+     - 75.635
      - dB
      - ff_highrc_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_highrc_hot
-     - 70.664
+     - 73.922
      - dB
      - ff_highrc_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
-   * - sf_cold
-     - 70.143
-     - dB
-     - sf_cold vref=1.0
-     - at least 70
-     - met on the schematic (stretch)
    * - sf_hot
-     - 70.066
+     - 73.66
      - dB
      - sf_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - fs_cold
-     - 70.879
+     - 74.348
      - dB
      - fs_cold vref=1.0
      - at least 70
@@ -383,57 +337,110 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 87.242
+     - 80.489
      - deg
-     - ss_1v98_cold vref=1.0
+     - ss_1v98_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 78.154
+     - 69.626
      - deg
-     - ff_1v62_hot vref=1.0
+     - ff_1v62_hot vref=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 82.569
+     - 73.523
      - deg
-     - ss_lowrc_cold vref=1.0
+     - ss_lowrc_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 81.023
+     - 72.267
      - deg
-     - ss_lowrc_hot vref=1.0
+     - ss_lowrc_hot vref=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 83.73
+     - 77.142
      - deg
-     - ff_highrc_cold vref=1.0
+     - ff_highrc_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 83.166
+     - 76.936
      - deg
-     - ff_highrc_hot vref=1.0
-     - at most 95
-     - met on the schematic
-   * - sf_cold
-     - 89.903
-     - deg
-     - sf_cold vref=1.0
+     - ff_highrc_hot vref=0.8
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 87.467
+     - 81.357
      - deg
      - sf_hot vref=1.0
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 85.048
+     - 76.257
      - deg
-     - fs_cold vref=1.0
+     - fs_cold vref=0.8
+     - at most 95
+     - met on the schematic
+
+.. list-table:: Phase margin into 2 pF at most 95 deg in every one of 40 mismatch samples
+   :header-rows: 1
+   :widths: 18 12 8 20 20 22
+
+   * - Crossing
+     - Worst
+     - Unit
+     - Where
+     - Limit
+     - Status
+   * - ss_1v98_cold
+     - 84.109
+     - deg
+     - ss_1v98_cold vref=1.0 sample 6
+     - at most 95
+     - met on the schematic
+   * - ff_1v62_hot
+     - 71.776
+     - deg
+     - ff_1v62_hot vref=0.8 sample 6
+     - at most 95
+     - met on the schematic
+   * - ss_lowrc_cold
+     - 76.946
+     - deg
+     - ss_lowrc_cold vref=0.8 sample 6
+     - at most 95
+     - met on the schematic
+   * - ss_lowrc_hot
+     - 74.791
+     - deg
+     - ss_lowrc_hot vref=0.8 sample 6
+     - at most 95
+     - met on the schematic
+   * - ff_highrc_cold
+     - 80.19
+     - deg
+     - ff_highrc_cold vref=0.8 sample 6
+     - at most 95
+     - met on the schematic
+   * - ff_highrc_hot
+     - 79.196
+     - deg
+     - ff_highrc_hot vref=1.0 sample 6
+     - at most 95
+     - met on the schematic
+   * - sf_hot
+     - 84.386
+     - deg
+     - sf_hot vref=1.0 sample 6
+     - at most 95
+     - met on the schematic
+   * - fs_cold
+     - 79.267
+     - deg
+     - fs_cold vref=0.8 sample 6
      - at most 95
      - met on the schematic
 
@@ -451,55 +458,49 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 72.006
+     - 64.842
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 53.199
+     - 56.178
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 53.182
+     - 43.809
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 59.312
+     - 46.872
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 66.705
+     - 60.932
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 79.209
+     - 69.852
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
-   * - sf_cold
-     - 73.255
-     - ns
-     - sf_cold
-     - at most 250
-     - met on the schematic
    * - sf_hot
-     - 85.172
+     - 78.534
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 70.733
+     - 61.155
      - ns
      - fs_cold
      - at most 250
@@ -516,55 +517,49 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 66.229
+     - 53.572
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 65.239
+     - 66.905
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 39.138
+     - 56.024
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 57.879
+     - 66.702
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 55.672
+     - 56.704
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 63.647
+     - 71.359
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
-   * - sf_cold
-     - 67.344
-     - ns
-     - sf_cold
-     - at most 250
-     - met on the schematic
    * - sf_hot
-     - 75.776
+     - 62.952
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 62.424
+     - 60.164
      - ns
      - fs_cold
      - at most 250
@@ -584,55 +579,49 @@ Bench trim
      - Limit
      - Status
    * - ss_1v98_cold
-     - 18.068
+     - 18.077
      - mV
      - ss_1v98_cold
      - at least 15
      - met on the schematic
    * - ff_1v62_hot
-     - 23.801
+     - 23.768
      - mV
      - ff_1v62_hot
      - at least 15
      - met on the schematic
    * - ss_lowrc_cold
-     - 17.505
+     - 17.513
      - mV
      - ss_lowrc_cold
      - at least 15
      - met on the schematic
    * - ss_lowrc_hot
-     - 21.161
+     - 21.153
      - mV
      - ss_lowrc_hot
      - at least 15
      - met on the schematic
    * - ff_highrc_cold
-     - 20.637
+     - 20.641
      - mV
      - ff_highrc_cold
      - at least 15
      - met on the schematic
    * - ff_highrc_hot
-     - 24.375
+     - 24.346
      - mV
      - ff_highrc_hot
      - at least 15
      - met on the schematic
-   * - sf_cold
-     - 19.842
-     - mV
-     - sf_cold
-     - at least 15
-     - met on the schematic
    * - sf_hot
-     - 23.495
+     - 23.477
      - mV
      - sf_hot
      - at least 15
      - met on the schematic
    * - fs_cold
-     - 17.615
+     - 17.63
      - mV
      - fs_cold
      - at least 15
@@ -649,25 +638,25 @@ Bench trim
      - Limit
      - Status
    * - ss_1v98_cold
-     - 9.5699
+     - 9.582
      - mV
      - ss_1v98_cold
      - at least 7, at most 15
      - met on the schematic
    * - ff_1v62_hot
-     - 12.759
+     - 12.779
      - mV
      - ff_1v62_hot
      - at least 7, at most 15
      - met on the schematic
    * - ss_lowrc_cold
-     - 9.2919
+     - 9.306
      - mV
      - ss_lowrc_cold
      - at least 7, at most 15
      - met on the schematic
    * - ss_lowrc_hot
-     - 11.242
+     - 11.264
      - mV
      - ss_lowrc_hot
      - at least 7, at most 15
@@ -679,25 +668,19 @@ Bench trim
      - at least 7, at most 15
      - met on the schematic
    * - ff_highrc_hot
-     - 13.054
+     - 13.071
      - mV
      - ff_highrc_hot
      - at least 7, at most 15
      - met on the schematic
-   * - sf_cold
-     - 10.539
-     - mV
-     - sf_cold
-     - at least 7, at most 15
-     - met on the schematic
    * - sf_hot
-     - 12.476
+     - 12.49
      - mV
      - sf_hot
      - at least 7, at most 15
      - met on the schematic
    * - fs_cold
-     - 9.3926
+     - 9.4067
      - mV
      - fs_cold
      - at least 7, at most 15
@@ -714,55 +697,49 @@ Bench trim
      - Limit
      - Status
    * - ss_1v98_cold
-     - -9.2242
+     - -9.2293
      - mV
      - ss_1v98_cold
      - at least -15, at most -7
      - met on the schematic
    * - ff_1v62_hot
-     - -12.15
+     - -12.136
      - mV
      - ff_1v62_hot
      - at least -15, at most -7
      - met on the schematic
    * - ss_lowrc_cold
-     - -8.9376
+     - -8.9429
      - mV
      - ss_lowrc_cold
      - at least -15, at most -7
      - met on the schematic
    * - ss_lowrc_hot
-     - -10.815
+     - -10.812
      - mV
      - ss_lowrc_hot
      - at least -15, at most -7
      - met on the schematic
    * - ff_highrc_cold
-     - -10.523
+     - -10.525
      - mV
      - ff_highrc_cold
      - at least -15, at most -7
      - met on the schematic
    * - ff_highrc_hot
-     - -12.441
+     - -12.428
      - mV
      - ff_highrc_hot
      - at least -15, at most -7
      - met on the schematic
-   * - sf_cold
-     - -10.129
-     - mV
-     - sf_cold
-     - at least -15, at most -7
-     - met on the schematic
    * - sf_hot
-     - -12.003
+     - -11.995
      - mV
      - sf_hot
      - at least -15, at most -7
      - met on the schematic
    * - fs_cold
-     - -8.9889
+     - -8.9971
      - mV
      - fs_cold
      - at least -15, at most -7
@@ -782,55 +759,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.1239
+     - 0.0389
      - mV
      - ss_1v98_cold
      - at most 2
      - met on the schematic
    * - ff_1v62_hot
-     - 0.6134
+     - 0.3932
      - mV
      - ff_1v62_hot
      - at most 2
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.223
+     - 0.0969
      - mV
      - ss_lowrc_cold
      - at most 2
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.3115
+     - 0.0171
      - mV
      - ss_lowrc_hot
      - at most 2
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0226
+     - 0.0463
      - mV
      - ff_highrc_cold
      - at most 2
      - met on the schematic
    * - ff_highrc_hot
-     - 0.5129
+     - 0.3315
      - mV
      - ff_highrc_hot
      - at most 2
      - met on the schematic
-   * - sf_cold
-     - 0.1964
-     - mV
-     - sf_cold
-     - at most 2
-     - met on the schematic
    * - sf_hot
-     - 0.2814
+     - 0.016
      - mV
      - sf_hot
      - at most 2
      - met on the schematic
    * - fs_cold
-     - 0.1614
+     - 0.109
      - mV
      - fs_cold
      - at most 2
@@ -847,55 +818,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.1239
+     - 0.0389
      - mV
      - ss_1v98_cold
      - at most 3
      - met on the schematic
    * - ff_1v62_hot
-     - 0.6134
+     - 0.3932
      - mV
      - ff_1v62_hot
      - at most 3
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.223
+     - 0.0969
      - mV
      - ss_lowrc_cold
      - at most 3
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.3115
+     - 0.0171
      - mV
      - ss_lowrc_hot
      - at most 3
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0226
+     - 0.0463
      - mV
      - ff_highrc_cold
      - at most 3
      - met on the schematic
    * - ff_highrc_hot
-     - 0.5129
+     - 0.3315
      - mV
      - ff_highrc_hot
      - at most 3
      - met on the schematic
-   * - sf_cold
-     - 0.1964
-     - mV
-     - sf_cold
-     - at most 3
-     - met on the schematic
    * - sf_hot
-     - 0.2814
+     - 0.016
      - mV
      - sf_hot
      - at most 3
      - met on the schematic
    * - fs_cold
-     - 0.1614
+     - 0.109
      - mV
      - fs_cold
      - at most 3
@@ -912,55 +877,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 348.35
+     - 357.97
      - ns
      - ss_1v98_cold
      - at most 2000
      - met on the schematic
    * - ff_1v62_hot
-     - 267.22
+     - 312.9
      - ns
      - ff_1v62_hot
      - at most 2000
      - met on the schematic
    * - ss_lowrc_cold
-     - 290.24
+     - 300.87
      - ns
      - ss_lowrc_cold
      - at most 2000
      - met on the schematic
    * - ss_lowrc_hot
-     - 288.14
+     - 325.73
      - ns
      - ss_lowrc_hot
      - at most 2000
      - met on the schematic
    * - ff_highrc_cold
-     - 317.84
+     - 331.17
      - ns
      - ff_highrc_cold
      - at most 2000
      - met on the schematic
    * - ff_highrc_hot
-     - 338.7
+     - 361.48
      - ns
      - ff_highrc_hot
      - at most 2000
      - met on the schematic
-   * - sf_cold
-     - 338.97
-     - ns
-     - sf_cold
-     - at most 2000
-     - met on the schematic
    * - sf_hot
-     - 348.93
+     - 368.97
      - ns
      - sf_hot
      - at most 2000
      - met on the schematic
    * - fs_cold
-     - 320.8
+     - 324.3
      - ns
      - fs_cold
      - at most 2000
@@ -977,55 +936,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 18.385
+     - 18.41
      - mV
      - ss_1v98_cold
      - at least 13, at most 30
      - met on the schematic
    * - ff_1v62_hot
-     - 24.57
+     - 24.616
      - mV
      - ff_1v62_hot
      - at least 13, at most 30
      - met on the schematic
    * - ss_lowrc_cold
-     - 17.845
+     - 17.873
      - mV
      - ss_lowrc_cold
      - at least 13, at most 30
      - met on the schematic
    * - ss_lowrc_hot
-     - 21.622
+     - 21.668
      - mV
      - ss_lowrc_hot
      - at least 13, at most 30
      - met on the schematic
    * - ff_highrc_cold
-     - 21.095
+     - 21.097
      - mV
      - ff_highrc_cold
      - at least 13, at most 30
      - met on the schematic
    * - ff_highrc_hot
-     - 25.153
+     - 25.192
      - mV
      - ff_highrc_hot
      - at least 13, at most 30
      - met on the schematic
-   * - sf_cold
-     - 20.264
-     - mV
-     - sf_cold
-     - at least 13, at most 30
-     - met on the schematic
    * - sf_hot
-     - 24.02
+     - 24.052
      - mV
      - sf_hot
      - at least 13, at most 30
      - met on the schematic
    * - fs_cold
-     - 18.048
+     - 18.076
      - mV
      - fs_cold
      - at least 13, at most 30
@@ -1042,61 +995,58 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - -17.736
+     - -17.744
      - mV
      - ss_1v98_cold
      - at least -30, at most -13
      - met on the schematic
    * - ff_1v62_hot
-     - -23.415
+     - -23.381
      - mV
      - ff_1v62_hot
      - at least -30, at most -13
      - met on the schematic
    * - ss_lowrc_cold
-     - -17.171
+     - -17.179
      - mV
      - ss_lowrc_cold
      - at least -30, at most -13
      - met on the schematic
    * - ss_lowrc_hot
-     - -20.811
+     - -20.803
      - mV
      - ss_lowrc_hot
      - at least -30, at most -13
      - met on the schematic
    * - ff_highrc_cold
-     - -20.266
+     - -20.27
      - mV
      - ff_highrc_cold
      - at least -30, at most -13
      - met on the schematic
    * - ff_highrc_hot
-     - -23.987
+     - -23.957
      - mV
      - ff_highrc_hot
      - at least -30, at most -13
      - met on the schematic
-   * - sf_cold
-     - -19.469
-     - mV
-     - sf_cold
-     - at least -30, at most -13
-     - met on the schematic
    * - sf_hot
-     - -23.116
+     - -23.098
      - mV
      - sf_hot
      - at least -30, at most -13
      - met on the schematic
    * - fs_cold
-     - -17.28
+     - -17.295
      - mV
      - fs_cold
      - at least -30, at most -13
      - met on the schematic
 
-.. list-table:: Whole macro, supply current in power-down, bench current left out
+Bench pd
+--------
+
+.. list-table:: Whole macro, supply current in power-down at codes 0, +31 and -31, worst, bench current left out
    :header-rows: 1
    :widths: 18 12 8 20 20 22
 
@@ -1107,55 +1057,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.00018791
+     - 0.00062791
      - uA
      - ss_1v98_cold
      - at most 1
      - met on the schematic
    * - ff_1v62_hot
-     - 0.090936
+     - 0.041992
      - uA
      - ff_1v62_hot
      - at most 1
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.00013639
+     - 0.00048218
      - uA
      - ss_lowrc_cold
      - at most 1
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0036252
+     - 0.0018748
      - uA
      - ss_lowrc_hot
      - at most 1
      - met on the schematic
    * - ff_highrc_cold
-     - 0.00039032
+     - 0.00042156
      - uA
      - ff_highrc_cold
      - at most 1
      - met on the schematic
    * - ff_highrc_hot
-     - 0.090301
+     - 0.044352
      - uA
      - ff_highrc_hot
      - at most 1
      - met on the schematic
-   * - sf_cold
-     - 0.00014526
-     - uA
-     - sf_cold
-     - at most 1
-     - met on the schematic
    * - sf_hot
-     - 0.0019497
+     - 0.0021936
      - uA
      - sf_hot
      - at most 1
      - met on the schematic
    * - fs_cold
-     - 0.0012884
+     - 0.00077099
      - uA
      - fs_cold
      - at most 1
@@ -1175,25 +1119,25 @@ Bench servo
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0
+     - 0.0061607
      - %
      - ss_1v98_cold
      - at most 5
      - met
    * - ff_1v62_hot
-     - 0.0027946
+     - 0.077061
      - %
      - ff_1v62_hot
      - at most 5
      - met
    * - ss_lowrc_cold
-     - 0.12215
+     - 0.47767
      - %
      - ss_lowrc_cold
      - at most 5
      - met
    * - ss_lowrc_hot
-     - 0.0688
+     - 0.35393
      - %
      - ss_lowrc_hot
      - at most 5
@@ -1208,12 +1152,6 @@ Bench servo
      - 0
      - %
      - ff_highrc_hot
-     - at most 5
-     - met
-   * - sf_cold
-     - 0
-     - %
-     - sf_cold
      - at most 5
      - met
    * - sf_hot
@@ -1249,145 +1187,129 @@ The operating-point bench gives vrg, the overdrive of Mz, its square-law saturat
      - k = Rz gm6
    * - ss_1v98_cold
      - 0.8
-     - 0.47935
-     - 0.15537
-     - 51.075
-     - 1.5211
-     - 1.3207
-     - 2.0089
+     - 0.483
+     - 0.15559
+     - 53.237
+     - 1.4613
+     - 1.3821
+     - 2.0197
    * - ss_1v98_cold
      - 1.0
-     - 0.47935
-     - 0.15276
-     - 49.246
-     - 1.551
-     - 1.3218
-     - 2.0501
+     - 0.483
+     - 0.15379
+     - 51.917
+     - 1.4811
+     - 1.3835
+     - 2.0491
    * - ff_1v62_hot
      - 0.8
-     - 0.79025
-     - 0.23184
-     - 59.757
-     - 1.9398
-     - 0.98982
-     - 1.9201
+     - 0.80263
+     - 0.2289
+     - 60.36
+     - 1.8961
+     - 1.026
+     - 1.9455
    * - ff_1v62_hot
      - 1.0
-     - 0.79025
-     - 0.22885
-     - 58.053
-     - 1.971
-     - 0.98832
-     - 1.948
+     - 0.80263
+     - 0.2269
+     - 59.194
+     - 1.9166
+     - 1.0252
+     - 1.9649
    * - ss_lowrc_cold
      - 0.8
-     - 0.12282
-     - 0.14719
-     - 45.474
-     - 1.6184
-     - 1.3221
-     - 2.1396
+     - 0.12591
+     - 0.14945
+     - 48.823
+     - 1.5305
+     - 1.3841
+     - 2.1184
    * - ss_lowrc_cold
      - 1.0
-     - 0.12282
-     - 0.14435
-     - 43.625
-     - 1.6545
-     - 1.3219
-     - 2.1871
+     - 0.12591
+     - 0.14752
+     - 47.485
+     - 1.5533
+     - 1.3847
+     - 2.1509
    * - ss_lowrc_hot
      - 0.8
-     - 0.44241
-     - 0.19885
-     - 51.877
-     - 1.9165
-     - 1.0576
-     - 2.0268
+     - 0.45575
+     - 0.19955
+     - 54.33
+     - 1.8365
+     - 1.1092
+     - 2.0371
    * - ss_lowrc_hot
      - 1.0
-     - 0.44241
-     - 0.19592
-     - 50.235
-     - 1.95
-     - 1.0564
-     - 2.0601
+     - 0.45575
+     - 0.19759
+     - 53.178
+     - 1.8578
+     - 1.1088
+     - 2.0599
    * - ff_highrc_cold
      - 0.8
-     - 0.82862
-     - 0.1888
-     - 61.443
-     - 1.5363
-     - 1.219
-     - 1.8728
+     - 0.82956
+     - 0.18618
+     - 61.889
+     - 1.5041
+     - 1.2582
+     - 1.8925
    * - ff_highrc_cold
      - 1.0
-     - 0.82862
-     - 0.18617
-     - 59.553
-     - 1.5631
+     - 0.82956
+     - 0.18437
+     - 60.559
+     - 1.5222
+     - 1.2591
+     - 1.9167
+   * - ff_highrc_hot
+     - 0.8
+     - 1.1581
+     - 0.23657
+     - 64.964
+     - 1.8208
+     - 1.0265
+     - 1.8691
+   * - ff_highrc_hot
+     - 1.0
+     - 1.1581
+     - 0.23477
+     - 63.865
+     - 1.838
+     - 1.027
+     - 1.8876
+   * - sf_hot
+     - 0.8
+     - 0.36474
+     - 0.18507
+     - 51.156
+     - 1.8089
+     - 1.127
+     - 2.0386
+   * - sf_hot
+     - 1.0
+     - 0.36474
+     - 0.18309
+     - 49.991
+     - 1.8312
+     - 1.1267
+     - 2.0632
+   * - fs_cold
+     - 0.8
+     - 0.56958
+     - 0.19662
+     - 61.343
+     - 1.6026
      - 1.2197
-     - 1.9065
-   * - ff_highrc_hot
-     - 0.8
-     - 1.1449
-     - 0.24184
-     - 65.675
-     - 1.8412
-     - 0.9905
-     - 1.8237
-   * - ff_highrc_hot
-     - 1.0
-     - 1.1449
-     - 0.23919
-     - 64.074
-     - 1.8665
-     - 0.9909
-     - 1.8496
-   * - sf_cold
-     - 0.8
-     - 0.030366
-     - 0.13295
-     - 40.621
-     - 1.6364
-     - 1.3395
-     - 2.192
-   * - sf_cold
-     - 1.0
-     - 0.030366
-     - 0.13006
-     - 38.803
-     - 1.6759
-     - 1.3396
-     - 2.2452
-   * - sf_hot
-     - 0.8
-     - 0.35162
-     - 0.18331
-     - 48.23
-     - 1.9004
-     - 1.0719
-     - 2.0369
-   * - sf_hot
-     - 1.0
-     - 0.35162
-     - 0.18034
-     - 46.579
-     - 1.9358
-     - 1.0709
-     - 2.0732
-   * - fs_cold
-     - 0.8
-     - 0.5686
-     - 0.19852
-     - 60.314
-     - 1.6457
-     - 1.1837
-     - 1.948
+     - 1.9547
    * - fs_cold
      - 1.0
-     - 0.5686
-     - 0.19567
-     - 58.387
-     - 1.6756
-     - 1.1826
-     - 1.9817
+     - 0.56958
+     - 0.19469
+     - 60
+     - 1.6224
+     - 1.2194
+     - 1.9785

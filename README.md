@@ -220,11 +220,12 @@ process and supply, and sets its own temperatures.
 
 ### Crossings
 
-`make crossings` runs openloop, settle, trim, macro, servo and the operating point once at nine
-crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (generated,
-from commit c9c9211). Every binding and project row is met at every crossing. The crossing fs at
-1.62 V and 85 C first missed the power-down row (1.37 uA), so the pd inverter was mended and that
-corner is now a sign-off corner.
+`make crossings` runs openloop, settle, trim, macro, pd, servo and the operating point once at
+eight crossings of the specification's ranges, outside CI, with the five analog blocks extracted,
+and writes doc/crossings.rst (generated, from commit 69dcabd). Every binding and project row is
+met at every crossing. The crossing fs at 1.62 V and 85 C first missed the power-down row
+(1.37 uA), so the pd inverter was mended and that corner became a sign-off corner. sf at 1.62 V
+and -20 C became one where the replica's mismatch spread most.
 
 ### Open items
 
@@ -251,7 +252,7 @@ signoff/pending.
 | `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
 | `make layout-png` | draws doc/CELL.png of every drawn block from its GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
-| `make crossings` | runs the shortest benches at the nine crossings and writes doc/crossings.rst |
+| `make crossings` | runs the shortest benches at the eight crossings and writes doc/crossings.rst |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
 | `make trimdec` | synthesises refbuf_trimdec and writes spice/refbuf_trimdec.spice again |
 | `make logic` | runs the decoder and model testbench in Icarus |
