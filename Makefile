@@ -8,6 +8,7 @@ VREF ?= 0.8
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TRIMDEC_RESULTS := build/flow/results/sky130hd/refbuf_trimdec/base
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 export PDK_ROOT
 
@@ -40,9 +41,12 @@ crossings: layout
 trimdac:
 	tclsh spice/make_trimdac.tcl
 
-# synthesise the trim decoder and write its gate netlist again
-trimdec:
-	tclsh spice/make_trimdec.tcl
+# route the trim decoder, then write its netlist and its GDS again from the routed result
+trimdec: | build
+	bash flow/route.sh build/flow
+	tclsh spice/make_trimdec.tcl $(TRIMDEC_RESULTS)/6_final.def spice/refbuf_trimdec.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) flow/export_gds.py $(TRIMDEC_RESULTS) build/gds/refbuf_trimdec.gds
 
 test: | build
 	tclsh tests/test_trim.tcl
@@ -53,8 +57,7 @@ test: | build
 	bash tests/test_routed_function.sh
 	tclsh spice/make_trimdac.tcl build/refbuf_trimdac.spice
 	cmp spice/refbuf_trimdac.spice build/refbuf_trimdac.spice && echo "refbuf_trimdac.spice matches its script"
-	tclsh spice/make_trimdec.tcl build/refbuf_trimdec.spice
-	cmp spice/refbuf_trimdec.spice build/refbuf_trimdec.spice && echo "refbuf_trimdec.spice matches its script"
+	bash tests/test_trimdec_netlist.sh
 
 # draw every layout script into its GDS
 layout: $(LAYOUTS)
@@ -104,9 +107,13 @@ build/venv/bin/python: | build
 datasheet: build/venv/bin/python
 	build/venv/bin/python doc/make_datasheet.py build/signoff/mau_refbuffer build/datasheet doc
 
-# place and route the trim decoder and print its slack and violations
+# place and route the trim decoder, print its slack, violations and netlist checks, and write its GDS
+# The GDS is removed first, so that a failed check leaves none behind.
 flow: | build
+	@rm -f build/gds/refbuf_trimdec.gds
 	bash flow/run.sh build/flow
+	@mkdir -p build/gds
+	$(PYTHON_EXE) flow/export_gds.py $(TRIMDEC_RESULTS) build/gds/refbuf_trimdec.gds
 
 signoff: layout
 	@rm -f build/signoff/run.txt

@@ -36,10 +36,21 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 export DIE_AREA = 0 0 40 40
 export CORE_AREA = 5.52 5.44 34.5 35.36
 
-# Repair past zero
+# Buffer every port with the smallest plain buffer
+# Left to itself, port buffering picks clkdlybuf4s15_1, a delay cell, for all 12 ports of a code
+# that is static after trim. A buffer on each output still drives the DAC's 20 fF and keeps
+# trim_sign off trim[5]'s own net.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+
+# Repair setup past zero
 # The routed slack can move by tens of ps from the estimate that repair works on.
 export SETUP_SLACK_MARGIN = 0.1
-export HOLD_SLACK_MARGIN = 0.1
+
+# Leave hold unrepaired
+# The code is static after trim, so hold against the virtual clock means nothing to the macro, and
+# repair would only add delay buffers that the macro's netlist then has to carry. A margin of one
+# whole period below zero keeps repair from starting. The hold slack is still timed and reported.
+export HOLD_SLACK_MARGIN = -10
 
 # Write the worst slack of each corner beside the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -6,35 +6,23 @@ source "$(dirname "$0")/messages.sh"
 
 [ $# -eq 1 ] || fail "usage: flow/run.sh OUT_DIR"
 root=$(realpath "$(dirname "$0")/..")
-flow_home=$(realpath -m "${FLOW_HOME:-/opt/orfs/flow}")
-[ -f "$flow_home/Makefile" ] || fail "no ORFS flow at $flow_home"
-
-# Keep the flow's output out of ORFS and out of the sources
 out=$(realpath -m "$1")
-case "$out/" in
-    "$flow_home"/*) fail "$out is inside ORFS" ;;
-    "$root"/build/?*/) ;;
-    "$root"/*) fail "$out is in the project tree but not in a folder under build/" ;;
-esac
-mkdir -p "$out"
+results=$out/results/sky130hd/refbuf_trimdec/base
 
-# Clear the last run, so that no old report is read
-rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/routed" "$out/flow.log"
+# Place and route
+bash "$root/flow/route.sh" "$out"
 
-# Run the stock flow stage by stage
-for stage in synth floorplan place cts route finish; do
-    note "$stage"
-    if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
-            NUM_CORES=2 "$stage" >> "$out/flow.log" 2>&1; then
-        tail -n 30 "$out/flow.log" >&2
-        fail "$stage failed, log in $out/flow.log"
-    fi
-done
-
-# Read the timing and routing figures, then simulate the routed netlist
-# Both run even when one fails, so that the log shows every figure.
+# Read the figures, simulate the routed netlist and compare it with spice/refbuf_trimdec.spice
+# Every check runs even when one fails, so that the log shows every figure.
 status=0
+mkdir -p "$out/routed"
 bash "$root/flow/read_reports.sh" "$out" || status=1
-bash "$root/flow/check_routed.sh" "$out/results/sky130hd/refbuf_trimdec/base/6_final.v" \
-    "$out/routed" || status=1
+bash "$root/flow/check_routed.sh" "$results/6_final.v" "$out/routed" || status=1
+routed=$out/routed/refbuf_trimdec.spice
+if tclsh "$root/spice/make_trimdec.tcl" "$results/6_final.def" "$routed" >&2; then
+    tclsh "$root/flow/compare_netlists.tcl" "$routed" "$root/spice/refbuf_trimdec.spice" || status=1
+else
+    note "no SPICE netlist written from $results/6_final.def"
+    status=1
+fi
 exit $status
