@@ -66,6 +66,8 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl | build
 	@grep '^$*:' build/$*.magic.log || true
 	@test -f $@ || { cat build/$*.magic.log; echo "$@ was not written"; exit 1; }
 
+build/gds/refbuf_amp.gds: build/gds/refbuf_bias.gds build/gds/refbuf_stage1.gds build/gds/refbuf_comp.gds build/gds/refbuf_stage2.gds build/gds/refbuf_trimdac.gds
+
 # pictures of the drawn blocks for the notes, the first stage wider for its fine rows
 layout-png: $(patsubst build/gds/%.gds,doc/%.png,$(LAYOUTS))
 
