@@ -71,6 +71,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl | build
 
 build/gds/refbuf_amp.gds: build/gds/refbuf_bias.gds build/gds/refbuf_stage1.gds build/gds/refbuf_comp.gds build/gds/refbuf_stage2.gds build/gds/refbuf_trimdac.gds
 
+# Route the decoder for the macro's layout in a folder of its own. The flow bench routes it
+# again and checks that its netlist is the committed one.
+build/gds/refbuf_trimdec.gds: rtl/refbuf_trimdec.sv flow/config.mk flow/refbuf_trimdec.sdc | build
+	bash flow/route.sh build/flow_gds
+	@mkdir -p build/gds
+	$(PYTHON_EXE) flow/export_gds.py build/flow_gds/results/sky130hd/refbuf_trimdec/base $@
+
 # pictures of the drawn blocks for the notes, the first stage wider for its fine rows
 layout-png: $(patsubst build/gds/%.gds,doc/%.png,$(LAYOUTS))
 
