@@ -519,3 +519,15 @@ where refbuf_stage1 is extracted. Extraction keeps each drawn finger as its own 
 own mismatch draw. A scratch copy of the schematic split the same way gives 1.66 mV, so the
 kit's mismatch model spreads one wide device more than Pelgrom's area law would, and most of the
 gap is the model's. The stretch row is judged on the extracted stage, as the layout is drawn.
+
+Decoder port buffers taken for hold buffers
+-------------------------------------------
+
+The routed decoder held 12 clkdlybuf4s15_1 cells, which the later review took for hold buffers
+on a static code. The flow's logs show that hold repair inserted nothing (no hold violation at
+CTS or after global routing), and that global placement buffered every port and chose that
+delay cell on its own (six input and six output buffers in the placement log). The flow now names
+buf_1 for its port buffers and skips hold repair, with hold still timed and reported, and
+spice/make_trimdec.tcl writes the macro's netlist from the routed DEF (17 logic cells and 12
+buf_1). Three flow runs gave byte-identical DEF, netlist and database. Setup slack went from
+1.27 to 1.67 ns and hold slack from 0.51 to 0.36 ns (flow bench, four views, 5% derate).

@@ -49,7 +49,7 @@ sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -2
 | refbuf_stage2 | spice/refbuf_stage2.spice | layout/refbuf_stage2.tcl | M6 common source, cascoded sink, pd clamp of out1 |
 | refbuf_trimdac | spice/refbuf_trimdac.spice | layout/refbuf_trimdac.tcl | five binary-weighted bits of matched units in one common-centroid array with a dummy ring, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
 | refbuf_amp | spice/refbuf_amp.spice | | the five blocks, wired |
-| refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (routed to check its timing and function) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written by spice/make_trimdec.tcl |
+| refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (stock OpenROAD flow) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written from the routed DEF by spice/make_trimdec.tcl |
 | refbuf | spice/refbuf.spice | | the macro: refbuf_amp and refbuf_trimdec |
 | refbuf_model | model/refbuf_model.sv | | real-number model of refbuf_amp, same pins, for Icarus |
 
@@ -163,10 +163,13 @@ The decoder is timed against a 10 ns virtual clock with 3 ns of input and output
 4 ns from pin to pin (flow/refbuf_trimdec.sdc gives the reasons). The flow times the kit's
 ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 Liberty in one session, because
 neither temperature is the slower on every arc. Its parasitics come from one nominal rule set at
-every view, and only the 5% derate covers the difference. The macro simulates the decoder as
-spice/refbuf_trimdec.spice, from its own Yosys run, while the flow routes a netlist of its own.
-The decoder bench checks the first over all 64 codes at every corner, and the flow checks the
-second against the RTL in Icarus with the kit's cell models.
+every view, and only the 5% derate covers the difference. The decoder has one netlist.
+spice/make_trimdec.tcl writes spice/refbuf_trimdec.spice from the flow's routed DEF, the file
+that its GDS is streamed from, and the macro simulates it. The decoder bench checks it over all
+64 codes at every corner, and the flow bench routes the decoder again, simulates its routed
+netlist against the RTL in Icarus with the kit's cell models, and compares it cell by cell with
+the committed SPICE (row flow_netlist). The flow buffers each port with buf_1 and repairs no
+hold, because the code is static after trim.
 
 ### Before and after extraction
 
@@ -254,9 +257,9 @@ signoff/pending.
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
 | `make crossings` | runs the shortest benches at the eight crossings and writes doc/crossings.rst |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
-| `make trimdec` | synthesises refbuf_trimdec and writes spice/refbuf_trimdec.spice again |
+| `make trimdec` | routes refbuf_trimdec and writes spice/refbuf_trimdec.spice and build/gds/refbuf_trimdec.gds again from the routed result |
 | `make logic` | runs the decoder and model testbench in Icarus |
-| `make flow` | places and routes refbuf_trimdec with the stock flow into build/flow and prints its slack, violations and wrong bits of the routed netlist against the RTL |
+| `make flow` | places and routes refbuf_trimdec with the stock flow into build/flow, prints its slack, violations, wrong bits of the routed netlist against the RTL and its differences from the committed SPICE, and writes its GDS |
 | `make trim-yield` | runs the trim search on the model for 200 parts and for the range check and writes doc/trim_yield.rst and doc/trim_yield.csv (about 9 minutes) |
 | `make datasheet-data` | runs the openloop, settle, psrr, noise and trim_curve benches at every sign-off corner into build/datasheet |
 | `make datasheet` | writes doc/electrical.rst and the datasheet's curves from the last `make signoff` and `make datasheet-data` (installs matplotlib from PyPI into build/venv) |
