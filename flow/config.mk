@@ -30,11 +30,13 @@ export FAST_HOT_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 # ORFS would take the SDC's period in ns as ps, a target 1000 times too tight.
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
-# Keep the die small for a few tens of cells
-# The core is a whole number of sites and rows, and wide enough for one strap of the stock grid
-# on met4 and on met5.
-export DIE_AREA = 0 0 40 40
-export CORE_AREA = 5.52 5.44 34.5 35.36
+# Fit the die in the free space inside refbuf_amp's ring, right of the trim DAC
+# That space is 31 um wide and 57 um high. The core is a whole number of sites and rows, and 63
+# sites wide, so that the stock grid's second met4 strap (vss, 27.14 um in) still lies inside it.
+# At this height the flow puts every input on the die's right edge, from where the macro's layout
+# takes them straight out to its own edge.
+export DIE_AREA = 0 0 29.9 40
+export CORE_AREA = 0.46 2.72 29.44 38.08
 
 # Buffer every port with the smallest plain buffer
 # Left to itself, port buffering picks clkdlybuf4s15_1, a delay cell, for all 12 ports of a code
