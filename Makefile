@@ -70,6 +70,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl | build
 	@test -f $@ || { cat build/$*.magic.log; echo "$@ was not written"; exit 1; }
 
 build/gds/refbuf_amp.gds: build/gds/refbuf_bias.gds build/gds/refbuf_stage1.gds build/gds/refbuf_comp.gds build/gds/refbuf_stage2.gds build/gds/refbuf_trimdac.gds
+build/gds/refbuf.gds: build/gds/refbuf_amp.gds build/gds/refbuf_trimdec.gds
 
 # Route the decoder for the macro's layout in a folder of its own. The flow bench routes it
 # again and checks that its netlist is the committed one.
