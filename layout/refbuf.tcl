@@ -61,8 +61,9 @@ proc via3_across {point} {
 
 puts "refbuf: placing refbuf_amp and the decoder"
 
-# The decoder fills the space that refbuf_amp leaves inside its ring right of the DAC, 1.4 um
-# clear of the DAC and 3 um above the ring, so that its vss can drop under the inner ring.
+# The decoder stands in the space that refbuf_amp leaves inside its ring right of the DAC, 1.4 um
+# clear of the DAC. It sits 3 um above refbuf_amp's lower edge, so that its vss can pass under the
+# inner ring below it.
 place refbuf_amp xamp 0 $channel
 place refbuf_trimdec xdec [lindex [at refbuf_amp 56.1 0] 0] [lindex [at refbuf_amp 0 3.0] 1]
 set width [lindex [at refbuf_amp 89.93 0] 0]
@@ -190,6 +191,7 @@ foreach {error boxes} [drc listall why] {
 
 # write the cell and its abstract
 load refbuf
+select top cell
 puts "refbuf: $width x $height um"
 gds write build/gds/refbuf.gds
 puts "refbuf: wrote build/gds/refbuf.gds"
