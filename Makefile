@@ -79,10 +79,11 @@ build/gds/refbuf_trimdec.gds: rtl/refbuf_trimdec.sv flow/config.mk flow/refbuf_t
 	@mkdir -p build/gds
 	$(PYTHON_EXE) flow/export_gds.py build/flow_gds/results/sky130hd/refbuf_trimdec/base $@
 
-# pictures of the drawn blocks for the notes, the first stage wider for its fine rows
+# pictures of the drawn blocks for the notes, wider for the first stage's fine rows and the
+# assembled levels
 layout-png: $(patsubst build/gds/%.gds,doc/%.png,$(LAYOUTS))
 
-doc/refbuf_stage1.png: build/gds/refbuf_stage1.gds layout/layout_png.py
+doc/refbuf_stage1.png doc/refbuf_amp.png doc/refbuf.png: doc/%.png: build/gds/%.gds layout/layout_png.py
 	$(PYTHON_EXE) layout/layout_png.py $< $@ 800
 
 doc/%.png: build/gds/%.gds layout/layout_png.py

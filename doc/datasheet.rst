@@ -29,8 +29,8 @@ Block diagram
 refbuf holds refbuf_amp (the five analog blocks) and refbuf_trimdec, a combinational decoder
 built from the PDK's sky130_fd_sc_hd standard cells. The routed decoder passes a code change
 from trim[5:0] to the DAC within its 4 ns budget at every timing view (flow bench), far inside
-the line's own settling. The five analog blocks are drawn, and the figures below come from their
-extracted layouts.
+the line's own settling. The whole macro is drawn, and the figures below come from its
+extraction.
 
 Pins
 ----
@@ -46,6 +46,37 @@ vout       output    line driver, 2 pF
 pd         input     power-down, active high
 trim[5:0]  input     static trim code, two's complement, trim5 is the sign bit
 ========== ========= ==========================================================================
+
+Physical
+--------
+
+refbuf is 89.93 um wide and 151.20 um high (13,597 um2), with its origin at the lower left corner.
+Its LEF (build/lef/refbuf.lef, written by Magic from the layout by ``make layout``) holds the pins
+below and one obstruction on each layer over the rest of the macro. The analog pins leave on
+the top edge and the trim pins on the right edge, next to the decoder.
+
+.. image:: refbuf.png
+
+============ ====== ===== ===================================================
+Pin          Side   Layer Position (um, along the edge)
+============ ====== ===== ===================================================
+vss          top    met4  x 0.00 to 46.80, the top run of the outer ring
+vdd          top    met3  x 7.70 to 8.30
+vsense       top    met3  x 12.70 to 13.30
+vref         top    met3  x 17.10 to 17.70
+pd           top    met3  x 31.66 to 32.26
+ibias        top    met3  x 37.69 to 38.29
+vout         top    met3  x 51.02 to 53.02
+trim4        right  met3  y 23.30 to 23.70
+trim3        right  met3  y 24.66 to 25.06
+trim2        right  met3  y 26.02 to 26.42
+trim1        right  met3  y 30.10 to 30.50
+trim0        right  met3  y 31.46 to 31.86
+trim5        right  met3  y 35.54 to 35.94
+============ ====== ===== ===================================================
+
+The trim pins follow the decoder's own pin order, which the flow chooses, so they are not in bit
+order along the edge.
 
 Operating conditions
 --------------------
@@ -71,9 +102,9 @@ are both stretch rows. The lowest DC gain is 70.9 dB, at fs_hot (fast PMOS, slow
 85 C) and vref 1.0 V.
 
 The offset drift after trim is the change of the offset of a part trimmed at 27 C when it runs
-at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.36 mV or less at tt, 0.39 mV
-at ss_cold and 0.54 mV at ff_hot, and a trimmed part stays within 0.80 mV of zero offset from -20
-to 85 C (drift bench in the sign-off run above). You therefore trim once, at any temperature in
+at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.34 mV or less at tt, 0.36 mV
+at ss_cold and 0.60 mV at ff_hot, and a trimmed part stays within 0.76 mV of zero offset from -20
+to 85 C (drift bench in the sign-off run above, on the whole extraction). You therefore trim once, at any temperature in
 the range, and need no trim over temperature.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
@@ -140,6 +171,19 @@ Bias current
    ibias must be present whenever pd is low. Without it out1 has no DC path, and the line state
    is undefined. Bring ibias up before you release pd, and keep it up until pd is high.
 
+Supply decoupling
+   The macro holds no decoupling capacitor of its own. The line's charge comes from vdd through
+   M6, and the supply rejection falls to about 22 dB at 1 MHz (table above), so supply noise
+   near the crossing reaches the line almost undivided. Decouple vdd to vss right at the macro's
+   pins, and keep the line's ground return on the same vss as the macro.
+
+Static trim code
+   The decoder is combinational and powered from the macro's vdd and vss. Hold trim[5:0] from
+   fuses or from a register that keeps its value through every reset and power-down, and change
+   it only while the line is not in use: a full-scale step of the code moves the line by about
+   21 mV and then settles like a reference step. An unknown or floating code leaves the DAC
+   current undefined.
+
 Trim on the tester
    The trim procedure (tcl/trim.tcl) is a successive approximation over the magnitude bits with
    the sign taken from the offset at code 0. Each step writes a code, waits for the line to
@@ -193,5 +237,13 @@ refbuf_comp holds the nulling device, its replica and servo with MR1 and MR3 as 
 and the four Miller capacitor plates. refbuf_stage2 holds M6 and the cascoded sink as finger
 rows joined by one vout bar. refbuf_bias holds the input and PMOS mirrors, each pair
 interdigitated. refbuf_trimdac holds the 31 DAC units in one common-centroid array inside a ring
-of dummy units, with the switches and input inverters in one row below it. The blocks are not
-yet assembled into one layout.
+of dummy units, with the switches and input inverters in one row below it.
+
+.. image:: refbuf_amp.png
+
+refbuf_amp places the five blocks inside a vdd and vss ring: the DAC at the bottom, refbuf_comp
+above it with stage1 on its replica corner so that out1 stays short, and the bias block and
+stage2 over the Miller plates, with vout in one metal3 strap from M6 and M7 to the plates and
+the pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring
+beside the DAC, and brings the decoder's outputs to the DAC's inputs through a metal4 channel
+under the ring.

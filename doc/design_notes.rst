@@ -531,3 +531,31 @@ buf_1 for its port buffers and skips hold repair, with hold still timed and repo
 spice/make_trimdec.tcl writes the macro's netlist from the routed DEF (17 logic cells and 12
 buf_1). Three flow runs gave byte-identical DEF, netlist and database. Setup slack went from
 1.27 to 1.67 ns and hold slack from 0.51 to 0.36 ns (flow bench, four views, 5% derate).
+
+Decoder too large for the macro's budget
+----------------------------------------
+
+refbuf_amp came to 89.93 x 146.0 um (13,130 um2), and the routed decoder on its 40 x 40 um die
+could only sit beside it, which would take the macro past 15,000 um2. refbuf_amp leaves a space
+of about 31 x 57 um inside its own ring, right of the DAC, so the decoder's die went to 29.9 x
+40 um (63 sites, which still holds both straps of the stock grid on met4) and sits there. Its
+routing and timing are unchanged in kind (setup +1.67 ns, hold +0.36 ns, no violation), and its
+netlist has the same cells and connections.
+
+Decoder outputs walled off inside the ring
+------------------------------------------
+
+Inside refbuf_amp the decoder's outputs cannot reach the DAC's trim inputs: mir runs across the
+bottom of the DAC in metal4, out1 rises in metal4 at the DAC's right end, and the trim_mag4
+column sits too close to the inner vdd ring for a via. refbuf therefore adds a 5.2 um channel of
+metal4 tracks under refbuf_amp (about 470 um2), and the macro is 151.2 um high. Raising mir's run
+and out1's jog, and ending the six trim inputs inside the free space, would remove the channel.
+
+LEF of the flattened copy
+-------------------------
+
+The first refbuf script wrote a LEF whose MACRO was named refbuf_flat, because Magic's ``lef
+write`` and ``gds write`` act on the cell last selected, and the DRC check had selected the
+flattened copy. The script now selects the top cell again before it writes either. Placing the
+routed decoder by its outline corner with ``getcell`` also put it 0.27 um off, so it is placed
+by its origin (``getcell ... child 0 0 parent X Y``).

@@ -297,14 +297,19 @@ and the test or run that covers it. No limit of the specification was eased.
      - The flow resynthesises the decoder and adds hold buffers, so its routed netlist is not the
        one that the macro simulates, and LVS of an assembled macro could not match.
      - serious
-     - One decoder netlist, routed without hold buffers on the static code.
-     - Not built yet (the assembled macro).
+     - The 12 delay cells were the flow's port buffers, which it had chosen itself, and not hold
+       buffers. The flow now buffers ports with buf_1 and skips hold repair on the static code,
+       and spice/make_trimdec.tcl writes the macro's netlist from the routed DEF, so the netlist
+       simulated, routed and compared in LVS is one.
+     - LVS of refbuf (signoff/refbuf.toml), the decoder bench on that netlist at every corner,
+       and the flow bench's rows flow_function and flow_netlist.
    * - L6
      - The leaves and the decoder do not fit a 12,000 um2 macro once the dummy rings and the
        supply ring are counted.
      - minor
-     - The area budget is 15,000 um2. The five leaves now take 11,173 um2 before assembly.
-     - Not built yet (an area row on the assembled macro).
+     - The area budget is 15,000 um2. The five leaves take 11,173 um2, refbuf_amp 13,130 um2,
+       and refbuf 13,597 um2 with the decoder inside refbuf_amp's ring on a 29.9 x 40 um die.
+     - Row macro_area (refbuf.area_um2).
    * - L7
      - A capacitance-only extraction cannot check a resistance budget for the vout strap.
      - minor
@@ -314,18 +319,21 @@ and the test or run that covers it. No limit of the specification was eased.
      - Under a layout fault only nets labelled in the top cell can be probed, and the model bench
        drives out1.
      - minor
-     - out1 and every other probed net are to be labelled in refbuf_amp's top cell.
-     - Not built yet (the assembled macro).
+     - out1, vrg, e and the tail are labelled in refbuf_amp's top cell.
+     - The faults check on the whole extraction.
    * - L9
      - Once refbuf_amp is drawn and listed, command benches that list only the leaves lose the
        assembly's extraction without a word.
      - minor
-     - The cell lists of trim_search, drift and model are to follow the listed levels.
-     - Not built yet (the assembled macro).
+     - The cell lists of trim_search, drift and model name refbuf_amp, which is listed with its
+       layout.
+     - Their runs' cells.spice, which hold refbuf_amp's extraction.
    * - L10
      - The flow must run twice in CI once refbuf is assembled, for its GDS and as its bench, and
        the two runs must agree.
      - minor
-     - The decoder's SPICE is to be written from the routed result and checked by the flow bench.
-     - Not built yet (the assembled macro).
+     - The decoder's SPICE is written from the routed result, the GDS is routed in a folder of its
+       own, and the flow bench routes again and compares its netlist with the committed one.
+       Three runs gave byte-identical DEF, netlist and database.
+     - Row flow_netlist.
 

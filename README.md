@@ -12,7 +12,8 @@ is five of its units in series, so that it carries the threshold that Mz has at 
 small servo holds the replica current while vrg may fall to about 30 mV. A 6-bit signed current
 DAC into the first-stage load trims the offset once in production. The first stage and the
 nulling device with its replica and Miller capacitor, the second stage, the bias and the trim
-DAC are drawn in Magic, one script a block, and simulated from their extraction.
+DAC are drawn in Magic, one script a block, assembled with the routed decoder into one macro
+with its LEF, and simulated from the extraction of the whole.
 
 The top cell refbuf takes its trim code in two's complement on trim[5:0]. A combinational
 decoder, refbuf_trimdec, turns it into the DAC's sign and magnitude. It is synthesised to the
@@ -48,9 +49,9 @@ sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -2
 | refbuf_comp | spice/refbuf_comp.spice | layout/refbuf_comp.tcl | Mz in deep triode, Cc, replica MR1 and MR2A..E, servo MR3 (MR1 and MR3 as one ABBA quad), MF and its sinks, pd clamps of vrg and e |
 | refbuf_stage2 | spice/refbuf_stage2.spice | layout/refbuf_stage2.tcl | M6 common source, cascoded sink, pd clamp of out1 |
 | refbuf_trimdac | spice/refbuf_trimdac.spice | layout/refbuf_trimdac.tcl | five binary-weighted bits of matched units in one common-centroid array with a dummy ring, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
-| refbuf_amp | spice/refbuf_amp.spice | | the five blocks, wired |
+| refbuf_amp | spice/refbuf_amp.spice | layout/refbuf_amp.tcl | the five blocks, placed and wired inside a vdd and vss ring |
 | refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (stock OpenROAD flow) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written from the routed DEF by spice/make_trimdec.tcl |
-| refbuf | spice/refbuf.spice | | the macro: refbuf_amp and refbuf_trimdec |
+| refbuf | spice/refbuf.spice | layout/refbuf.tcl | the macro: refbuf_amp and the routed refbuf_trimdec, with its LEF |
 | refbuf_model | model/refbuf_model.sv | | real-number model of refbuf_amp, same pins, for Icarus |
 
 ![refbuf_stage1](doc/refbuf_stage1.png) ![refbuf_comp](doc/refbuf_comp.png)
@@ -68,8 +69,17 @@ the block alone.
 | refbuf_stage2 | 1650 um2 | M6 transconductance at a held out1, stage2_gm |
 | refbuf_bias | 458 um2 | nbias copy into a 20/1 test sink, bias_copy |
 | refbuf_trimdac | 2217 um2 | full-scale current of each sign and bit 4 against bits 0 to 3 plus one unit, trimdac_dc |
+| refbuf_amp | 13,130 um2 (89.93 x 146.0 um) | open-loop UGB into 2 pF at vref 0.9 V, amp_ugb |
+| refbuf | 13,597 um2 (89.93 x 151.2 um), against a 15,000 um2 budget | output move per 16 codes through the decoder, refbuf_code |
 
-The five leaves take 11,173 um2 before they are assembled.
+![refbuf](doc/refbuf.png)
+
+refbuf_amp places the five leaves inside a vdd and vss ring, with stage1 on comp's replica
+corner so that out1 stays short and vout in one metal3 strap from stage2 to the plates and the
+pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring beside
+the DAC on a 29.9 x 40 um die. `make layout` builds the leaves, refbuf_amp, the decoder's GDS
+from the stock flow and then refbuf, whose LEF it writes to build/lef/refbuf.lef.
+doc/datasheet.rst gives the pins' places.
 
 ## Pins
 
@@ -91,37 +101,43 @@ bench, the run that doc/curve_runs.rst names).
 
 ## Results
 
-The extracted column comes from `make signoff` at commit e306124, where the five analog blocks
-are simulated from their extracted layouts (capacitance only) and refbuf_trimdec and the kit
-inverters that drive the code pins from their schematics. signoff's own table marks these rows
-"met on the schematic" because part of each netlist is a schematic; its notes and the run
-folders' cells.spice show the five drawn blocks extracted. The macro rows run on refbuf, with
-the code through the decoder. The worst-corner column covers the seven sign-off corners: tt
-(1.8 V, 27 C), ss at 1.62 V and ff at 1.98 V, each at -20 and 85 C, fs at 1.62 V and 85 C, and sf
-at 1.62 V and -20 C. Where a row has bounds on both sides, that column gives the range. The
-schematic column comes from `signoff sim signoff/mau_refbuffer.toml BENCH --corner tt
---schematic` at the same commit, where every block is its schematic without wire loads.
+The extracted columns come from `make signoff` at commit f4a0e78, where the whole macro is
+simulated from its extraction (capacitance only): the five analog blocks, the wiring between
+them and the routed decoder, and only the kit inverters that drive the code pins in the benches
+from their schematics. Benches on refbuf_amp simulate its extraction, and benches on refbuf the
+extraction of the whole macro. signoff's own table marks these rows "met on the schematic"
+because the bench's code drivers are schematics; its notes and the run folders' cells.spice show
+the extraction. The worst-corner column covers the seven sign-off corners: tt (1.8 V, 27 C), ss
+at 1.62 V and ff at 1.98 V, each at -20 and 85 C, fs at 1.62 V and 85 C, and sf at 1.62 V and
+-20 C. Where a row has bounds on both sides, that column gives the range. The schematic column
+comes from `signoff sim signoff/mau_refbuffer.toml BENCH --corner tt --schematic` at commit
+e306124, where every block is its schematic without wire loads (the circuits are the same at
+both commits).
 
 | Figure | Bench | Schematic, tt | Extracted, tt | Extracted, worst corner | Specification |
 |---|---|---|---|---|---|
 | DC gain, vref 0.8 / 1.0 V | openloop | 76.0 / 75.5 dB | 75.6 / 75.2 dB | 70.9 dB (fs_hot) | 60 dB or more, stretch 70 dB |
-| UGB, vref 0.8 / 1.0 V | openloop | 18.3 / 19.0 MHz | 17.2 / 17.9 MHz | 13.3 MHz (fs_hot) | 10 MHz or more |
-| Phase margin, vref 0.8 / 1.0 V | openloop | 75.1 / 74.8 deg | 75.2 / 75.0 deg | 68.3 to 83.4 deg | 55 deg or more, 95 deg or less (project row) |
-| Phase margin, worst of 40 samples at ss_cold and sf_cold | openloop | | | 87.7 deg (sf_cold) | 95 deg or less (project row) |
-| Settling to 0.1%, rise / fall | settle | 54.6 / 57.9 ns | 55.4 / 63.1 ns | 77.6 ns (ss_hot, rise) | 250 ns or less |
+| UGB, vref 0.8 / 1.0 V | openloop | 18.3 / 19.0 MHz | 17.2 / 17.8 MHz | 13.2 MHz (fs_hot) | 10 MHz or more |
+| Phase margin, vref 0.8 / 1.0 V | openloop | 75.1 / 74.8 deg | 74.5 / 74.3 deg | 67.6 to 82.7 deg | 55 deg or more, 95 deg or less (project row) |
+| Phase margin, worst of 40 samples at ss_cold and sf_cold | openloop | | | 86.1 deg (sf_cold) | 95 deg or less (project row) |
+| Settling to 0.1%, rise / fall | settle | 54.6 / 57.9 ns | 53.3 / 65.2 ns | 76.9 ns (fs_hot, fall) | 250 ns or less |
 | Trim range, smaller sign | trim | 20.3 mV | 20.6 mV | 17.5 mV (ss_cold) | 15 mV or more |
 | Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
 | Output shift at code +16 / -16 through the decoder | code_trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
 | Offset at code 0, no mismatch (`--samples 0`) | offset | +0.15 mV | -0.02 mV | | |
-| Offset sigma before trim, 40 samples | offset | 2.26 mV | 1.50 mV | | 2 mV or less (stretch) |
+| Offset sigma before trim, 40 samples | offset | 2.26 mV | 1.48 mV | | 2 mV or less (stretch) |
 | Share within 1 mV after trim, 40 samples | trim_search | | | 1.0 (ss_cold) | 0.95 or more at ss_cold |
-| Offset drift after trim, 27 C to -20 and 85 C, worst of 40 samples | drift | | 0.36 mV | 0.54 mV (ff_hot) | 1 mV or less (project row) |
+| Offset drift after trim, 27 C to -20 and 85 C, worst of 40 samples | drift | | 0.34 mV | 0.60 mV (ff_hot) | 1 mV or less (project row) |
 | Power, bench current included | power | 0.399 mW | 0.397 mW | | 0.6 mW or less |
 | Copy error, worst of 0.8, 0.9 and 1.0 V | macro | 0.16 mV | 0.03 mV | 0.84 mV (fs_hot) | 2 mV at tt, 3 mV |
-| Wake from pd release | macro | 316 ns | 339 ns | 363 ns (ss_hot) | 2000 ns or less |
+| Wake from pd release | macro | 316 ns | 342 ns | 366 ns (ss_hot) | 2000 ns or less |
 | Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +21.1 / -20.2 mV | +17.9 to +25.2 / -17.2 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) |
-| Supply current in power-down, worst of codes 0, +31 and -31 | pd | 0.0004 uA | 0.0006 uA | 0.13 uA (fs_hot) | 1 uA or less (project row) |
+| Supply current in power-down, worst of codes 0, +31 and -31 | pd | 0.0004 uA | 0.0008 uA | 0.13 uA (fs_hot) | 1 uA or less (project row) |
 | Replica servo overshoot on vrg | servo | 0% | 0.003% | 0.06% (ff_hot) | 5% or less (project row) |
+| Macro area | layout | | 13,597 um2 | | 15,000 um2 or less (project row) |
+
+The offset at code 0 comes from `--samples 0` runs at commit e306124 with the five blocks
+extracted apart, which is a DC figure and so the same on the whole extraction.
 
 The schematic's offset sigma is higher than the extracted one because the kit's mismatch model
 spreads one wide device more than the fingers it is drawn as. With the pair and mirror of the
@@ -131,16 +147,16 @@ device, so the sign-off figure follows the layout.
 
 ### Model, decoder and flow
 
-The figures come from `make signoff` at commit e306124 unless the run column names another.
+The figures come from `make signoff` at commit f4a0e78 unless the run column names another.
 
 | Figure | Bench | Value | Specification |
 |---|---|---|---|
-| Model UGB against the transistors, magnitude of the error | model | 0.65% (sf_cold) to 1.97% (ff_cold) | 10% or less |
-| Model phase margin against the transistors | model | 0.10 to 0.51 deg | 2 deg or less (project row) |
+| Model UGB against the transistors, magnitude of the error | model | 0.21% (ss_hot) to 1.77% (ff_cold) | 10% or less |
+| Model phase margin against the transistors | model | 0.07 to 0.53 deg | 2 deg or less (project row) |
 | Model DC gain against the transistors, vref 0.9 V | model | 0.002 dB or less | 1 dB or less (project row) |
 | Model offset against the transistors, codes 0, +31 and -31 | model | 0.16 to 0.25 mV | 0.5 mV or less (project row) |
 | Model's smallest and largest trim step, codes -31 to 31 | model | 0.53 to 0.76 mV, 0.59 to 0.82 mV | 0.3 mV or more, 1.4 mV or less (project rows) |
-| Model and transistor wake at tt | model | 343.0 and 338.6 ns | |
+| Model and transistor wake at tt | model | 343.0 and 342.2 ns | |
 | Decoder netlist, wrong output bits over 64 codes | decoder, every corner | 0 | 0 (project row) |
 | Logic bench failures, unknown outputs after power-up | logic | 0 and 0 | 0 and 0 |
 | Setup and hold slack, four views, 5% derate | flow | 1.27 and 0.51 ns | 0 ns or more |
@@ -195,6 +211,34 @@ counting area only, leaves out. The same shift, 5.0 to 6.6%, was seen when only 
 and refbuf_comp were drawn (commit cc4ab46, against the schematic with estimated wire loads at
 65ef63b).
 
+### Leaves apart and the whole macro
+
+Each cell gives the figure with the five leaves extracted apart, from `make signoff` at commit
+e306124 (the last run before the assembly), then the figure on the whole extraction from `make
+signoff` at commit f4a0e78. UGB and margin are at vref 0.8 V. Power comes from the power bench
+run at every corner with `signoff sim --corner` at each commit, which the sign-off holds at tt
+only.
+
+| Corner | UGB (MHz) | Margin (deg) | Rise (ns) | Fall (ns) | Copy error (mV) | Trim range (mV) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 17.2 / 17.2 | 75.2 / 74.5 | 55.4 / 53.3 | 63.1 / 65.2 | 0.03 / 0.03 | 20.6 / 20.6 | 0.396 / 0.396 |
+| ss_cold | 17.2 / 17.2 | 81.5 / 80.9 | 66.9 / 65.6 | 56.6 / 54.0 | 0.10 / 0.10 | 17.5 / 17.5 | 0.352 / 0.352 |
+| ss_hot | 13.9 / 13.8 | 80.3 / 79.6 | 77.6 / 75.3 | 62.9 / 59.9 | 0.02 / 0.02 | 21.2 / 21.2 | 0.353 / 0.353 |
+| ff_cold | 20.7 / 20.7 | 68.8 / 68.0 | 37.0 / 45.6 | 54.6 / 54.9 | 0.05 / 0.05 | 20.6 / 20.6 | 0.442 / 0.442 |
+| ff_hot | 16.6 / 16.6 | 68.8 / 68.1 | 59.8 / 61.3 | 66.8 / 67.6 | 0.33 / 0.33 | 24.3 / 24.3 | 0.442 / 0.442 |
+| fs_hot | 13.3 / 13.2 | 74.7 / 74.1 | 66.8 / 63.8 | 74.1 / 76.9 | 0.84 / 0.84 | 21.3 / 21.3 | 0.356 / 0.356 |
+| sf_cold | 17.7 / 17.7 | 83.3 / 82.7 | 68.7 / 67.5 | 59.7 / 57.3 | 0.09 / 0.09 | 19.8 / 19.8 | 0.354 / 0.354 |
+
+The assembly moves the UGB by 0.1 to 0.7% and takes 0.6 to 0.7 deg of margin, against a budget
+of 5%. The copy error, the trim range and the power are DC figures, which a capacitance-only
+extraction leaves unchanged. Settling moves by 5% or less except for the rising step at ff_cold,
+37.0 to 45.6 ns. The assembly adds 27.6 fF to mir, which runs about 160 um from the DAC to stage1,
+and 24.2 fF to out1 (`signoff extract signoff/refbuf_amp.toml`, against the leaves extracted
+alone). With either capacitance added to the leaves-apart run at ff_cold the margin falls by
+0.45 and 0.21 deg. Together they lift the small overshoot of the rising step from 0.15 to
+0.22 mV, just past the 0.2 mV band of 0.1%, so the last crossing of the band moves from the
+approach to the return of that overshoot.
+
 ### Replica
 
 `make oppoint` lists the replica's operating point on the schematic. Over the seven sign-off
@@ -211,11 +255,11 @@ failures met on the way.
 
 | Figure | Run | Value |
 |---|---|---|
-| Offset before trim, tt, 40 samples | offset bench in `make signoff` at e306124 | sigma 1.50 mV, worst 3.38 mV |
-| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.55 mV, worst 3.48 mV |
+| Offset before trim, tt, 40 samples | offset bench in `make signoff` at f4a0e78 | sigma 1.48 mV, worst 3.55 mV |
+| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.54 mV, worst 3.55 mV |
 | Residual after trim, ss_cold, 40 samples | residual_mv of trim_search in the same run | worst 0.30 mV, every sample within 1 mV |
-| Drift after trim, 40 samples trimmed at 27 C, read at -20 and 85 C | drift bench in the same run, tt, ss_cold and ff_hot | worst 0.36, 0.39 and 0.54 mV |
-| Offset of a trimmed part at -20 and 85 C, 40 samples | the same runs | worst 0.53, 0.55 and 0.80 mV |
+| Drift after trim, 40 samples trimmed at 27 C, read at -20 and 85 C | drift bench in the same run, tt, ss_cold and ff_hot | worst 0.34, 0.36 and 0.60 mV |
+| Offset of a trimmed part at -20 and 85 C, 40 samples | the same runs | worst 0.59, 0.56 and 0.76 mV |
 
 The drift bench trims each sample with tcl/trim.tcl at 27 C, as the tester does, and then reads
 the offset at the same code at -20 and 85 C in the same ngspice session. It runs on the corner's
@@ -236,7 +280,9 @@ signoff/pending lists what is open, and is empty: every binding, stretch and pro
 at every sign-off corner. One internal budget is missed, though every row is met: the trim range
 is 17.5 mV at ss_cold against the 18 mV budget. The longer M6 cost phase margin, which is now
 75 deg at tt and 68.3 deg at ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the
-budgets of 65 and 60 deg. The drawn blocks are not yet assembled into one macro.
+budgets of 65 and 60 deg. The trim pins leave the macro in the decoder's own pin order, not in
+bit order, and refbuf keeps a 5.2 um channel under refbuf_amp for the decoder's outputs (see
+doc/design_notes.rst).
 
 ## Using it
 
