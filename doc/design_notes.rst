@@ -559,3 +559,13 @@ write`` and ``gds write`` act on the cell last selected, and the DRC check had s
 flattened copy. The script now selects the top cell again before it writes either. Placing the
 routed decoder by its outline corner with ``getcell`` also put it 0.27 um off, so it is placed
 by its origin (``getcell ... child 0 0 parent X Y``).
+
+Bias lines across vout
+----------------------
+
+The floorplan keeps nbias and ncas away from vout with vss between them. In refbuf_amp the bias
+block sits left of stage2's vout bar, so nbias, ncas, pdb and out1 each cross the vout strap once,
+at right angles (metal4 over metal3), and run beside it nowhere. The extraction gives 2.0 fF
+from nbias to vout, 0.8 fF from ncas and 1.2 fF from out1 for those crossings
+(``signoff extract signoff/refbuf_amp.toml``), and the bias block's vss column lies between its
+own lines and the bar.
