@@ -34,6 +34,8 @@ oppoint:
 # run the shortest benches at every crossing, two at a time, and write the record
 crossings: layout
 	rm -rf build/crossings
+	@mkdir -p build/crossings
+	@echo "$(RUN_STAMP)" > build/crossings/commit.txt
 	$(MAKE) --no-print-directory -j2 -Otarget -f crossings/runs.mk
 	tclsh crossings/make_record.tcl record crossings/mau_refbuffer_crossings.toml build/crossings doc/crossings.rst
 

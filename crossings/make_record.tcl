@@ -230,27 +230,19 @@ proc record::oppoint {path corner} {
     return $points
 }
 
-# Name the commit, and any change left out of it
-proc record::commit {record} {
-    if {[catch {exec git rev-parse --short=12 HEAD} hash]} {
-        fail "no git commit: $hash"
+# Name the commit that the runs started from, as make wrote it before them
+proc record::commit {runs} {
+    set path [file join $runs commit.txt]
+    if {![file isfile $path]} {
+        fail "$path is missing; the runs were not started by make crossings"
     }
-    set paths [list .]
-    if {[file pathtype $record] eq "relative"} {
-        lappend paths ":(exclude)$record"
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp {^[0-9a-f]{7,40}( with local changes)?$} $text]} {
+        fail "$path does not name a commit: $text"
     }
-    if {[catch {exec git status --porcelain -- {*}$paths} changes]} {
-        fail "git status failed: $changes"
-    }
-    if {$changes eq ""} {
-        return "commit $hash"
-    }
-    set paths {}
-    foreach line [split $changes \n] {
-        lappend paths [string range $line 3 end]
-    }
-    note "uncommitted changes: [join $paths {, }]"
-    return "commit $hash with uncommitted changes to [join $paths {, }]"
+    return "commit $text"
 }
 
 # Keep a cell from being read as markup
@@ -388,7 +380,7 @@ proc record::write {config runs record} {
         dict set points $name [oppoint [file join $runs $name oppoint.log] $name]
     }
     note "read the operating point at [llength $names] crossings"
-    set source [commit $record]
+    set source [commit $runs]
 
     # Title and provenance
     set lines [heading "Crossings record" =]
@@ -409,9 +401,10 @@ proc record::write {config runs record} {
     lappend lines {*}[paragraph "Each bench figure comes from the netlist that signoff's tables\
         name, which is [words $sources]. signoff names a table ``schematic`` while any block of\
         its bench is still simulated from its schematic. In these runs that was\
-        [words $cells] (and the kit's standard cells), as each run's log says. Every other block\
-        was simulated from its extracted layout. The operating point is always taken on the\
-        schematic (``--schematic``), because its device probes need the schematic's device names."]
+        [expr {[llength $cells] ? "[words $cells] (and the kit's standard cells)" : "only the kit's standard cells that drive the code pins"}],\
+        as each run's log says. Every other block was simulated from its extracted layout. The\
+        operating point is always taken on the schematic (``--schematic``), because its device\
+        probes need the schematic's device names."]
 
     # Crossings
     lappend lines {*}[heading Crossings -]
