@@ -3,13 +3,13 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit 69dcabd8e979. Edit the script or rerun the target, never this file.
+from commit a01ca05. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
 openloop, settle, trim, macro and pd and ``configured`` for servo. signoff names a table
 ``schematic`` while any block of its bench is still simulated from its schematic. In these runs that
-was refbuf_trimdec (and the kit's standard cells), as each run's log says. Every other block was
-simulated from its extracted layout. The operating point is always taken on the schematic
+was only the kit's standard cells that drive the code pins, as each run's log says. Every other
+block was simulated from its extracted layout. The operating point is always taken on the schematic
 (``--schematic``), because its device probes need the schematic's device names.
 
 Crossings
@@ -160,49 +160,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 16.917
+     - 16.82
      - MHz
      - ss_1v98_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_1v62_hot
-     - 16.904
+     - 16.813
      - MHz
      - ff_1v62_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_cold
-     - 21.157
+     - 21.109
      - MHz
      - ss_lowrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_hot
-     - 16.998
+     - 16.914
      - MHz
      - ss_lowrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_cold
-     - 16.988
+     - 16.921
      - MHz
      - ff_highrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_hot
-     - 13.627
+     - 13.539
      - MHz
      - ff_highrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - sf_hot
-     - 14.09
+     - 14.078
      - MHz
      - sf_hot vref=0.8
      - at least 10
      - met on the schematic
    * - fs_cold
-     - 16.833
+     - 16.761
      - MHz
      - fs_cold vref=0.8
      - at least 10
@@ -219,49 +219,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 80.437
+     - 79.812
      - deg
-     - ss_1v98_cold vref=1.0
+     - ss_1v98_cold vref=0.8
      - at least 55
      - met on the schematic
    * - ff_1v62_hot
-     - 69.365
+     - 68.623
      - deg
      - ff_1v62_hot vref=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_cold
-     - 73.209
+     - 72.459
      - deg
      - ss_lowrc_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_hot
-     - 72.09
+     - 71.361
      - deg
      - ss_lowrc_hot vref=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_cold
-     - 77.005
+     - 76.348
      - deg
      - ff_highrc_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_hot
-     - 76.909
+     - 76.251
      - deg
-     - ff_highrc_hot vref=1.0
+     - ff_highrc_hot vref=0.8
      - at least 55
      - met on the schematic
    * - sf_hot
-     - 81.192
+     - 80.623
      - deg
      - sf_hot vref=0.8
      - at least 55
      - met on the schematic
    * - fs_cold
-     - 75.98
+     - 75.281
      - deg
      - fs_cold vref=1.0
      - at least 55
@@ -337,49 +337,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 80.489
+     - 79.833
      - deg
-     - ss_1v98_cold vref=0.8
+     - ss_1v98_cold vref=1.0
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 69.626
+     - 68.895
      - deg
      - ff_1v62_hot vref=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 73.523
+     - 72.805
      - deg
      - ss_lowrc_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 72.267
+     - 71.55
      - deg
      - ss_lowrc_hot vref=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 77.142
+     - 76.478
      - deg
      - ff_highrc_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 76.936
+     - 76.253
      - deg
-     - ff_highrc_hot vref=0.8
+     - ff_highrc_hot vref=1.0
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 81.357
+     - 80.649
      - deg
      - sf_hot vref=1.0
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 76.257
+     - 75.57
      - deg
      - fs_cold vref=0.8
      - at most 95
@@ -396,51 +396,51 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 84.109
+     - 82.705
      - deg
-     - ss_1v98_cold vref=1.0 sample 6
+     - ss_1v98_cold vref=1.0 sample 40
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 71.776
+     - 70.377
      - deg
-     - ff_1v62_hot vref=0.8 sample 6
+     - ff_1v62_hot vref=0.8 sample 30
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 76.946
+     - 75.247
      - deg
-     - ss_lowrc_cold vref=0.8 sample 6
+     - ss_lowrc_cold vref=0.8 sample 14
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 74.791
+     - 73.331
      - deg
-     - ss_lowrc_hot vref=0.8 sample 6
+     - ss_lowrc_hot vref=0.8 sample 30
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 80.19
+     - 78.76
      - deg
-     - ff_highrc_cold vref=0.8 sample 6
+     - ff_highrc_cold vref=0.8 sample 30
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 79.196
+     - 77.949
      - deg
-     - ff_highrc_hot vref=1.0 sample 6
+     - ff_highrc_hot vref=1.0 sample 30
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 84.386
+     - 83.075
      - deg
-     - sf_hot vref=1.0 sample 6
+     - sf_hot vref=1.0 sample 40
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 79.267
+     - 77.728
      - deg
-     - fs_cold vref=0.8 sample 6
+     - fs_cold vref=0.8 sample 30
      - at most 95
      - met on the schematic
 
@@ -458,49 +458,49 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 64.842
+     - 63.358
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 56.178
+     - 59.147
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 43.809
+     - 42.131
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 46.872
+     - 45.098
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 60.932
+     - 59.218
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 69.852
+     - 66.545
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
    * - sf_hot
-     - 78.534
+     - 76.094
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 61.155
+     - 59.407
      - ns
      - fs_cold
      - at most 250
@@ -517,49 +517,49 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 53.572
+     - 51.247
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 66.905
+     - 67.963
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 56.024
+     - 57.383
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 66.702
+     - 68.125
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 56.704
+     - 61.682
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 71.359
+     - 75.133
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
    * - sf_hot
-     - 62.952
+     - 59.749
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 60.164
+     - 63.98
      - ns
      - fs_cold
      - at most 250
@@ -783,13 +783,13 @@ Bench macro
      - at most 2
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0463
+     - 0.0462
      - mV
      - ff_highrc_cold
      - at most 2
      - met on the schematic
    * - ff_highrc_hot
-     - 0.3315
+     - 0.3314
      - mV
      - ff_highrc_hot
      - at most 2
@@ -842,13 +842,13 @@ Bench macro
      - at most 3
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0463
+     - 0.0462
      - mV
      - ff_highrc_cold
      - at most 3
      - met on the schematic
    * - ff_highrc_hot
-     - 0.3315
+     - 0.3314
      - mV
      - ff_highrc_hot
      - at most 3
@@ -877,49 +877,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 357.97
+     - 359.71
      - ns
      - ss_1v98_cold
      - at most 2000
      - met on the schematic
    * - ff_1v62_hot
-     - 312.9
+     - 315.58
      - ns
      - ff_1v62_hot
      - at most 2000
      - met on the schematic
    * - ss_lowrc_cold
-     - 300.87
+     - 304.94
      - ns
      - ss_lowrc_cold
      - at most 2000
      - met on the schematic
    * - ss_lowrc_hot
-     - 325.73
+     - 329.57
      - ns
      - ss_lowrc_hot
      - at most 2000
      - met on the schematic
    * - ff_highrc_cold
-     - 331.17
+     - 333.33
      - ns
      - ff_highrc_cold
      - at most 2000
      - met on the schematic
    * - ff_highrc_hot
-     - 361.48
+     - 364.32
      - ns
      - ff_highrc_hot
      - at most 2000
      - met on the schematic
    * - sf_hot
-     - 368.97
+     - 372.1
      - ns
      - sf_hot
      - at most 2000
      - met on the schematic
    * - fs_cold
-     - 324.3
+     - 324.37
      - ns
      - fs_cold
      - at most 2000
@@ -1057,49 +1057,49 @@ Bench pd
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.00062791
+     - 0.00065998
      - uA
      - ss_1v98_cold
      - at most 1
      - met on the schematic
    * - ff_1v62_hot
-     - 0.041992
+     - 0.042679
      - uA
      - ff_1v62_hot
      - at most 1
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.00048218
+     - 0.00052014
      - uA
      - ss_lowrc_cold
      - at most 1
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0018748
+     - 0.002025
      - uA
      - ss_lowrc_hot
      - at most 1
      - met on the schematic
    * - ff_highrc_cold
-     - 0.00042156
+     - 0.00064257
      - uA
      - ff_highrc_cold
      - at most 1
      - met on the schematic
    * - ff_highrc_hot
-     - 0.044352
+     - 0.045414
      - uA
      - ff_highrc_hot
      - at most 1
      - met on the schematic
    * - sf_hot
-     - 0.0021936
+     - 0.0026335
      - uA
      - sf_hot
      - at most 1
      - met on the schematic
    * - fs_cold
-     - 0.00077099
+     - 0.00082565
      - uA
      - fs_cold
      - at most 1
