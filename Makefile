@@ -31,13 +31,18 @@ typical: | build
 oppoint:
 	signoff sim $(CONFIG) oppoint --corner $(CORNER) --schematic --at vref=$(VREF)
 
-# run the shortest benches at every crossing, two at a time, and write the record
+# run the shortest benches of both buffers at every crossing, two at a time, and write the records
 crossings: layout
-	rm -rf build/crossings
-	@mkdir -p build/crossings
+	rm -rf build/crossings build/crossings_rampbuf
+	@mkdir -p build/crossings build/crossings_rampbuf
 	@echo "$(RUN_STAMP)" > build/crossings/commit.txt
+	@echo "$(RUN_STAMP)" > build/crossings_rampbuf/commit.txt
 	$(MAKE) --no-print-directory -j2 -Otarget -f crossings/runs.mk
 	tclsh crossings/make_record.tcl record crossings/mau_refbuffer_crossings.toml build/crossings doc/crossings.rst
+	$(MAKE) --no-print-directory -j2 -Otarget -f crossings/runs.mk \
+	  CONFIG=crossings/mau_rampbuffer_crossings.toml OUT=build/crossings_rampbuf
+	tclsh crossings/make_record.tcl record crossings/mau_rampbuffer_crossings.toml build/crossings_rampbuf \
+	  doc/crossings_rampbuf.rst
 
 # write the trim DAC netlist again from its script
 trimdac:

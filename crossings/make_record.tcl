@@ -4,18 +4,60 @@
 package require Tcl 8.6
 
 namespace eval record {
-    variable benches {openloop settle trim macro pd servo}
     variable columns {Row Limit Worst Unit Where Status}
     variable vrefs {0.8 1.0}
 
-    # Figures of the operating point, with their headings
-    variable figures {
-        vrg_v      "vrg (V)"
-        mz_vov_v   "Mz overdrive (V)"
-        mz_isat_ua "Mz Isat (uA)"
-        rz_kohm    "Rz (kohm)"
-        gm6_ms     "gm6 (mS)"
-        k_ratio    "k = Rz gm6"
+    # Each crossings configuration's benches, operating-point bench, reference pin and figures
+    variable profiles {
+        mau_refbuffer_crossings {
+            benches {openloop settle trim macro pd servo}
+            oppoint oppoint
+            pin vref
+            figures {
+                vrg_v      "vrg (V)"
+                mz_vov_v   "Mz overdrive (V)"
+                mz_isat_ua "Mz Isat (uA)"
+                rz_kohm    "Rz (kohm)"
+                gm6_ms     "gm6 (mS)"
+                k_ratio    "k = Rz gm6"
+            }
+        }
+        mau_rampbuffer_crossings {
+            benches {ramp_openloop ramp_track ramp_macro ramp_pd}
+            oppoint ramp_oppoint
+            pin vramp
+            figures {
+                vrg_v      "vrg (V)"
+                mz_vov_v   "Mz overdrive (V)"
+                rz_kohm    "Rz (kohm)"
+                gm6_ms     "gm6 (mS)"
+                k_ratio    "k = Rz gm6"
+            }
+        }
+    }
+    variable benches {}
+    variable oppoint_bench {}
+    variable pin {}
+    variable figures {}
+}
+
+# Take the profile of a crossings configuration, by its file name
+proc record::profile {config} {
+    variable profiles
+    variable benches
+    variable oppoint_bench
+    variable pin
+    variable figures
+
+    set name [file rootname [file tail $config]]
+    if {![dict exists $profiles $name]} {
+        fail "no profile for $config (known: [join [dict keys $profiles] {, }])"
+    }
+    dict with profiles $name {
+        set record::benches $benches
+        set record::oppoint_bench $oppoint
+        set record::pin $pin
+        set record::figures $figures
     }
 }
 
@@ -195,10 +237,12 @@ proc record::netlists {path} {
 proc record::oppoint {path corner} {
     variable figures
     variable vrefs
+    variable oppoint_bench
+    variable pin
 
     set points {}
     foreach line [split [slurp $path] \n] {
-        if {![regexp {^oppoint (\S+) vref=(\S+): (.*)$} $line -> where vref list]} {
+        if {![regexp "^$oppoint_bench (\\S+) $pin=(\\S+): (.*)\$" $line -> where vref list]} {
             continue
         }
         if {$where ne $corner} {
@@ -215,15 +259,15 @@ proc record::oppoint {path corner} {
 
     foreach vref $vrefs {
         if {![dict exists $points $vref]} {
-            fail "$path: no operating point at vref=$vref"
+            fail "$path: no operating point at $pin=$vref"
         }
         foreach {name heading} $figures {
             if {![dict exists $points $vref $name]} {
-                fail "$path: no $name at vref=$vref"
+                fail "$path: no $name at $pin=$vref"
             }
             if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} \
                     [dict get $points $vref $name]]} {
-                fail "$path: $name at vref=$vref is not a number: [dict get $points $vref $name]"
+                fail "$path: $name at $pin=$vref is not a number: [dict get $points $vref $name]"
             }
         }
     }
@@ -322,6 +366,8 @@ proc record::write {config runs record} {
     variable benches
     variable figures
     variable vrefs
+    variable oppoint_bench
+    variable pin
 
     set corners [corners $config]
     set names {}
@@ -377,7 +423,7 @@ proc record::write {config runs record} {
     }
     set points {}
     foreach name $names {
-        dict set points $name [oppoint [file join $runs $name oppoint.log] $name]
+        dict set points $name [oppoint [file join $runs $name $oppoint_bench.log] $name]
     }
     note "read the operating point at [llength $names] crossings"
     set source [commit $runs]
@@ -477,10 +523,13 @@ proc record::write {config runs record} {
 
     # Operating point of the replica
     lappend lines {*}[heading "Replica operating point" -]
-    lappend lines {*}[paragraph "The operating-point bench gives vrg, the overdrive of Mz, its\
-        square-law saturation current (Vov/2Rz), Rz, gm6 and k = Rz gm6, at both ends of the\
-        reference range."]
-    set head {Crossing "vref (V)"}
+    set listed {}
+    foreach {figure heading} $figures {
+        lappend listed [regsub { \(.*\)$} $heading {}]
+    }
+    lappend lines {*}[paragraph "The operating-point bench ($oppoint_bench) gives [words $listed],\
+        at both ends of the input range ($pin)."]
+    set head [list Crossing "$pin (V)"]
     foreach {figure heading} $figures {
         lappend head $heading
     }
@@ -514,8 +563,9 @@ switch -- [lindex $argv 0] {
         if {[llength $argv] != 2} {
             record::fail "usage: make_record.tcl runs CONFIG"
         }
+        record::profile [lindex $argv 1]
         foreach corner [record::corners [lindex $argv 1]] {
-            foreach bench [concat $record::benches oppoint] {
+            foreach bench [concat $record::benches $record::oppoint_bench] {
                 puts "[dict get $corner name]/$bench"
             }
         }
@@ -524,6 +574,7 @@ switch -- [lindex $argv 0] {
         if {[llength $argv] != 4} {
             record::fail "usage: make_record.tcl record CONFIG RUNS RECORD"
         }
+        record::profile [lindex $argv 1]
         record::write {*}[lrange $argv 1 end]
     }
     default {
