@@ -569,3 +569,36 @@ at right angles (metal4 over metal3), and run beside it nowhere. The extraction 
 from nbias to vout, 0.8 fF from ncas and 1.2 fF from out1 for those crossings
 (``signoff extract signoff/refbuf_amp.toml``), and the bias block's vss column lies between its
 own lines and the bar.
+
+Ramp buffer compensation and noise
+----------------------------------
+
+The ramp buffer drives a 10 pF line that must stay stable from 5 to 15 pF, with refbuf's first
+stage, bias and DAC. The later review found that doubling M6, M7 and Mz leaves 47.7 to 51.7 deg
+at 15 pF, because M6's gate is most of out1's capacitance, so the second stage keeps refbuf's
+sizes and the Miller capacitor grows instead. With k = Rz gm6 near 2 and C2/Cc near 1, refbuf's
+Mz and replica serve unchanged. Scratch runs of ramp_openloop at the seven sign-off corners, vramp
+0.8 and 1.0 V, on the schematics of the new cells with refbuf's drawn cells extracted:
+
+=========================== ================= ================= ================= ============
+Miller capacitor            Margin, 5 pF      Margin, 10 pF     Margin, 15 pF     UGB, 10 pF
+=========================== ================= ================= ================= ============
+8 plates (7.2 pF)           up to 90.7 deg    66.1 to 79.4 deg  57.6 deg or more  up to 8.5 MHz
+10 plates (9.0 pF), chosen  84.5 to 95.2 deg  73.0 to 85.5 deg  64.6 to 77.6 deg  5.2 to 8.2 MHz
+12 plates (10.8 pF)         88.3 to 98.3 deg  78.2 to 89.9 deg  70.1 to 82.7 deg  4.4 to 7.1 MHz
+=========================== ================= ================= ================= ============
+
+Eight plates leave 57.6 deg at 15 pF before mismatch and extraction. Twelve put the nominal
+margin at 10 pF within 5 deg of the 95 deg ceiling at sf, -20 C, where mismatch adds up to
+about 4 deg, and cost two more plates. With ten plates 40 mismatch samples give 89.8 deg at most
+into 10 pF at sf, -20 C and 62.4 deg at least into 15 pF at ff, -20 C.
+
+The first noise runs, with twelve plates, gave 109 uV rms from 10 Hz to 100 MHz at ff and fs,
+85 C into 10 pF, above the 100 uV budget, and four more plates moved it only to 107 uV, so the
+loop's bandwidth was not the cause. ngspice's per-device contributions (``.noise`` with a summary
+point count) named M7 and the bias devices: nbias carries MB1's noise, and M7 copies it twelve
+times into vout, where above the crossing the loop no longer suppresses it. A 100 kohm filter in
+M7's gate line brought it to 97 uV, but its own noise was then the largest term. About 10 pF of
+lvt gate on nbias in rampbuf_stage2 filters the line with no resistor, and gives 79 uV with twelve
+plates and 81 uV with ten at the worst corner. It adds that capacitance to nbias, which the bias
+charges from ibias at wake.
