@@ -583,12 +583,12 @@ Mz and replica serve unchanged. Scratch runs of ramp_openloop at the seven sign-
 =========================== ================= ================= ================= ============
 Miller capacitor            Margin, 5 pF      Margin, 10 pF     Margin, 15 pF     UGB, 10 pF
 =========================== ================= ================= ================= ============
-8 plates (7.2 pF)           up to 90.7 deg    66.1 to 79.4 deg  57.6 deg or more  up to 8.5 MHz
+8 plates (7.2 pF)           78.5 to 90.5 deg  65.7 to 79.1 deg  57.2 to 70.6 deg  6.2 to 9.8 MHz
 10 plates (9.0 pF), chosen  84.5 to 95.2 deg  73.0 to 85.5 deg  64.6 to 77.6 deg  5.2 to 8.2 MHz
 12 plates (10.8 pF)         88.3 to 98.3 deg  78.2 to 89.9 deg  70.1 to 82.7 deg  4.4 to 7.1 MHz
 =========================== ================= ================= ================= ============
 
-Eight plates leave 57.6 deg at 15 pF before mismatch and extraction. Twelve put the nominal
+Eight plates leave 57.2 deg at 15 pF before mismatch and extraction. Twelve put the nominal
 margin at 10 pF within 5 deg of the 95 deg ceiling at sf, -20 C, where mismatch adds up to
 about 4 deg, and cost two more plates. With ten plates 40 mismatch samples give 89.8 deg at most
 into 10 pF at sf, -20 C and 62.4 deg at least into 15 pF at ff, -20 C.
