@@ -270,15 +270,20 @@ and the test or run that covers it. No limit of the specification was eased.
        gate is most of out1's capacitance. With Cc doubled it holds 63 to 91 deg, near the
        95 deg ceiling at 5 pF and ss, -20 C.
      - serious
-     - The compensation is to be chosen on margin at 5, 10 and 15 pF with 40 samples, with the
-       ceiling applied at 10 pF only.
-     - Not built yet (rampbuf).
+     - rampbuf keeps refbuf's second stage and grows Cc to ten plates (9.0 pF), chosen on margin
+       at 5, 10 and 15 pF with 40 samples against eight and twelve plates (design notes, ramp
+       buffer compensation and noise). The 95 deg ceiling applies at 10 pF only.
+     - Rows ramp_phase_margin (5, 10 and 15 pF at every corner), ramp_phase_margin_ceiling
+       (10 pF), and the sampled rows at sf_cold (10 pF) and ff_cold (15 pF).
    * - L2
      - The ramp buffer on this first stage reads 100 to 119 uV rms of output noise from 10 Hz to
        100 MHz, above its 100 uV budget.
      - serious
-     - A narrower loop or a first stage of higher gm1, to be chosen with the ramp buffer.
-     - Not built yet (rampbuf's noise bench).
+     - Neither the loop's bandwidth nor gm1 was the cause: four more Cc plates moved the noise by
+       2 uV. ngspice's per-device contributions named the bias line, which M7 copies twelve
+       times into vout above the crossing. About 10 pF of gate capacitance on nbias in
+       rampbuf_stage2 brings the worst corner to 81 uV (schematic of the new cells, estimate).
+     - Row ramp_noise at every corner into 10 pF.
    * - L3
      - Halving every current for a low-power mode drops k to 1.39 at fs, 85 C and the UGB to
        8.35 MHz, because M6 runs in moderate inversion.
