@@ -52,10 +52,11 @@ proc drift::check_repeat {code before after} {
     }
 }
 
-proc drift::main {} {
+proc drift::main {arguments} {
     variable trim_temperature
     variable read_temperatures
 
+    bench::configure $arguments
     set header [file normalize [bench::setting SIGNOFF_HEADER]]
     set netlist [file normalize [bench::setting SIGNOFF_NETLIST]]
     set folder [bench::setting SIGNOFF_DIR]
@@ -67,7 +68,7 @@ proc drift::main {} {
     # Trim the sample as the tester does
     bench::start drift.sp
     set bench::temperature $trim_temperature
-    bench::note "trimming at $trim_temperature C in [pwd]"
+    bench::note "trimming $bench::cell at $trim_temperature C in [pwd]"
     set result [trim::search bench::measure]
     set code [dict get $result code]
     set trimmed [dict get $result residual_mv]
@@ -94,7 +95,7 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
 }
 
-if {[catch {drift::main} message]} {
+if {[catch {drift::main $::argv} message]} {
     bench::abandon
     puts stderr "drift failed: $message"
     exit 1

@@ -19,6 +19,13 @@ namespace eval bench {
     # An operating point takes seconds, so a reading this late means ngspice
     # is stuck and the bench gives up.
     variable timeout_ms 300000
+
+    # amplifier under test, its reference pin and its line, refbuf's unless the command line
+    # names others
+    variable defaults {refbuf_amp vref 2p}
+    variable cell [lindex $defaults 0]
+    variable pin [lindex $defaults 1]
+    variable load [lindex $defaults 2]
 }
 
 proc bench::note {text} {
@@ -33,21 +40,80 @@ proc bench::setting {name} {
     return $::env($name)
 }
 
+# Take the cell, pin and load from the command line
+proc bench::configure {arguments} {
+    variable defaults
+    variable cell
+    variable pin
+    variable load
+
+    if {[llength $arguments] > 3} {
+        error "expected at most a cell, a reference pin and a load, got \"$arguments\""
+    }
+    lassign [concat $arguments [lrange $defaults [llength $arguments] end]] newCell newPin newLoad
+
+    foreach {what name} [list cell $newCell "reference pin" $newPin] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "$what \"$name\" is not a SPICE name"
+        }
+    }
+    if {![regexp -nocase {^([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?[fpnu]?$} $newLoad]} {
+        error "load \"$newLoad\" is not a capacitance such as 10p"
+    }
+    set cell $newCell
+    set pin $newPin
+    set load $newLoad
+}
+
+# Read the pins of a subcircuit from its schematic
+proc bench::ports {schematic cell} {
+    set file [open $schematic]
+    set text [read $file]
+    close $file
+
+    # Join continuation lines first
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "$schematic holds no subcircuit $cell"
+}
+
 # Write the testbench deck
 proc bench::write_deck {path header netlist} {
+    variable cell
+    variable pin
+    variable load
+
     set root [pwd]
-    set lines [list "* refbuf_amp trim search" \
+    set schematic [file join $root spice $cell.spice]
+    if {![file readable $schematic]} {
+        error "no schematic $schematic for $cell"
+    }
+
+    # Check the pin order that the instance below assumes
+    set wanted [list vdd vss ibias $pin vsense vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 \
+        trim_mag1 trim_mag0]
+    set found [ports $schematic $cell]
+    if {$found ne $wanted} {
+        error "$cell has pins \"$found\", not \"$wanted\""
+    }
+
+    set lines [list "* $cell trim search" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
-        ".include \"$root/spice/refbuf_amp.spice\"" \
+        ".include \"$schematic\"" \
         ".include \"$root/benches/fixture/supply.spice\"" \
         ".include \"$root/benches/fixture/code.spice\"" \
         "" \
         "Vref vrefsrc 0 0.9" \
-        "Rref vrefsrc vref 5k" \
+        "Rref vrefsrc $pin 5k" \
         "" \
-        "Xdut vdd 0 ibias vref vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 refbuf_amp" \
-        "Cload vout 0 2p" \
+        "Xdut vdd 0 ibias $pin vout vout pd trim_sign trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 $cell" \
+        "Cload vout 0 $load" \
         "" \
         "* tight tolerances for sub-millivolt readings" \
         ".options reltol=1e-6 vntol=1e-9" \
@@ -219,7 +285,8 @@ proc bench::abandon {} {
     }
 }
 
-proc bench::main {} {
+proc bench::main {arguments} {
+    configure $arguments
     set header [file normalize [setting SIGNOFF_HEADER]]
     set netlist [file normalize [setting SIGNOFF_NETLIST]]
     set folder [setting SIGNOFF_DIR]
@@ -228,7 +295,7 @@ proc bench::main {} {
     write_deck $deck $header $netlist
     cd $folder
     if {[info exists ::env(SIGNOFF_VDD)]} {
-        note "searching at vdd $::env(SIGNOFF_VDD) V in [pwd]"
+        note "searching $bench::cell at vdd $::env(SIGNOFF_VDD) V in [pwd]"
     }
 
     start trim_search.sp
@@ -247,7 +314,7 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
 }
 
-if {[catch {bench::main} message]} {
+if {[catch {bench::main $::argv} message]} {
     bench::abandon
     puts stderr "trim_search failed: $message"
     exit 1
