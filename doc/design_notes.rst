@@ -602,3 +602,22 @@ M7's gate line brought it to 97 uV, but its own noise was then the largest term.
 lvt gate on nbias in rampbuf_stage2 filters the line with no resistor, and gives 79 uV with twelve
 plates and 81 uV with ten at the worst corner. It adds that capacitance to nbias, which the bias
 charges from ibias at wake.
+
+Simulator error in the ramp tracking bench
+------------------------------------------
+
+The tracking row reads tens of microvolts as the difference of two nodes near 1 V, so ramp_track
+runs at reltol 1e-6, vntol 1 nV, abstol 10 fA and a 1 ns largest step. To show that the
+simulator's own error is far below the 0.1 mV budget, rampbuf was replaced in a scratch copy of
+the deck by an ideal one-pole buffer: a 42.7 uS transconductor into 1 pF and 23.4 Gohm, which
+gives rampbuf's 6.8 MHz UGB at tt with 120 dB of gain, followed by a unity-gain VCVS onto the
+10 pF line. It reads 0.63 uV of variation at 0.1 V/us and 0.24 uV at 0.01 V/us, and its own
+response gives 0.64 and 0.24 uV in closed form (the start transient after 200 ns and the finite
+gain), so the simulator adds less than 0.01 uV. Because the trapezoidal rule integrates a linear
+one-pole circuit almost exactly, rampbuf itself was also run at tt with reltol from 1e-3 to 1e-7
+and steps from 0.25 to 5 ns. The tracking figure stayed within 54.95 to 54.98 uV at 0.1 V/us and
+9.135 to 9.137 uV at 0.01 V/us, and the settling time moved by 0.4 ns or less.
+
+At fs, 1.62 V, 85 C the slow slope reads more than the fast one (47 against 33 uV), because the
+untrimmed offset itself changes with the input level (-0.94 to -0.87 mV from 0.78 to 1.0 V in a
+DC sweep there) and that part does not scale with the slope. The row reads both slopes.
