@@ -3,7 +3,7 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit a01ca05. Edit the script or rerun the target, never this file.
+from commit 42cfdba. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
 openloop, settle, trim, macro and pd and ``configured`` for servo. signoff names a table
@@ -1170,8 +1170,8 @@ Bench servo
 Replica operating point
 -----------------------
 
-The operating-point bench gives vrg, the overdrive of Mz, its square-law saturation current
-(Vov/2Rz), Rz, gm6 and k = Rz gm6, at both ends of the reference range.
+The operating-point bench (oppoint) gives vrg, Mz overdrive, Mz Isat, Rz, gm6 and k = Rz gm6, at
+both ends of the input range (vref).
 
 .. list-table::
    :header-rows: 1

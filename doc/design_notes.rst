@@ -590,8 +590,9 @@ Miller capacitor            Margin, 5 pF      Margin, 10 pF     Margin, 15 pF   
 
 Eight plates leave 57.2 deg at 15 pF before mismatch and extraction. Twelve put the nominal
 margin at 10 pF within 5 deg of the 95 deg ceiling at sf, -20 C, where mismatch adds up to
-about 4 deg, and cost two more plates. With ten plates 40 mismatch samples give 89.8 deg at most
-into 10 pF at sf, -20 C and 62.4 deg at least into 15 pF at ff, -20 C.
+about 4 deg, and cost two more plates. With ten plates 40 mismatch samples give 89.6 deg at most
+into 10 pF at sf, -20 C and 58.8 deg at least into 15 pF at ff, -20 C (``make signoff`` at
+42cfdba).
 
 The first noise runs, with twelve plates, gave 109 uV rms from 10 Hz to 100 MHz at ff and fs,
 85 C into 10 pF, above the 100 uV budget, and four more plates moved it only to 107 uV, so the
@@ -621,3 +622,15 @@ and steps from 0.25 to 5 ns. The tracking figure stayed within 54.95 to 54.98 uV
 At fs, 1.62 V, 85 C the slow slope reads more than the fast one (47 against 33 uV), because the
 untrimmed offset itself changes with the input level (-0.94 to -0.87 mV from 0.78 to 1.0 V in a
 DC sweep there) and that part does not scale with the slope. The row reads both slopes.
+
+Drift after trim at fs, 1.62 V, 85 C
+------------------------------------
+
+The drift row was first held at tt, ss_cold and ff_hot, where it is met (0.34, 0.36 and 0.60 mV
+worst of 40 samples). A run of the drift bench at fs_hot with 40 samples gave 1.00 mV in one
+sample, and 1.18 mV on rampbuf, which shares refbuf's first stage, DAC and bias. Without
+mismatch the trimmed offset at fs_hot moves by about 0.6 mV from 27 to 85 C, along with the
+untrimmed copy error there (0.84 mV at fs_hot against 0.03 mV at tt), so the systematic offset of
+the first stage at the fast-PMOS, low-supply, hot corner is the cause, and mismatch adds the
+rest. fs_hot is now one of the row's corners in both configurations, and the miss is listed in
+signoff/pending. No repair has been tried yet.

@@ -20,7 +20,8 @@ decoder, refbuf_trimdec, turns it into the DAC's sign and magnitude. It is synth
 kit's sky130_fd_sc_hd cells, simulated as those cells inside the macro, and placed and routed by
 the stock OpenROAD flow to check its timing. A real-number SystemVerilog model of the amplifier
 stands beside the transistors for system simulation and for the trim yield record.
-doc/datasheet.rst is the user's guide to the macro.
+doc/datasheet.rst is the user's guide to the macro. rampbuf, a second macro in the same
+repository, buffers the ramp of the same column ADC from the same cells (see below).
 
 ## Block diagram
 
@@ -276,13 +277,91 @@ and -20 C became one where the replica's mismatch spread most.
 
 ### Open items
 
-signoff/pending lists what is open, and is empty: every binding, stretch and project row is met
-at every sign-off corner. One internal budget is missed, though every row is met: the trim range
+signoff/pending lists what is open. Every binding and stretch row is met at every sign-off
+corner. The project's drift row misses at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C), where one
+of 40 samples drifts 1.00 mV between 27 and 85 C (1.18 mV in rampbuf, which shares the first
+stage, DAC and bias). The trimmed offset there moves by about 0.6 mV even without mismatch, with
+the systematic offset that the copy error shows (0.84 mV at fs_hot). It is not mended yet. One
+internal budget is missed, though every row is met: the trim range
 is 17.5 mV at ss_cold against the 18 mV budget. The longer M6 cost phase margin, which is now
 75 deg at tt and 68.3 deg at ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the
 budgets of 65 and 60 deg. The trim pins leave the macro in the decoder's own pin order, not in
 bit order, and refbuf keeps a 5.2 um channel under refbuf_amp for the decoder's outputs (see
 doc/design_notes.rst).
+
+## rampbuf, the ramp-generator buffer
+
+In a single-slope column ADC every column compares its pixel level with one ramp. rampbuf copies
+that ramp from the sensor's ramp generator onto the ramp line that feeds every column's
+comparator. It matches refbuf: the same input window of 0.8 to 1.0 V, the same supply and
+temperature ranges, and refbuf's own bias, first stage, trim DAC, decoder and trim procedure,
+used unchanged as cells, so that the two lines' offsets and drifts come from the same devices.
+Only the second stage and the compensation are its own, for a 10 pF line that must stay stable
+from 5 to 15 pF. The ramp falls from 1.0 to 0.8 V in 2 to 20 us, then resets to 1.0 V and holds
+for at least 1 us while the comparators auto-zero. rampbuf is simulated from the schematics of
+its two new cells, with estimated wire loads, and from the extraction of refbuf's drawn cells. It
+is not drawn yet.
+
+```
+ vramp ──5k──► refbuf_stage1 ── out1 ──► rampbuf_stage2 ──┬── vout ──► 10 pF ramp line ──► comparators
+ vsense ─────►        ▲ mir, out1           rampbuf_comp ──┘ (Mz, replica, servo, Cc of ten plates)
+ trim[5:0] ──► refbuf_trimdec ──► refbuf_trimdac;  ibias 10 uA ──► refbuf_bias ──► nbias (decoupled in stage 2);  pd
+```
+
+| Block | Schematic | Contents |
+|---|---|---|
+| rampbuf_stage2 | spice/rampbuf_stage2.spice | refbuf's M6 and cascoded sink, about 10 pF of gate capacitance on nbias, pd clamp of out1 |
+| rampbuf_comp | spice/rampbuf_comp.spice | refbuf's Mz, replica and servo, with Cc of ten 21 x 21 um plates (9.0 pF) |
+| rampbuf_amp | spice/rampbuf_amp.spice | refbuf_bias, refbuf_stage1, refbuf_trimdac and the two new cells |
+| rampbuf | spice/rampbuf.spice | rampbuf_amp and refbuf_trimdec |
+
+Its pins are refbuf's (vdd, vss, ibias, vsense, vout, pd, trim5 to trim0), with vramp in place of
+vref. Tie vsense to the ramp line at its far end.
+
+The second stage keeps refbuf's sizes, because a wider M6 adds most of out1's capacitance and
+barely moves the second pole at 15 pF. The Miller capacitor grows to ten plates instead, chosen
+against eight and twelve on margin at 5, 10 and 15 pF with 40 mismatch samples, and with k =
+Rz gm6 near 2 and C2/Cc near 1 refbuf's Mz and replica serve unchanged. M7 copies nbias twelve
+times into the line, where the loop no longer suppresses it above the crossing, so the second
+stage decouples nbias with about 10 pF of gate capacitance. doc/design_notes.rst gives the
+figures behind both choices.
+
+### Results by corner
+
+The figures come from `make signoff` at commit 42cfdba (signoff/mau_rampbuffer.toml), with
+refbuf's drawn cells extracted and the new cells from their schematics with estimated wire
+loads. Each cell is the worst of the rows' points at that corner: vramp 0.8 and 1.0 V for the
+loop, both slopes (0.1 and 0.01 V/us) for the tracking and the reset, codes 0, +31 and -31 for
+the power-down current.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | fs_hot | sf_cold | Limit |
+|---|---|---|---|---|---|---|---|---|
+| UGB into 10 pF (MHz) | 6.7 | 6.7 | 5.4 | 8.0 | 6.5 | 5.2 | 6.9 | 3 MHz or more |
+| Margin, 5 / 10 / 15 pF (deg) | 89.0 / 78.5 / 70.2 | 93.5 / 84.2 / 76.6 | 92.2 / 82.9 / 75.3 | 84.5 / 72.9 / 64.4 | 84.3 / 72.7 / 64.3 | 88.1 / 78.4 / 70.6 | 94.4 / 85.0 / 77.2 | 55 deg or more; 95 deg or less at 10 pF |
+| DC gain, 10 pF (dB) | 75.2 | 74.2 | 73.9 | 75.6 | 73.9 | 71.0 | 73.6 | 60 dB or more |
+| Tracking error variation, worst slope (uV) | 55 | 67 | 69 | 43 | 35 | 47 | 64 | 100 uV or less |
+| Reset settling to 0.2 mV (ns) | 148 | 172 | 199 | 104 | 119 | 181 | 173 | 500 ns or less |
+| Output noise, 10 pF (uV rms, estimate) | 71 | 62 | 77 | 66 | 81 | 80 | 61 | 100 uV or less |
+| k = Rz gm6 | 1.98 to 2.00 | 2.12 to 2.15 | 2.04 to 2.06 | 1.89 to 1.92 | 1.87 to 1.89 | 1.82 to 1.84 | 2.15 to 2.19 | 1.7 to 2.3 |
+| Trim range (mV) | 20.6 | 17.5 | 21.2 | 20.6 | 24.3 | 21.3 | 19.8 | 15 mV or more |
+| Copy error, untrimmed (mV) | 0.04 | 0.11 | 0.03 | 0.05 | 0.34 | 0.93 | 0.06 | 3 mV or less |
+| Wake (ns) | 951 | 1060 | 1022 | 884 | 844 | 964 | 1053 | 2000 ns or less |
+| Power-down current (uA) | 0.001 | 0.001 | 0.002 | 0.000 | 0.045 | 0.129 | 0.000 | 1 uA or less |
+
+| Figure | Value | Limit (project row) |
+|---|---|---|
+| Phase margin into 10 pF, worst of 40 samples at sf_cold | 89.6 deg | 95 deg or less |
+| Phase margin into 15 pF, worst of 40 samples at ff_cold | 58.8 deg | 55 deg or more |
+| Share within 1 mV after the trim search, 40 samples at ss_cold (tcl/trim.tcl unchanged) | 1.0 | 0.95 or more |
+| Drift after trim, 27 C to -20 and 85 C, worst of 40 samples at tt, ss_cold, ff_hot and fs_hot | 0.36, 0.39, 0.72 and 1.18 mV | 1 mV or less, missed at fs_hot and listed |
+| Power at 1.8 V, 27 C, bench current included | 0.400 mW | 1 mW or less |
+| Line moved by code +31 / -31 at 0.8 V | +18.6 to +26.0 / -17.9 to -24.8 mV | +14 to +32 / -32 to -14 mV |
+
+The output noise is a small-signal estimate from `.noise` from 10 Hz to 100 MHz at vramp 0.9 V,
+with the ramp source's own noise left out. The planted fault ramp_cc_four_plates, refbuf's four
+Miller plates left in rampbuf_comp, fails the margin row (about 36 deg into 15 pF). `make
+crossings` runs ramp_openloop, ramp_track, ramp_macro, ramp_pd and the operating point at the
+same eight crossings as refbuf's and writes doc/crossings_rampbuf.rst.
 
 ## Using it
 
@@ -301,7 +380,7 @@ signoff/pending.
 | `make layout` | writes build/gds/CELL.gds from each layout/CELL.tcl with Magic |
 | `make layout-png` | draws doc/CELL.png of every drawn block from its GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make oppoint CORNER=ss_cold VREF=0.8` | lists vrg, e, the replica current, MR3's current over MR1's and its saturation margin, the overdrive and Vds of Mz, Rz, gm6, k = Rz gm6, Mz's saturation current, and Vds minus Vdsat of M1, M2 and M5, on the schematic |
-| `make crossings` | runs the shortest benches at the eight crossings and writes doc/crossings.rst |
+| `make crossings` | runs the shortest benches of both buffers at the eight crossings and writes doc/crossings.rst and doc/crossings_rampbuf.rst |
 | `make trimdac` | writes spice/refbuf_trimdac.spice again from spice/make_trimdac.tcl |
 | `make trimdec` | routes refbuf_trimdec and writes spice/refbuf_trimdec.spice and build/gds/refbuf_trimdec.gds again from the routed result |
 | `make logic` | runs the decoder and model testbench in Icarus |
@@ -310,8 +389,10 @@ signoff/pending.
 | `make datasheet-data` | runs the openloop, settle, psrr, noise and trim_curve benches at every sign-off corner into build/datasheet |
 | `make datasheet` | writes doc/electrical.rst and the datasheet's curves from the last `make signoff` and `make datasheet-data` (installs matplotlib from PyPI into build/venv) |
 
-CI runs `.ci/run`, which checks the tools and calls `make check`. The three sign-off runs take
-about seven minutes on 8 cores, most of it the planted faults.
+CI runs `.ci/run`, which checks the tools and calls `make check`. It routes the decoder, builds
+every layout and runs `signoff run` on the nine configurations in signoff/, which took 12 to 13
+minutes on 8 cores (`make signoff` at 42cfdba), most of it the planted faults on the whole
+extraction and the sampled rows.
 
 ## Trim procedure
 
@@ -329,5 +410,6 @@ the model's line through the same meter format (benches/trim_tester.sv).
 doc/datasheet.rst is the user's guide, with the electrical characteristics (doc/electrical.rst,
 generated) and the main curves. doc/design_review.rst holds the review of the plan with the test
 or run that covers each finding. doc/design_notes.rst keeps the design failures met on the way,
-with their causes and fixes. doc/crossings.rst is the generated record of the crossings run, and
-doc/trim_yield.rst the generated record of the trim yield on the model.
+with their causes and fixes. doc/crossings.rst and doc/crossings_rampbuf.rst are the generated
+records of the crossings runs of the two buffers, and doc/trim_yield.rst the generated record of
+the trim yield on the model.
