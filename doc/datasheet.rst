@@ -103,9 +103,10 @@ are both stretch rows. The lowest DC gain is 70.9 dB, at fs_hot (fast PMOS, slow
 
 The offset drift after trim is the change of the offset of a part trimmed at 27 C when it runs
 at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.34 mV or less at tt, 0.36 mV
-at ss_cold and 0.60 mV at ff_hot, and a trimmed part stays within 0.76 mV of zero offset from -20
-to 85 C (drift bench in the sign-off run above, on the whole extraction). You therefore trim once, at any temperature in
-the range, and need no trim over temperature.
+at ss_cold and 0.60 mV at ff_hot, and 1.00 mV at fs_hot, where one sample reaches the 1 mV window
+(drift bench in the sign-off run above, on the whole extraction). At fs_hot the offset of a part
+trimmed at 27 C moves by about 0.6 mV at 85 C even without mismatch, which the drift row lists
+as open. Trim once, at 27 C as the trim search assumes.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate
