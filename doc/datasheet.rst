@@ -106,7 +106,7 @@ at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.34 mV or les
 at ss_cold and 0.60 mV at ff_hot, and 1.00 mV at fs_hot, where one sample reaches the 1 mV window
 (drift bench in the sign-off run above, on the whole extraction). At fs_hot the offset of a part
 trimmed at 27 C moves by about 0.6 mV at 85 C even without mismatch, which the drift row lists
-as open. Trim once, at 27 C as the trim search assumes.
+as open. These drift figures take the trim at 27 C.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate
