@@ -107,6 +107,15 @@ proc riser {net x y1 y2} {
     }
 }
 
+# Draw a straight wire between two points on one axis, its ends squared off half a width beyond.
+proc wire {layer width from to} {
+    lassign $from x1 y1
+    lassign $to x2 y2
+    set half [expr {$width / 2.0}]
+    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
 proc port_label {net index layer x y} {
     box values [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
     label $net c $layer

@@ -44,14 +44,6 @@ proc label_at {cell name} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-proc wire {layer width from to} {
-    lassign $from x1 y1
-    lassign $to x2 y2
-    set half [expr {$width / 2.0}]
-    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
 # via3 with its pads laid along a horizontal track
 proc via3_across {point} {
     lassign $point x y

@@ -33,15 +33,6 @@ proc at {leaf x y} {
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
 
-# Draw a straight wire between two points on one axis, its ends squared off half a width beyond.
-proc wire {layer width from to} {
-    lassign $from x1 y1
-    lassign $to x2 y2
-    set half [expr {$width / 2.0}]
-    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
 # Draw a path of metal4 wires through a list of points, 0.8 um wide.
 proc route {args} {
     for {set index 1} {$index < [llength $args]} {incr index} {
