@@ -270,7 +270,7 @@ process and supply, and sets its own temperatures.
 
 `make crossings` runs openloop, settle, trim, macro, pd, servo and the operating point once at
 eight crossings of the specification's ranges, outside CI, with the whole macro extracted, and
-writes doc/crossings.rst (generated, from commit a01ca05). Every binding and project row is
+writes doc/crossings.rst (generated, from commit 42cfdba). Every binding and project row is
 met at every crossing. The crossing fs at 1.62 V and 85 C first missed the power-down row
 (1.37 uA), so the pd inverter was mended and that corner became a sign-off corner. sf at 1.62 V
 and -20 C became one where the replica's mismatch spread most.
