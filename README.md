@@ -97,7 +97,7 @@ doc/datasheet.rst gives the pins' places.
 These are refbuf's pins. refbuf_amp and the model take the decoded code as trim_sign and
 trim_mag[4:0] in place of trim[5:0]. Offset is vout - vref. A positive code (trim_sign low)
 sinks the DAC current from out1 and raises vout, and a negative code (trim_sign high) sinks it
-from mir and lowers vout. One code step is 0.68 mV at tt on the extracted core (trim_curve
+from mir and lowers vout. One code step is 0.68 mV at tt on the whole extraction (trim_curve
 bench, the run that doc/curve_runs.rst names).
 
 ## Results
