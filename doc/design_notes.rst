@@ -633,4 +633,8 @@ mismatch the trimmed offset at fs_hot moves by about 0.6 mV from 27 to 85 C, alo
 untrimmed copy error there (0.84 mV at fs_hot against 0.03 mV at tt), so the systematic offset of
 the first stage at the fast-PMOS, low-supply, hot corner is the cause, and mismatch adds the
 rest. fs_hot is now one of the row's corners in both configurations, and the miss is listed in
-signoff/pending. No repair has been tried yet.
+signoff/pending. No repair has been tried yet. Two scratch runs of the drift bench at fs_hot on
+the schematic narrowed the cause: with M6 back at 120/1 the nominal drift grows from 0.54 to
+0.69 mV, so the longer M6 is not the cause, and with the DAC's outputs held off out1 and mir
+it does not change at all, so the DAC is not either. The first stage and the gain error, which
+grows as the gain falls at 85 C, are left.
