@@ -633,8 +633,21 @@ mismatch the trimmed offset at fs_hot moves by about 0.6 mV from 27 to 85 C, alo
 untrimmed copy error there (0.84 mV at fs_hot against 0.03 mV at tt), so the systematic offset of
 the first stage at the fast-PMOS, low-supply, hot corner is the cause, and mismatch adds the
 rest. fs_hot is now one of the row's corners in both configurations, and the miss is listed in
-signoff/pending. No repair has been tried yet. Two scratch runs of the drift bench at fs_hot on
-the schematic narrowed the cause: with M6 back at 120/1 the nominal drift grows from 0.54 to
-0.69 mV, so the longer M6 is not the cause, and with the DAC's outputs held off out1 and mir
-it does not change at all, so the DAC is not either. The first stage and the gain error, which
-grows as the gain falls at 85 C, are left.
+signoff/pending. Three attempts at M6, whose VSG against the mirror's sets where out1 sits,
+were run on scratch copies of the schematic with the drift bench at fs_hot (the design as it is
+gives 0.54 mV without mismatch and 1.17 mV worst of 40 samples on the schematic, 3 of them past
+1 mV):
+
+=================================== ======================= ===========================
+Attempt                             Drift, no mismatch      Drift, worst of 40 samples
+=================================== ======================= ===========================
+M6 back at 120/1, the mirror's L    0.69 mV                 not run
+M6 280/2                            0.55 mV                 not run
+M6 240/1.5, VSG above the mirror's  0.43 mV                 1.06 mV (2 of 40 past 1 mV)
+=================================== ======================= ===========================
+
+M6's geometry moves the nominal drift by about 0.15 mV either way and does not bring the worst
+samples inside 1 mV, and 240/1.5 would cost the copy error at tt (0.27 mV), so none was kept.
+With the DAC's outputs held off out1 and mir the drift does not change at all, so the DAC is not
+the cause either. The first stage and the gain error, which grows as the gain falls at 85 C,
+are left; a repair there means redrawing refbuf_stage1.
