@@ -281,7 +281,8 @@ signoff/pending lists what is open. Every binding and stretch row is met at ever
 corner. The project's drift row misses at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C), where one
 of 40 samples drifts 1.00 mV between 27 and 85 C (1.18 mV in rampbuf, which shares the first
 stage, DAC and bias). The trimmed offset there moves by about 0.6 mV even without mismatch, with
-the systematic offset that the copy error shows (0.84 mV at fs_hot). It is not mended yet. One
+the systematic offset that the copy error shows (0.84 mV at fs_hot). Three recorded attempts at
+M6 did not bring it inside 1 mV (doc/design_notes.rst), so the row is listed with its figure. One
 internal budget is missed, though every row is met: the trim range
 is 17.5 mV at ss_cold against the 18 mV budget. The longer M6 cost phase margin, which is now
 75 deg at tt and 68.3 deg at ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the
