@@ -15,15 +15,22 @@ compare_case() {
     tclsh "$compare" "$cases/$1.spice" "$cases/good.spice"
 }
 
+# Write each netlist case as a routed DEF, and cut the good one off inside its nets
+for name in good changed_connection missing_cell; do
+    tclsh "$here/def_case.tcl" "$cases/$name.spice" "$work/$name.def" ||
+        { echo "cannot write the DEF of case $name"; exit 1; }
+done
+sed '/^    - net8 /,$d' "$work/good.def" > "$work/garbled.def"
+
 # Write one routed DEF as SPICE, then compare it with the good netlist
 write_case() {
-    tclsh "$writer" "$cases/$1.def" "$work/$1.spice" >/dev/null &&
+    tclsh "$writer" "$work/$1.def" "$work/$1.spice" >/dev/null &&
         tclsh "$compare" "$work/$1.spice" "$cases/good.spice"
 }
 
 # Write the good DEF exactly as its netlist
 write_good() {
-    tclsh "$writer" "$cases/good.def" "$work/written.spice" >/dev/null &&
+    tclsh "$writer" "$work/good.def" "$work/written.spice" >/dev/null &&
         cmp -s "$work/written.spice" "$cases/good.spice" && echo same
 }
 
