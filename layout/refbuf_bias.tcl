@@ -29,20 +29,27 @@ set pg_x 0
 set ncas_x 5.55
 set vss_x 8.0
 
-# place the PMOS mirror, two units a side in ABBA, all in one orientation (name drain)
+# Place a mirror row of four single-finger L = 1 units centred on x = 0, every unit in one
+# orientation with its source and body on the supply (name drain).
 set pitch 2.43
+proc place_row {row type y width stub_end gate supply} {
+    global pitch
+    set column 0
+    foreach {name drain} $row {
+        device $type $name [expr {($column - 1.5) * $pitch}] $y $width 1 1 bottom $stub_end \
+            $drain $gate $supply $supply
+        incr column
+    }
+}
+
+# place the PMOS mirror, two units a side in ABBA
 set pmos_row {
     MP1A pg
     MP2A ncas
     MP2B ncas
     MP1B pg
 }
-set column 0
-foreach {name drain} $pmos_row {
-    set x [expr {($column - 1.5) * $pitch}]
-    device pfet_01v8_lvt $name $x $pmos_y 5 1 1 bottom [expr {$pg_bus_y - 0.4}] $drain pg vdd vdd
-    incr column
-}
+place_row $pmos_row pfet_01v8_lvt $pmos_y 5 [expr {$pg_bus_y - 0.4}] pg vdd
 
 # MI2 and the clamp MS3 are shorter, so each has a ring of its own 0.5 um from the mirror's,
 # inside the same well. MS3 is drawn with its pg strip on the left, beside the mirror.
@@ -70,12 +77,7 @@ set nmos_row {
     MB2B pg
     MB1B xb1
 }
-set column 0
-foreach {name drain} $nmos_row {
-    set x [expr {($column - 1.5) * $pitch}]
-    device nfet_01v8 $name $x $nmos_y 10 1 1 bottom [expr {$nbias_bus_y - 0.4}] $drain nbias vss vss
-    incr column
-}
+place_row $nmos_row nfet_01v8 $nmos_y 10 [expr {$nbias_bus_y - 0.4}] nbias vss
 
 # the cascode shares the mirror row's ring
 set mb1c_x [expr {$mirror_edge + 1.36}]
