@@ -160,9 +160,10 @@ The figures come from `make signoff` at commit f4a0e78 unless the run column nam
 | Model and transistor wake at tt | model | 343.0 and 342.2 ns | |
 | Decoder netlist, wrong output bits over 64 codes | decoder, every corner | 0 | 0 (project row) |
 | Logic bench failures, unknown outputs after power-up | logic | 0 and 0 | 0 and 0 |
-| Setup and hold slack, four views, 5% derate | flow | 1.27 and 0.51 ns | 0 ns or more |
+| Setup and hold slack, four views, 5% derate | flow | 1.67 and 0.35 ns | 0 ns or more |
 | Routing violations | flow | 0 | 0 |
 | Routed decoder against the RTL, wrong output bits over 64 codes | flow | 0 | 0 (project row) |
+| Routed decoder against the committed netlist, differences | flow | 0 | 0 (project row) |
 | Trim yield on the model, 200 parts at ss_cold | `make trim-yield` at 45fe021 (doc/trim_yield.rst) | 200 within 1 mV, worst residual 0.29 mV | 0.95 or more |
 | Range check on the model, offsets -15 to 15 mV | same | 31 of 31 within 1 mV, codes up to 27 | |
 
