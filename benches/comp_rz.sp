@@ -5,22 +5,22 @@ refbuf nulling resistance
 XMB ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * out1 held where the closed buffer puts it (0.65 V below vdd at tt), and driven for AC
-* vout held at mid reference
-Xcomp vdd 0 out1 vout ibias vdd refbuf_comp
-Vout1 out1 0 dc {vdd - out1_drop} ac 1
-Vvout vout 0 0.9
+* nz held at the same level, as the Miller plates hold it with no DC current through Mz
+Xcomp vdd 0 out1 nz ibias vdd refbuf_comp
+Vout1 out1 hold 0 ac 1
+Vhold hold 0 {vdd - out1_drop}
+Vnz nz hold 0
 
 .control
-save i(vout1) v(xcomp.vrg)
+save i(vnz) v(xcomp.vrg)
 op
 let vrg_v = v(xcomp.vrg)
 print vrg_v
 
-* Read Rz at 100 MHz, where Cc's reactance is about a quarter of Rz. The real part is Rz at any
-* frequency, but higher up the capacitance at out1 (Mz's gate and well) pulls it down.
-ac lin 1 100meg 100meg
-let rz_kohm = real(1 / (-i(vout1))) / 1e3
-let cc_x_kohm = -imag(1 / (-i(vout1))) / 1e3
-print rz_kohm cc_x_kohm
+* Read Rz from the current that Mz passes into nz. At 1 MHz its junction and overlap
+* capacitances carry well under 0.1% of that current.
+ac lin 1 1meg 1meg
+let rz_kohm = real(1 / i(vnz)) / 1e3
+print rz_kohm
 .endc
 .end

@@ -7,11 +7,11 @@ Ibias vdd nbias pwl(0 10u 2u 10u 2.001u 11u)
 Rbias nbias 0 10meg
 XMB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* out1 held at its tt operating point and the line at mid reference, pd low
-* The servo loop does not pass through out1, which only sets Mz's source.
+* out1 held at its tt operating point, pd low
+* The servo loop does not pass through out1, which only sets Mz's source, and nz follows out1
+* through Mz.
 Vout1 out1 0 {vdd - 0.65}
-Vout vout 0 0.9
-Xcomp vdd 0 out1 vout nbias vdd refbuf_comp
+Xcomp vdd 0 out1 nz nbias vdd refbuf_comp
 
 .options reltol=1e-5 vntol=1e-8
 

@@ -9,8 +9,8 @@ Incas bench ncas 10u
 XMNC ncas ncas 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * out1 held where the closed buffer puts it at vref 0.9 V, stepped by vstep
-* vout held at mid reference, clamp off
-Xstage2 vdd 0 out1 vout ibias ncas vdd refbuf_stage2
+* vout held at mid reference with the Miller plates shorted, clamp off
+Xstage2 vdd 0 out1 vout vout ibias ncas vdd refbuf_stage2
 Vout1 out1_hold 0 {vdd - out1_drop}
 Vstep out1 out1_hold 0
 Vvout vout 0 0.9
