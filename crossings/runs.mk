@@ -4,7 +4,7 @@ CONFIG ?= crossings/mau_refbuffer_crossings.toml
 OUT ?= build/crossings
 RUNS := $(shell tclsh crossings/make_record.tcl runs $(CONFIG))
 FLAGS_oppoint := --schematic --at vref=0.8,1.0
-FLAGS_ramp_oppoint := --schematic --at vramp=0.8,1.0
+FLAGS_ramp_oppoint := --at vramp=0.8,1.0
 
 ifeq ($(RUNS),)
 $(error no crossing runs listed from $(CONFIG))

@@ -511,14 +511,20 @@ copy is within 1% (10.04 uA at tt, extracted).
 Offset sigma of the schematic above the layout's
 ------------------------------------------------
 
-The offset bench over 40 samples at tt gives a sigma of 2.26 mV with every block from its
+The offset bench over 40 samples at tt gave a sigma of 2.26 mV with every block from its
 schematic (``signoff sim signoff/mau_refbuffer.toml offset --corner tt --samples 40
 --schematic``, commit e306124, and the same at af98c32), against 1.50 mV in the sign-off run,
-where refbuf_stage1 is extracted. Extraction keeps each drawn finger as its own device, so each
-30/1 pair half becomes two 15/1 devices and each 10/1 mirror half two 5/1 devices, each with its
-own mismatch draw. A scratch copy of the schematic split the same way gives 1.66 mV, so the
-kit's mismatch model spreads one wide device more than Pelgrom's area law would, and most of the
-gap is the model's. The stretch row is judged on the extracted stage, as the layout is drawn.
+where refbuf_stage1 is extracted, and 1.66 mV with the schematic's pair and mirror split into the
+drawn fingers in a scratch copy. That was first read as the kit's mismatch model spreading one
+wide device more than the fingers it is drawn as. It is not. The kit's threshold mismatch is
+AGAUSS/sqrt(l w mult) for each instance, the area law, so one 30/1 device and two 15/1 fingers
+have the same expected spread, and only the draws differ. The same schematic over 200 samples
+gives 1.62 mV (commit e295c76), and the pair's and mirror's threshold differences read 1.07 and
+4.47 mV sigma over those 40 samples against 1.00 and 3.44 mV expected from the area law: the
+mirror's 40 draws simply came out high. Since 31e513d every matched device is written as the
+fingers that the layout draws (see Schematic written as drawn), so the schematic makes the same draws per
+instance as the extraction, and the same command reads 1.37 mV over 40 samples and 1.46 mV over
+200.
 
 Decoder port buffers taken for hold buffers
 -------------------------------------------
@@ -649,5 +655,97 @@ M6 240/1.5, VSG above the mirror's  0.43 mV                 1.06 mV (2 of 40 pas
 M6's geometry moves the nominal drift by about 0.15 mV either way and does not bring the worst
 samples inside 1 mV, and 240/1.5 would cost the copy error at tt (0.27 mV), so none was kept.
 With the DAC's outputs held off out1 and mir the drift does not change at all, so the DAC is not
-the cause either. The first stage and the gain error, which grows as the gain falls at 85 C,
-are left; a repair there means redrawing refbuf_stage1.
+the cause either. None of the three attempts took the offset apart device by device, and M6 was
+not the cause. The pd clamp of out1 was (see the next note).
+
+Leaks of the off devices
+------------------------
+
+The drift at fs, 1.62 V, 85 C was then taken apart on scratch copies of the schematic at commit
+e295c76, code 0, vref 0.9 V: the offset bench (``signoff sim signoff/mau_refbuffer.toml offset
+--schematic --samples 0 --at temp=27`` and at the corner's own 85 C) was run with each device that
+is off in normal mode removed in turn from the run folder's cells.spice. The offset is v(vout)
+minus vref, in mV.
+
+================================ ======== ======== ======== ======== ======== ========
+Case                             fs_hot                     ff_hot
+-------------------------------- -------------------------- --------------------------
+\                                27 C     85 C     Change   27 C     85 C     Change
+================================ ======== ======== ======== ======== ======== ========
+As built                         -0.076   -0.620   -0.544   +0.098   -0.115   -0.213
+MS4 removed                      +0.081   +0.256   +0.175   +0.150   +0.292   +0.143
+MS3 removed                      -0.076   -0.623   -0.547   +0.098   -0.116   -0.214
+MS1, MS2, MS5 or MS6 removed     -0.076   -0.620   -0.544   +0.098   -0.115   -0.213
+All six removed                  +0.081   +0.254   +0.173   +0.149   +0.291   +0.142
+MS4 standard-Vt 1/0.5 alone      +0.081   +0.256   +0.175   +0.150   +0.292   +0.143
+================================ ======== ======== ======== ======== ======== ========
+
+MS4, the pd clamp of out1, an lvt PMOS of 1/0.35 with its gate at vdd in normal mode, leaks 65 nA
+into out1 at 27 C and 323 nA at 85 C (fs_hot, a 0 V ammeter in its drain in a scratch copy).
+Through 1/gm1 (2.7 mV/uA) that is -0.16 and -0.88 mV of offset, and -0.72 mV of the -0.54 mV
+drift. The rest of the circuit drifts +0.17 mV the other way. The three attempts at M6 above
+could not reach a current of this kind. Every device that is off in normal mode and touches out1,
+mir, nz, vrg, e, r1, nbias, ncas or pg is now standard-threshold and 0.5 um long: MS4 in both
+second stages, MS5 and MS6 in refbuf_comp, MS1A, MS1B, MS2 and MS3 in refbuf_bias. Their leaks
+at 85 C, code 0, vref 0.9 V, from the same kind of scratch copy at commits e295c76 (as built) and
+31e513d (repaired):
+
+============ ====== ===================== ========== ========== ============================================
+Device       Net    Type, W/L             fs_hot     ff_hot     Effect, fs_hot / ff_hot
+============ ====== ===================== ========== ========== ============================================
+MS4          out1   lvt 1/0.35, as built  323 nA     150 nA     offset -0.88 / -0.41 mV
+MS4          out1   std 1/0.5             0.9 pA     0.9 pA     offset under 0.01 uV
+MS5          vrg    lvt 1/0.35, as built  427 nA     213 nA     k -1.5% / -0.2% with MS5 removed
+MS5          vrg    std 1/0.5             1.2 pA     1.3 pA     k under 1e-7
+MS6          e      lvt 1/0.35, as built  252 nA     124 nA     k -2.4% / -1.4% with MS6 removed
+MS6          e      std 1/0.5             0.7 pA     0.8 pA     k under 2e-7
+MS3          pg     lvt 1/0.35, as built  328 nA     155 nA     MP2 -2.6% / -1.3%, ncas -10 / -5 mV
+MS3          pg     std 1/0.5             0.9 pA     0.9 pA     MP2 under 0.1 ppm
+MS1          ibias  std 2/0.15, as built  4.5 pA     29 pA      bias currents 0.5 / 2.9 ppm
+MS1A, MS1B   ibias  std 1/0.5 each        2.2 pA     5.5 pA     bias currents 0.2 / 0.5 ppm each
+MS2          ncas   std 1/0.15, as built  2.9 pA     25 pA      ncas 0.1 / 0.9 uV
+MS2          ncas   std 1/0.5             3.0 pA     6.8 pA     ncas 0.1 / 0.2 uV
+XMNEG        mir    std 1/0.5 (code 0)    1.7 pA     2.0 pA     offset under 0.001 uV
+XMPOS        out1   std 1/0.5 (code -31)  1.7 pA     2.0 pA     offset under 0.01 uV
+XMS0 to XMS4 sum    std 0.42/0.15         1.5 pA     1.8 pA     offset under 0.01 uV each
+XMD0 to XMD4 legs   std 0.42/0.15 (+-31)  1.9 pA     2.3 pA     offset under 0.01 uV each
+============ ====== ===================== ========== ========== ============================================
+
+At the picoampere level the figures are ngspice's gmin (1 pA/V across each junction) and the
+drain junctions' reverse current. With gmin set to 1e-15 every standard-Vt device reads 0.3 to
+0.5 pA, so the differences between them mean nothing. The DAC's steer and dump switches are off
+in normal mode and keep L = 0.15. They sit on sum and the legs, which reach out1 or mir only
+through an on sign switch, and they leak under 2 pA. As built, MS5 and MS6 moved k rather than the
+offset (3.7% together at fs_hot) and MS3 moved the bias, and only MS4 moved the offset.
+
+With the clamps repaired, the drift bench at fs_hot on the schematic reads 0.10 mV without
+mismatch and 0.43 mV worst of 40 samples, for refbuf and rampbuf alike (as built: 0.54 and 1.17
+mV, and 1.19 mV on rampbuf), from ``signoff sim signoff/mau_refbuffer.toml drift --corner fs_hot
+--schematic --samples 40`` and the same with ramp_drift at commits 31e513d and e295c76. The copy
+error without mismatch fell from 0.65 to 0.09 mV at fs_hot, and is 0.10 mV or less at the seven
+sign-off corners on the schematic (macro bench, --samples 0, 31e513d). The project row
+systematic_offset (and ramp_systematic_offset) holds it to 0.5 mV at every corner, and the
+planted fault ms4_lvt_clamp, which puts MS4 back to lvt 1/0.35 in the schematic and the layout,
+reads 0.84 mV at fs_hot.
+
+Note that the fix moved the offset at every corner, by about 0.1 mV, and not only where it is hot.
+At fs, 1.62 V, 27 C, all six clamps removed from the landed schematic read +0.081 mV against
+-0.021 mV for the repaired one. Most of the difference comes from writing each drawn finger as its
+own device (see the next note), which puts the mirror's 5 um fingers in the kit's model bin that
+the extraction already used. With the repaired clamps and refbuf_stage1 as it was written before,
+the same run reads +0.148 mV at 27 C and +0.335 mV at 85 C (a scratch copy at 31e513d).
+
+Schematic written as drawn
+--------------------------
+
+Every device that the layout draws as several fingers or units is written in the schematic as
+those fingers, one instance each: the pair, mirror, tail and dummies of refbuf_stage1, the bias
+mirrors and cascode of refbuf_bias, Mz, the replica stack, the servo sinks and the follower of
+refbuf_comp, and M6, M7C and M7 of both second stages. The DAC's units and the replica quad
+were already single units. The kit draws one mismatch value per instance and picks its model bin
+by the finger's width, so the schematic now sees the layout's instances and bins. The first
+effect was the bin: refbuf_stage1's mirror halves are two 5 um fingers each, in the pfet_01v8_lvt
+bin below a 10 um device, and writing them as drawn moved the untrimmed offset at fs, 1.62 V,
+27 C by -0.17 mV on the schematic (see Leaks of the off devices). LVS merges the parallel fingers, so it
+matches either way. The DAC's switches stay one line each.
+

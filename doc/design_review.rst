@@ -16,8 +16,14 @@ those files. That review ran Icarus, ngspice, Yosys, OpenROAD's sta and the mode
 copy of the project, and added findings 24 to 29. The plan for the work beyond the
 specification (the leaves drawn, the assembled macro, the ramp buffer and a low-power mode) was
 read by one reviewer with the specification, the plan, the netlists and the measured results,
-who ran short ngspice cases on scratch copies of the schematics. Its findings are L1 to L10. The table keeps every finding with its fix
-and the test or run that covers it. No limit of the specification was eased.
+who ran short ngspice cases on scratch copies of the schematics. Its findings are L1 to L10.
+The built macro (refbuf drawn whole, rampbuf on transistors) was then read as netlists, layouts
+and a sign-off run of every configuration, with a hold-out run of its own on the whole
+extraction at twelve corners and crossings. One reviewer then read the plan for the next work
+(one nulling device for both buffers, the off devices, a low-power mode) and ran scaled copies
+of the schematics. Its findings are F1 to F5 and V1 to V5. V1 to V5 concern the low-power mode,
+which is not built yet, and stay open. The table keeps every finding with its fix and the test
+or run that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -341,4 +347,73 @@ and the test or run that covers it. No limit of the specification was eased.
        own, and the flow bench routes again and compares its netlist with the committed one.
        Three runs gave byte-identical DEF, netlist and database.
      - Row flow_netlist.
-
+   * - F1
+     - The drift row misses at fs, 1.62 V, 85 C because the pd clamp of out1 (MS4, an lvt PMOS
+       of 1/0.35 at VGS = 0 in normal mode) leaks into out1, an input offset of I/gm1 that grows
+       with temperature. The three recorded attempts moved M6, which is not the cause.
+     - serious
+     - Every device that is off in normal mode and touches out1, mir, nz, vrg, e, r1, nbias,
+       ncas or pg is standard-threshold and 0.5 um long (MS1A, MS1B, MS2 to MS6). The offset was
+       taken apart device by device and each off device's leak at fs_hot and ff_hot is tabled in
+       the design notes (Leaks of the off devices). MS4 gave -0.72 mV of the -0.54 mV drift.
+     - Rows drift_after_trim and ramp_drift_after_trim at fs_hot with 40 samples; project rows
+       systematic_offset and ramp_systematic_offset (copy error without mismatch, 0.5 mV or less
+       at every corner), which the planted faults ms4_lvt_clamp and ramp_ms4_lvt_clamp fail.
+   * - F2
+     - The offset sigma before trim reads 2.26 mV on the schematic against 1.48 mV on the
+       extraction, because the schematic writes the pair and mirror as one device a side where
+       the layout draws two fingers.
+     - serious
+     - Every device whose match sets a figure is written as the fingers or units that the
+       layout draws. Over 200 samples the gap was mostly the 40-sample draw (1.62 mV), since the
+       kit's mismatch follows the area law per instance, and writing the fingers also puts the
+       mirror in the model bin that the extraction uses.
+     - The offset bench on the schematic and on the extraction, both in the README.
+   * - F3
+     - rampbuf_comp repeats refbuf_comp's replica and servo line for line, so a replica fix must be
+       made and drawn twice.
+     - minor
+     - The Miller plates moved to each second stage (four in refbuf_stage2, ten in
+       rampbuf_stage2), rampbuf_comp is gone, and both buffers place refbuf_comp, which holds Mz,
+       the replica and the servo. nz joins comp to its stage2's plates.
+     - The whole extraction of refbuf before and after the move (README); the ramp benches on the
+       extracted refbuf_comp.
+   * - F4
+     - refbuf's trim pins leave the edge in the decoder's own order, not bit order.
+     - minor
+     - Open. It comes with rampbuf's layout, where both macros get a pin constraint for the flow.
+     - The LEF's pin order in the datasheet's pin map, when rampbuf is drawn.
+   * - F5
+     - 53 to 70 mV of a 100 mV supply step reaches the line, and the supply rejection is 23 to
+       27 dB at 1 MHz, because the Miller capacitor couples vdd through the PMOS output stage to
+       the line above the crossing. The specification fixes that topology.
+     - minor
+     - Stated in the datasheet with the supply rejection curve. No row asks for more.
+     - The psrr bench's curve (``make datasheet-data``).
+   * - V1
+     - The low-power mode as planned (every current halved) gives k = 1.37 at fs_hot.
+     - serious
+     - Open, with the mode: stage 2 and Mz halved by width at their normal current density.
+     - The mode's own rows for k, margin, UGB and settling, when the mode is built.
+   * - V2
+     - Halving the DAC units by width gives 0.44 times their current.
+     - minor
+     - Open, with the mode: twice the length, or a DAC gate line of its own.
+     - The offset move between modes, when the mode is built.
+   * - V3
+     - In the low-power mode the margin at sf, -20 C reads 91.7 deg nominal, near the ceiling
+       with mismatch.
+     - minor
+     - Open, with the mode: the sampled ceiling is run in that mode before anything is drawn.
+     - A sampled margin-ceiling row in that mode, when the mode is built.
+   * - V4
+     - The plan gave a wrong reason for sharing Mz, and rampbuf's power row in the mode gated
+       nothing.
+     - minor
+     - The plan is corrected. k is shared because Mz, the replica and M6 are.
+     - The mode's rows as written, when the mode is built.
+   * - V5
+     - rampbuf's area by hand is 18,800 to 19,600 um2 against 20,000.
+     - minor
+     - Open, with rampbuf's layout: the nbias decoupling may sit under the plates.
+     - rampbuf's area row, when rampbuf is drawn.

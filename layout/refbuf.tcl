@@ -58,8 +58,14 @@ puts "refbuf: placing refbuf_amp and the decoder"
 # inner ring below it.
 place refbuf_amp xamp 0 $channel
 place refbuf_trimdec xdec [lindex [at refbuf_amp 56.1 0] 0] [lindex [at refbuf_amp 0 3.0] 1]
-set width [lindex [at refbuf_amp 89.93 0] 0]
-set height [lindex [at refbuf_amp 0 146.0] 1]
+
+# take the outline from refbuf_amp's over the channel
+load refbuf_amp
+select top cell
+lassign [lmap value [box values] {expr {$value / 200.0}}] amp_left amp_bottom amp_right amp_top
+load refbuf
+set width [lindex [at refbuf_amp $amp_right 0] 0]
+set height [lindex [at refbuf_amp 0 $amp_top] 1]
 
 # Fix the outline at the channel's lower edge, which the tracks' vias stop short of.
 property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
@@ -105,7 +111,8 @@ foreach bit {5 4 3 2 1 0} {
 }
 
 # Drop an output on a metal2 line to its track in the channel, and carry the DAC's input column
-# down to meet it. The lines run under the ring, where refbuf_amp has no metal2.
+# down to meet it. The lines run between the decoder and the ring and under it, where refbuf_amp
+# has no metal2.
 proc track {net line_x line_top index} {
     global track_top track_pitch
     set y [expr {$track_top - $index * $track_pitch}]
@@ -184,7 +191,7 @@ foreach {error boxes} [drc listall why] {
 # write the cell and its abstract
 load refbuf
 select top cell
-puts "refbuf: $width x $height um"
+puts "refbuf: [format %.2f $width] x [format %.2f $height] um"
 gds write build/gds/refbuf.gds
 puts "refbuf: wrote build/gds/refbuf.gds"
 lef write build/lef/refbuf.lef -hide

@@ -57,18 +57,20 @@ proc stack {point} {
 puts "refbuf_amp: placing the leaves"
 
 # The DAC sits at the bottom with its trim inputs on the lower edge, and the space to its right is
-# left for the decoder. Comp stands on the DAC. stage1 stands in the top 14 um of comp's outline
-# over the replica row, which comp leaves empty, so out1 rises straight from Mz to stage1.
-# The bias block and stage2 stand on the Miller plates, stage2 with its vout bar over them.
+# left for the decoder. Comp stands on the DAC, against stage2's Miller plates, which stand clear
+# of the decoder's top, and nz jogs up from comp's right-hand edge to the gap between the plates'
+# rows. stage1 stands on comp, so out1 rises straight from Mz to stage1's out1 strap, and stage2's
+# rows stand on the plates with the bias block between them and stage1, 2.3 um clear of the
+# plates' vout sheet.
 place refbuf_trimdac 0 0
-place refbuf_comp 0 41.52
-place refbuf_stage1 0 91.54
-place refbuf_bias 31.4 106.32
-place refbuf_stage2 48.355 106.32
+place refbuf_comp 2.4 41.52
+place refbuf_stage2 41.2 44.3
+place refbuf_stage1 0 85.7
+place refbuf_bias 31.4 92.0
 
-# take the outline from stage2's far corner
-set width [lindex [at refbuf_stage2 21.91 0] 0]
-set height [lindex [at refbuf_stage2 0 33.68] 1]
+# The outline leaves the plates' metal4 0.44 um clear of the ring and takes in stage1's top.
+set width 91.0
+set height 132.7
 
 puts "refbuf_amp: drawing the supply ring"
 
@@ -91,9 +93,13 @@ set vdd_ring 1.65
 stack [list 0.5 [lindex [at refbuf_trimdac 0 0] 1]]
 stack [at refbuf_trimdac 1.6 -37.2]
 
-# tie comp at its own edge risers
-via3_on [at refbuf_comp -11.4 -12.0]
-via3_on [at refbuf_comp -10.2 -22.0]
+# tie comp by metal3 tabs from its edge risers, vss under the inner ring and vdd above the vss riser
+set tab [at refbuf_comp -2.0 -12.0]
+wire metal3 0.6 $tab [list $vss_ring [lindex $tab 1]]
+via3_on [list $vss_ring [lindex $tab 1]]
+set tab [at refbuf_comp -0.8 18.2]
+wire metal3 0.6 $tab [list $vdd_ring [lindex $tab 1]]
+via3_on [list $vdd_ring [lindex $tab 1]]
 
 # tie stage1: vdd on its mirror strap, vss by a metal3 tab from its edge riser
 stack [list 1.85 [lindex [at refbuf_stage1 0 16.0] 1]]
@@ -101,15 +107,16 @@ set tab_y [lindex [at refbuf_stage1 0 -14.0] 1]
 wire metal3 0.6 [list 0.5 $tab_y] [list [lindex [at refbuf_stage1 -13.7 0] 0] $tab_y]
 via3_on [list 0.5 $tab_y]
 
-# tie stage2: vdd from its M6 strap up to the ring, vss by a metal3 tab out to the ring
+# Tie stage2: vdd from its M6 strap up to the ring, and vss from its M7 strap in metal2 under
+# the vout bar and the inner ring to the outer one.
 foreach x {70.0 80.0} {
     set point [list $x [lindex [at refbuf_stage2 0 29.185] 1]]
     stack $point
     route $point [list $x [expr {$height - $vdd_ring}]]
 }
-set tab [at refbuf_stage2 12.0 5.0]
-wire metal3 0.6 $tab [list [expr {$width - $vss_ring}] [lindex $tab 1]]
-via3_on [list [expr {$width - $vss_ring}] [lindex $tab 1]]
+set tab [at refbuf_stage2 16.4 -1.6]
+wire metal2 0.8 $tab [list [expr {$width - $vss_ring}] [lindex $tab 1]]
+stack [list [expr {$width - $vss_ring}] [lindex $tab 1]]
 
 # tie the bias block by two metal3 columns, vdd from its PMOS strap and vss up its own riser
 set point [at refbuf_bias 2.7 10.2]
@@ -122,9 +129,15 @@ via3_on [list [lindex $point 0] [expr {$height - $vss_ring}]]
 
 puts "refbuf_amp: drawing the signal straps"
 
-# run vout in one metal3 strap from the bottom plates up through stage2's bar to the pin
-set vout_x [lindex [at refbuf_stage2 -16.0 0] 0]
-paint_box metal3 [expr {$vout_x - 1.0}] [lindex [at refbuf_comp 0 21.9] 1] [expr {$vout_x + 1.0}] $height
+# run vout in one metal3 strap from stage2's bar up to the pin
+set vout_x [lindex [at refbuf_stage2 18.0 0] 0]
+paint_box metal3 [expr {$vout_x - 1.0}] [lindex [at refbuf_stage2 0 20.0] 1] [expr {$vout_x + 1.0}] $height
+
+# join nz from comp's right-hand edge to the gap between the plates' rows, in metal4
+set comp_nz [at refbuf_comp 34.6 0]
+set stage2_nz [at refbuf_stage2 -27.0 -29.3]
+wire metal4 1.0 $comp_nz [list [lindex $comp_nz 0] [lindex $stage2_nz 1]]
+wire metal4 1.0 [list [lindex $comp_nz 0] [lindex $stage2_nz 1]] $stage2_nz
 
 # Take out1 from the DAC up in metal3, since its tap lies under the ring, and on in metal4.
 set dac_out1 [at refbuf_trimdac 50.175 -37.2]
@@ -133,21 +146,22 @@ via2_on $dac_out1
 wire metal3 0.6 $dac_out1 $dac_out1_top
 via3_on $dac_out1_top
 
-# run out1 up beside the DAC, along comp's lower edge, up its replica side to Mz and on to stage1
-set comp_out1 [at refbuf_comp 14.5 3.2]
-set stage1_out1 [at refbuf_stage1 12.5 0.8]
-set corridor_y [expr {[lindex [at refbuf_comp 0 -41.1] 1] - 3.0}]
+# run out1 up the DAC's right-hand side, along its top row to under Mz, and up through Mz's strap
+# to stage1's out1 strap
+set comp_out1 [at refbuf_comp 13.3 3.2]
+set stage1_out1 [list [lindex $comp_out1 0] [lindex [at refbuf_stage1 0 0.8] 1]]
+set corridor_y 39.0
 stack $comp_out1
-route $dac_out1_top [list [lindex $dac_out1 0] $corridor_y] [list [lindex $comp_out1 0] $corridor_y] $comp_out1
-route $comp_out1 [list [lindex $stage1_out1 0] [lindex $comp_out1 1]] $stage1_out1
-via3_on $stage1_out1
+stack $stage1_out1
+route $dac_out1_top [list [lindex $dac_out1 0] $corridor_y] [list [lindex $comp_out1 0] $corridor_y] \
+    $stage1_out1
 
-# carry out1 from the top of stage1's riser across the bias block to stage2's riser
-set stage1_out1_top [at refbuf_stage1 12.5 19.8]
-set stage2_out1 [at refbuf_stage2 15.0 21.985]
-via3_on $stage1_out1_top
+# carry out1 from stage1's riser across the bias block to stage2's riser
+set stage2_out1 [at refbuf_stage2 15.0 21.7]
+set stage1_out1_riser [list [lindex [at refbuf_stage1 12.5 0] 0] [lindex $stage2_out1 1]]
+via3_on $stage1_out1_riser
 via3_on $stage2_out1
-route $stage1_out1_top [list [lindex $stage2_out1 0] [lindex $stage1_out1_top 1]]
+route $stage1_out1_riser [list [lindex $stage2_out1 0] [lindex $stage1_out1_riser 1]]
 
 # run mir from the DAC along its lower rows and up the left edge to stage1's diode riser
 set dac_mir [at refbuf_trimdac 48.495 -34.8]
@@ -161,12 +175,13 @@ route $dac_mir [list $mir_x [lindex $dac_mir 1]] [list $mir_x [lindex $stage1_mi
 lassign $stage1_mir x y
 paint_box metal4 [expr {$x - 0.165}] [expr {$y - 0.4}] [expr {$mir_x + 0.4}] [expr {$y + 0.4}]
 
-# run nbias from the bias block over stage1 and down comp's left side to every sink but stage2
+# Run nbias from the bias block over stage1, clear above out1's strap, and down a trunk left of
+# out1 to stage1's tail, comp's sinks and the DAC.
 set bias_nbias [at refbuf_bias -3.0 -7.1]
-set trunk_y [lindex [at refbuf_stage1 0 9.0] 1]
+set trunk_y [lindex [at refbuf_stage1 0 3.3] 1]
 set trunk_x 10.6
 set stage1_nbias [list $trunk_x [lindex [at refbuf_stage1 0 -22.57] 1]]
-set comp_nbias [list $trunk_x [lindex [at refbuf_comp 0 -23.715] 1]]
+set comp_nbias [list $trunk_x [lindex [at refbuf_comp 0 -9.215] 1]]
 set dac_nbias [at refbuf_trimdac 24.435 -18.8]
 stack $bias_nbias
 stack $stage1_nbias
@@ -175,7 +190,8 @@ via3_on $dac_nbias
 route $bias_nbias [list [lindex $bias_nbias 0] $trunk_y] [list $trunk_x $trunk_y] \
     [list $trunk_x [lindex $dac_nbias 1]] $dac_nbias
 
-# carry nbias and ncas across to stage2's gate lines
+# Carry nbias and ncas across to stage2's gate lines, which lie under M7C's vss strap, so no vout
+# wire passes them.
 set stage2_nbias [at refbuf_stage2 3.0 7.085]
 set stage2_ncas [at refbuf_stage2 3.0 8.685]
 set bias_ncas [list [lindex [at refbuf_bias 5.55 0] 0] [lindex $stage2_ncas 1]]
@@ -185,20 +201,18 @@ via3_on $bias_ncas
 route [list [lindex $bias_nbias 0] [lindex $stage2_nbias 1]] $stage2_nbias
 route $bias_ncas $stage2_ncas
 
-# run pdb down from the bias block to comp's clamps, and across to stage2's clamp under the ring
-set bias_pdb_low [at refbuf_bias -5.6 -11.0]
-set bias_pdb_high [at refbuf_bias -5.6 12.355]
-set comp_pdb [at refbuf_comp 15.7 -20.2]
-set stage2_pdb [at refbuf_stage2 20.755 18.855]
-set stage2_pdb_tap [list [expr {[lindex $stage2_pdb 0] - 4.6}] [lindex $stage2_pdb 1]]
-via3_on $bias_pdb_low
-via3_on $bias_pdb_high
+# Run pdb from the bias block's riser over stage1 and down right of out1 to comp's clamp strap,
+# and across the channel under M6 to stage2's clamp strap.
+set bias_pdb [at refbuf_bias -5.6 0]
+set comp_pdb [at refbuf_comp 14.45 11.8]
+set stage2_pdb [at refbuf_stage2 14.0 18.855]
+set pdb_y [lindex [at refbuf_stage1 0 -9.17] 1]
 stack $comp_pdb
-route $bias_pdb_low [list [lindex $bias_pdb_low 0] [lindex $comp_pdb 1]] $comp_pdb
-via2_on $stage2_pdb
-wire metal3 0.6 $stage2_pdb $stage2_pdb_tap
-via3_on $stage2_pdb_tap
-route $bias_pdb_high $stage2_pdb_tap
+stack $stage2_pdb
+via3_on [list [lindex $bias_pdb 0] $pdb_y]
+via3_on [list [lindex $bias_pdb 0] [lindex $stage2_pdb 1]]
+route $comp_pdb [list [lindex $comp_pdb 0] $pdb_y] [list [lindex $bias_pdb 0] $pdb_y]
+route [list [lindex $bias_pdb 0] [lindex $stage2_pdb 1]] $stage2_pdb
 
 puts "refbuf_amp: labelling ports"
 
@@ -242,9 +256,10 @@ proc net_label {net layer x y} {
     box values [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
     label $net c $layer
 }
-net_label out1 metal4 [lindex $comp_out1 0] 60.0
-net_label xcomp_vrg metal3 {*}[at refbuf_comp -9.0 -20.0]
-net_label xcomp_e metal3 {*}[at refbuf_comp 16.6 -30.0]
+net_label out1 metal4 [lindex $comp_out1 0] 50.0
+net_label nz metal4 [lindex $comp_nz 0] [lindex $stage2_nz 1]
+net_label xcomp_vrg metal3 {*}[at refbuf_comp 0.4 -5.0]
+net_label xcomp_e metal3 {*}[at refbuf_comp 15.3 -5.0]
 net_label xstage1_tail metal3 {*}[at refbuf_stage1 0 -8.0]
 
 # Check a flattened copy with the full rules.

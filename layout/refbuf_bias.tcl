@@ -55,16 +55,16 @@ place_row $pmos_row pfet_01v8_lvt $pmos_y 5 [expr {$pg_bus_y - 0.4}] pg vdd
 # inside the same well. MS3 is drawn with its pg strip on the left, beside the mirror.
 set mirror_edge [expr {2 * $pitch}]
 set mi2_x [expr {-$mirror_edge - 0.5 - 0.965}]
-set ms3_x [expr {$mirror_edge + 0.5 + 0.89}]
+set ms3_x [expr {$mirror_edge + 0.5 + 0.965}]
 device pfet_01v8 MI2 $mi2_x $pmos_y 1 0.5 1 bottom [expr {$pg_bus_y - 0.4}] pdb pd vdd vdd
-device pfet_01v8_lvt MS3 $ms3_x $pmos_y 1 0.35 1 top [expr {$top_bus_y + 0.4}] vdd pdb pg vdd
+device pfet_01v8 MS3 $ms3_x $pmos_y 1 0.5 1 top [expr {$top_bus_y + 0.4}] vdd pdb pg vdd
 
 # tie their vdd strips to their rings, and their rings to the mirror's, in metal1
 foreach {left right} [list \
         [expr {$mi2_x - 0.965}] [expr {$mi2_x - 0.395}] \
         [expr {$mi2_x + 0.965}] [expr {-$mirror_edge}] \
-        $mirror_edge [expr {$ms3_x - 0.89}] \
-        [expr {$ms3_x + 0.32}] [expr {$ms3_x + 0.89}]] {
+        $mirror_edge [expr {$ms3_x - 0.965}] \
+        [expr {$ms3_x + 0.395}] [expr {$ms3_x + 0.965}]] {
     paint_box metal1 [expr {$left - 0.115}] [expr {$pmos_y - 0.2}] [expr {$right + 0.115}] [expr {$pmos_y + 0.2}]
 }
 
@@ -89,9 +89,9 @@ device nfet_01v8 MB1C $mb1c_x $nmos_y 10 0.5 2 bottom [expr {$nbias_bus_y - 0.4}
 set small_row {
     MI1  0.15 1.58 pd   pdb   vss
     gap  0    1.7  {}   {}    {}
-    MS1A 0.15 1.58 pd   vss   ibias
-    MS1B 0.15 1.58 pd   ibias vss
-    MS2  0.15 1.58 pd   vss   ncas
+    MS1A 0.5  1.93 pd   vss   ibias
+    MS1B 0.5  1.93 pd   ibias vss
+    MS2  0.5  1.93 pd   vss   ncas
     MNC  4    5.43 ncas ncas  vss
 }
 set rnb_x [expr {-1.5 * $pitch}]
@@ -141,7 +141,7 @@ puts "refbuf_bias: drawing straps"
 strap pdb $top_bus_y [expr {$pdb_x - 0.45}] [expr {$ms3_x + 0.6}]
 strap ncas [expr {$pmos_y + 1.6}] -0.97 [expr {$ncas_x + 0.4}]
 strap pdb $pmos_y [expr {$mi2_x + 0.395 - 0.4}] [expr {$pdb_x + 0.45}]
-strap pg $pmos_y -3.4 [expr {$ms3_x - 0.32 + 0.4}]
+strap pg $pmos_y -3.4 [expr {$ms3_x - 0.395 + 0.4}]
 strap vdd [expr {$pmos_y - 1.6}] -4.7 4.7
 strap pd $pg_bus_y [expr {$pd_x - 0.45}] [expr {$mi2_x + 0.4}]
 strap pg $pg_bus_y -4.1 4.1
@@ -155,11 +155,11 @@ strap vss [expr {$nmos_y - 2.4}] -5.2 [expr {$vss_x + 0.4}]
 # strap the gate buses under the mirror row
 strap nbias $nbias_bus_y -4.05 4.05
 strap ncas $nbias_bus_y [expr {$ncas_x - 1.04}] [expr {$mb1c_x + 0.4}]
-strap pd $pd_bus_y [expr {$pd_x - 0.45}] 1.81
+strap pd $pd_bus_y [expr {$pd_x - 0.45}] 2.68
 
 # strap the small row
 strap pdb $small_y [expr {$pdb_x - 0.45}] -4.86
-strap ibias $small_y [expr {$rnb_x - 0.4}] 0.0
+strap ibias $small_y [expr {$rnb_x - 0.4}] 0.45
 strap ncas $small_y 1.22 [expr {$ncas_x + 0.4}]
 strap vss $small_y [expr {$small_right - 0.96}] [expr {$vss_x + 0.4}]
 

@@ -9,25 +9,25 @@ load refbuf_comp
 
 source layout/draw.tcl
 
-# Rows from the top: the nulling device beside its replica units, the vdd well (MR1, MR3
-# and the clamps), then the servo sink with MFS and the follower side by side. Straps run
-# inside the rows on a 1.6 um grid, gate buses in the channels between rows. The Miller
-# plates sit to the right with the gap between their rows at the nulling row's centre, and
-# the servo plate under them.
+# Rows from the top: the vdd well (MR1, MR3 and the clamps), the nulling device beside its
+# replica units, then the servo sink with MFS and the follower side by side. Straps run inside
+# the rows on a 1.6 um grid, gate buses in the channels between rows. Mz's drain leaves at the
+# replica row's centre on the right, the side that faces stage2's Miller plates, under the
+# servo plate, which stands beside the vdd row.
+set vdd_y 15.0
 set replica_y 0
-set vdd_y -17
-set sink_y -30.5
+set sink_y -16.0
 
 # Every finger is 7 um wide or more, where the kit's models use the bin of the schematic's
 # single devices. MFS and the clamps keep the schematic's own width.
 set unit_width 10
 set mz_width 13.25
 
-# left-hand risers and the servo riser between the sink and the follower
-set vrg_x -9.0
-set vdd_x -10.2
-set vss_x -11.4
-set e_x 16.6
+# left-hand risers over the row ends, and the servo riser between Mz and the follower
+set vss_x -2.0
+set vdd_x -0.8
+set vrg_x 0.4
+set e_x 15.3
 
 # place the replica units and Mz in one orientation (name drain source)
 set unit_pitch 2.42
@@ -46,7 +46,7 @@ foreach {name drain source} $replica_row {
     incr column
 }
 
-# Mz sits in its own well, which must clear the replica well by 1.27 um.
+# Mz sits in its own well, which must clear the replica well and the vdd well by 1.27 um.
 set mz_x 14.5
 device pfet_01v8_lvt MZ $mz_x $replica_y $mz_width 0.35 2 bottom [expr {$replica_y - 8.48}] \
     nz vrg out1 out1
@@ -64,21 +64,21 @@ set quad_row {
 set column 0
 foreach {name drain} $quad_row {
     set x [expr {$quad_x + ($column - 1.5) * $quad_pitch}]
-    device pfet_01v8_lvt $name $x $vdd_y 8.75 1.5 1 top [expr {$vdd_y + 7.23}] $drain r1 vdd vdd
+    device pfet_01v8_lvt $name $x $vdd_y 8.75 1.5 1 bottom [expr {$vdd_y - 7.23}] $drain r1 vdd vdd
     incr column
 }
 set quad_left [expr {$quad_x - 2 * $quad_pitch}]
 set quad_right [expr {$quad_x + 2 * $quad_pitch}]
-set ms5_x [expr {$quad_left - 0.5 - 0.89}]
-set ms6_x [expr {$quad_right + 0.5 + 0.89}]
-device pfet_01v8_lvt MS5 $ms5_x $vdd_y 1 0.35 1 bottom [expr {$vdd_y - 3.6}] vrg pdb vdd vdd
-device pfet_01v8_lvt MS6 $ms6_x $vdd_y 1 0.35 1 bottom [expr {$vdd_y - 3.6}] vdd pdb e vdd
+set ms5_x [expr {$quad_left - 0.5 - 0.965}]
+set ms6_x [expr {$quad_right + 0.5 + 0.965}]
+device pfet_01v8 MS5 $ms5_x $vdd_y 1 0.5 1 bottom [expr {$vdd_y - 3.6}] vrg pdb vdd vdd
+device pfet_01v8 MS6 $ms6_x $vdd_y 1 0.5 1 bottom [expr {$vdd_y - 3.6}] vdd pdb e vdd
 
 # tie each clamp's vdd strip to its outer ring side, and its ring to the quad's, in metal1
-foreach {strip_x ring_x} [list [expr {$ms5_x - 0.32}] [expr {$ms5_x - 0.89}] \
-                              [expr {$ms6_x + 0.32}] [expr {$ms6_x + 0.89}] \
-                              [expr {$ms5_x + 0.89}] $quad_left \
-                              [expr {$ms6_x - 0.89}] $quad_right] {
+foreach {strip_x ring_x} [list [expr {$ms5_x - 0.395}] [expr {$ms5_x - 0.965}] \
+                              [expr {$ms6_x + 0.395}] [expr {$ms6_x + 0.965}] \
+                              [expr {$ms5_x + 0.965}] $quad_left \
+                              [expr {$ms6_x - 0.965}] $quad_right] {
     paint_box metal1 [expr {min($strip_x, $ring_x) - 0.115}] [expr {$vdd_y - 0.2}] \
         [expr {max($strip_x, $ring_x) + 0.115}] [expr {$vdd_y + 0.2}]
 }
@@ -108,19 +108,16 @@ device nfet_01v8 MFS $mfs_x $sink_y 4 1 1 top [expr {$sink_y + 7.185}] vss nbias
 set mf_x 20.95
 device nfet_01v8_lvt MF $mf_x $sink_y $unit_width 1 4 bottom [expr {$sink_y - 7.185}] vdd e vrg vss
 
-# place the Miller plates, 2 x 2, and the servo plate
-set plate_x 26
-set plate_column 24.4
-set plate_row 24
-set plate_size 21
-set plate_y [expr {$replica_y - $plate_row / 2.0 - ($plate_size + 0.4) / 2.0}]
-set names {XCC1 XCC2 XCC3 XCC4}
-foreach {column row} {0 0 1 0 0 1 1 1} name $names {
-    plate $name [expr {$plate_x + $column * $plate_column}] [expr {$plate_y + $row * $plate_row}] $plate_size
-}
-set servo_y -41.1
-set servo_tap_y [expr {$servo_y + 2.6}]
-plate XCE $plate_x $servo_y 16
+# Place the servo plate right of the servo riser, clear of the nz strap under it, and take its
+# bottom plate down to the sink row's vss strap right of the follower.
+set servo_x 16.9
+set servo_y 3.6
+set servo_size 16
+set servo_vss_x 25.0
+plate XCE $servo_x $servo_y $servo_size
+
+# nz leaves at the right-hand edge, in metal4
+set nz_x 34.6
 
 puts "refbuf_comp: drawing straps"
 
@@ -132,11 +129,11 @@ strap s4 [expr {$replica_y + 1.6}] -0.99 2.77
 strap s2 [expr {$replica_y + 1.6}] 3.85 7.61
 strap s3 $replica_y 1.43 5.19
 strap s1 $replica_y 6.27 10.03
-strap nz $replica_y [expr {$mz_x - 0.35}] 24.6
+strap nz $replica_y [expr {$mz_x - 0.35}] [expr {$nz_x + 0.5}]
 strap vrg [expr {$replica_y - 8.08}] [expr {$vrg_x - 0.5}] [expr {$mz_x + 0.6}]
 
 # strap the vdd row
-strap r1 [expr {$vdd_y + 6.83}] [expr {$quad_left + 0.8}] [expr {$quad_right - 0.8}]
+strap r1 [expr {$vdd_y - 6.83}] [expr {$quad_left + 0.8}] [expr {$quad_right - 0.8}]
 strap vdd [expr {$vdd_y + 3.2}] [expr {$vdd_x - 0.5}] [expr {$quad_right + 0.4}]
 strap r1 [expr {$vdd_y + 1.6}] [expr {$quad_left + 1.5}] [expr {$quad_right - 0.2}]
 strap vrg $vdd_y [expr {$vrg_x - 0.5}] [expr {$ms5_x + 0.67}]
@@ -149,54 +146,42 @@ strap nbias [expr {$sink_y + 6.785}] [expr {$mfs_x - 0.6}] [expr {$sink_end - 1.
 strap e [expr {$sink_y + 3.2}] [expr {$sink_x - 2.21}] [expr {$e_x + 0.5}]
 strap sk1 [expr {$sink_y + 1.6}] [expr {$sink_x - 5.93}] [expr {$sink_x - 0.22}]
 strap sk2 [expr {$sink_y + 1.6}] [expr {$sink_x + 0.22}] [expr {$sink_x + 5.93}]
-strap vrg $sink_y [expr {$vrg_x - 0.5}] [expr {$mf_x + 2.93}]
-strap vss [expr {$sink_y - 1.6}] [expr {$vss_x - 0.5}] [expr {$plate_x - 0.55}]
+strap vrg $sink_y [expr {$mfs_x - 1.0}] [expr {$mf_x + 2.93}]
+strap vss [expr {$sink_y - 1.6}] [expr {$vss_x - 0.5}] [expr {$servo_vss_x + 0.4}]
 strap vdd [expr {$sink_y - 3.2}] [expr {$vdd_x - 0.5}] [expr {$mf_x + 1.64}]
 strap e [expr {$sink_y - 6.785}] [expr {$e_x - 0.5}] [expr {$mf_x + 0.6}]
 
 puts "refbuf_comp: drawing risers and plate wiring"
 
 # join the rows
-riser vrg $vrg_x $sink_y [expr {$replica_y - 8.08}]
+riser vrg $vrg_x $sink_y $vdd_y
 riser vdd $vdd_x [expr {$sink_y - 3.2}] [expr {$vdd_y + 3.2}]
 riser vss $vss_x [expr {$sink_y - 1.6}] [expr {$replica_y + 3.2}]
-riser r1 7.0 [expr {$vdd_y + 1.6}] [expr {$replica_y + 3.2}]
-riser e $e_x $servo_tap_y $vdd_y
+riser r1 7.0 [expr {$replica_y + 3.2}] [expr {$vdd_y + 1.6}]
+riser e $e_x [expr {$sink_y - 6.785}] $vdd_y
 
-# bring nz up to metal4 and across the gap between the Miller plate rows
-riser nz 24.2 $replica_y $replica_y
-paint_box metal3 23.9 [expr {$replica_y - 0.4}] 25.3 [expr {$replica_y + 0.4}]
-via3_at 25.0 $replica_y
-set far_column_x [expr {$plate_x + $plate_column + 0.2 + $plate_size / 2.0}]
-paint_box metal4 24.6 [expr {$replica_y - 0.5}] [expr {$far_column_x + 1.0}] [expr {$replica_y + 0.5}]
-
-# join the top plates of each column across the gap
-foreach column {0 1} {
-    set x [expr {$plate_x + $column * $plate_column + 0.2 + $plate_size / 2.0}]
-    paint_box metal4 [expr {$x - 1.0}] [expr {$replica_y - 2.5}] [expr {$x + 1.0}] [expr {$replica_y + 2.5}]
-}
-
-# join the bottom plates in one metal3 sheet
-paint_box metal3 $plate_x $plate_y [expr {$plate_x + $plate_column + $plate_size + 1.86}] \
-    [expr {$plate_y + $plate_row + $plate_size + 0.4}]
-
-# take e down to the servo top plate in metal4
+# take e across to the servo top plate in metal4
+set servo_tap_y [expr {$servo_y + 6.0}]
 via3_at $e_x $servo_tap_y
-paint_box metal4 [expr {$e_x - 0.5}] [expr {$servo_tap_y - 0.5}] [expr {$plate_x + 3.0}] \
+paint_box metal4 [expr {$e_x - 0.5}] [expr {$servo_tap_y - 0.5}] [expr {$servo_x + 3.0}] \
     [expr {$servo_tap_y + 0.5}]
 
-# reach the servo bottom plate from the vss strap through a metal3 tab
-set tab_y [expr {$sink_y - 1.6}]
-paint_box metal3 [expr {$plate_x - 1.2}] [expr {$tab_y - 0.4}] [expr {$plate_x + 0.1}] [expr {$tab_y + 0.4}]
-via2_at [expr {$plate_x - 0.9}] $tab_y
+# run the servo bottom plate's riser up from the vss strap into the plate's metal3
+riser vss $servo_vss_x [expr {$sink_y - 1.6}] [expr {$servo_y + 0.2}]
+
+# bring nz up to metal4 at the right-hand edge
+via2_at $nz_x $replica_y
+via3_at $nz_x $replica_y
+paint_box metal4 [expr {$nz_x - 0.5}] [expr {$replica_y - 0.5}] [expr {$nz_x + 0.5}] \
+    [expr {$replica_y + 0.5}]
 
 puts "refbuf_comp: labelling ports"
 
 # label the ports in schematic order
-port_label vdd 1 metal3 $vdd_x [expr {$vdd_y - 6.0}]
+port_label vdd 1 metal3 $vdd_x [expr {$vdd_y - 4.0}]
 port_label vss 2 metal3 $vss_x [expr {$replica_y - 4.0}]
 port_label out1 3 metal2 $mz_x [expr {$replica_y + 3.2}]
-port_label vout 4 metal3 [expr {$plate_x + $plate_column - 0.8}] $replica_y
+port_label nz 4 metal4 $nz_x $replica_y
 port_label nbias 5 metal2 $sink_x [expr {$sink_y + 6.785}]
 port_label pdb 6 metal2 $quad_x [expr {$vdd_y - 3.2}]
 
@@ -210,6 +195,11 @@ drc on
 drc check
 drc catchup
 puts "refbuf_comp: [drc listall count total] Magic DRC errors"
+foreach {error boxes} [drc listall why] {
+    foreach box $boxes {
+        puts "refbuf_comp: $error at [lmap value $box {expr {$value / 200.0}}] um"
+    }
+}
 
 # write the cell
 load refbuf_comp

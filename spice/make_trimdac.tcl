@@ -18,7 +18,9 @@ lappend lines "* refbuf trim dac" \
     ".subckt refbuf_trimdac vdd vss nbias $inputs mir out1" "" \
     "* Units are W=1.45 L=4 for 0.28 uA each (tail/144) on the 0.5 uA/um nbias line." \
     "* The long channel is for matching and output resistance. Steer and dump switches" \
-    "* are minimum size, as they pass at most 4.5 uA in triode."
+    "* are minimum size, as they pass at most 4.5 uA in triode. Those that are off sit on sum" \
+    "* and the legs, which reach out1 or mir only through an on sign switch, and leak under" \
+    "* 2 pA at 85 C, so they keep L = 0.15."
 
 # Write each bit as repeated units with a steer and dump pair
 for {set bit 4} {$bit >= 0} {incr bit -1} {

@@ -105,6 +105,6 @@ XCC4 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 
 * power-down clamp, out1 to vdd
 * Off in normal mode on out1, so standard-threshold and 0.5 um long. Its leak is an input
-* offset of I/gm1, and an lvt 1/0.35 clamp gave -0.61 mV at fs, 1.62 V, 85 C (code 0, 0.9 V).
+* offset of I/gm1, and an lvt 1/0.35 clamp leaked 323 nA, -0.88 mV, at fs, 1.62 V, 85 C.
 XMS4 out1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends refbuf_stage2

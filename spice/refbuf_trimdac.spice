@@ -5,7 +5,9 @@
 
 * Units are W=1.45 L=4 for 0.28 uA each (tail/144) on the 0.5 uA/um nbias line.
 * The long channel is for matching and output resistance. Steer and dump switches
-* are minimum size, as they pass at most 4.5 uA in triode.
+* are minimum size, as they pass at most 4.5 uA in triode. Those that are off sit on sum
+* and the legs, which reach out1 or mir only through an on sign switch, and leak under
+* 2 pA at 85 C, so they keep L = 0.15.
 
 * bit 4, 16 units
 XMU4_01 leg4 nbias vss vss sky130_fd_pr__nfet_01v8 W=1.45 L=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
