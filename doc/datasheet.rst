@@ -20,9 +20,9 @@ Block diagram
                                                                    │ mir   │ out1
    vref ──► M2 ┐ refbuf_stage1 ────────────────────────────────────┴───────┤
    vsense ─► M1 ┘                                    out1 ──► M6 ──┬── vout ──► line
-                                                      │       M7 ──┘    │
-                                                      └─ Mz ── Cc ──────┘  refbuf_comp
-                                                         ▲ vrg (replica and servo)
+                                                      │       M7 ──┘    │  refbuf_stage2
+                                                      └─ Mz ── nz ── Cc ┘
+                                                         ▲ vrg (replica and servo)  refbuf_comp
    ibias 10 uA ──► refbuf_bias ──► nbias, ncas
    pd ──► refbuf_bias, refbuf_stage2, refbuf_comp
 
@@ -122,6 +122,12 @@ Typical curves
 Open-loop gain and phase at tt with the loop broken at vsense (openloop bench). The loop rests on a shelf above the crossing because the nulling zero sits
 near twice the unity-gain frequency.
 
+.. image:: datasheet_psrr.png
+
+Supply rejection at the seven sign-off corners (psrr bench), the ripple on the shared supply of
+the analog blocks, the decoder and the code drivers. It falls from about 70 dB at 1 kHz with
+the loop gain, and above the crossing the Miller capacitor carries vdd to the line.
+
 .. image:: datasheet_settle.png
 
 Settling of both edges at tt and at the slowest of the seven sign-off corners (settle bench). The
@@ -174,8 +180,9 @@ Bias current
 
 Supply decoupling
    The macro holds no decoupling capacitor of its own. The line's charge comes from vdd through
-   M6, and the supply rejection falls to about 22 dB at 1 MHz (table above), so supply noise
-   near the crossing reaches the line almost undivided. Decouple vdd to vss right at the macro's
+   M6, and the Miller capacitor couples vdd through M6 to the line above the crossing, so the
+   supply rejection falls to about 22 dB at 1 MHz (table above and the curve below) and supply
+   noise near the crossing reaches the line almost undivided. Decouple vdd to vss right at the macro's
    pins, and keep the line's ground return on the same vss as the macro.
 
 Static trim code
@@ -235,16 +242,16 @@ Layout
 
 refbuf_stage1 holds the pair and the mirror as ABBA rows with dummies at each end.
 refbuf_comp holds the nulling device, its replica and servo with MR1 and MR3 as one ABBA quad,
-and the four Miller capacitor plates. refbuf_stage2 holds M6 and the cascoded sink as finger
-rows joined by one vout bar. refbuf_bias holds the input and PMOS mirrors, each pair
+and the servo capacitor. refbuf_stage2 holds M6 and the cascoded sink as finger rows joined by
+one vout bar, and under them the four Miller capacitor plates. refbuf_bias holds the input and PMOS mirrors, each pair
 interdigitated. refbuf_trimdac holds the 31 DAC units in one common-centroid array inside a ring
 of dummy units, with the switches and input inverters in one row below it.
 
 .. image:: refbuf_amp.png
 
-refbuf_amp places the five blocks inside a vdd and vss ring: the DAC at the bottom, refbuf_comp
-above it with stage1 on its replica corner so that out1 stays short, and the bias block and
-stage2 over the Miller plates, with vout in one metal3 strap from M6 and M7 to the plates and
-the pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring
+refbuf_amp places the five blocks inside a vdd and vss ring. The DAC sits at the bottom,
+refbuf_comp on it against stage2's Miller plates, so that the node between Mz and the plates is
+a short jog, and stage1 on refbuf_comp, so that out1 stays short. The bias block sits between
+stage1 and stage2, and vout runs in one metal3 strap from stage2 to the pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring
 beside the DAC, and brings the decoder's outputs to the DAC's inputs through a metal4 channel
 under the ring.

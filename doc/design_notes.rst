@@ -582,8 +582,8 @@ Ramp buffer compensation and noise
 The ramp buffer drives a 10 pF line that must stay stable from 5 to 15 pF, with refbuf's first
 stage, bias and DAC. The later review found that doubling M6, M7 and Mz leaves 47.7 to 51.7 deg
 at 15 pF, because M6's gate is most of out1's capacitance, so the second stage keeps refbuf's
-sizes and the Miller capacitor grows instead. With k = Rz gm6 near 2 and C2/Cc near 1, refbuf's
-Mz and replica serve unchanged. Scratch runs of ramp_openloop at the seven sign-off corners, vramp
+sizes and the Miller capacitor grows instead. k = Rz gm6 is set by Mz, the replica and M6, which
+the two buffers share, so refbuf's Mz and replica serve unchanged. Scratch runs of ramp_openloop at the seven sign-off corners, vramp
 0.8 and 1.0 V, on the schematics of the new cells with refbuf's drawn cells extracted:
 
 =========================== ================= ================= ================= ============

@@ -10,10 +10,12 @@ replica of the second stage and of Mz itself, so its resistance tracks 1/gm6 ove
 temperature and the compensation zero stays at a fixed ratio of the second pole. The replica of Mz
 is five of its units in series, so that it carries the threshold that Mz has at zero Vds, and a
 small servo holds the replica current while vrg may fall to about 30 mV. A 6-bit signed current
-DAC into the first-stage load trims the offset once in production. The first stage and the
-nulling device with its replica and Miller capacitor, the second stage, the bias and the trim
-DAC are drawn in Magic, one script a block, assembled with the routed decoder into one macro
-with its LEF, and simulated from the extraction of the whole.
+DAC into the first-stage load trims the offset once in production. The first stage, the nulling
+device with its replica, the second stage with the Miller capacitor, the bias and the trim DAC
+are drawn in Magic, one script a block, assembled with the routed decoder into one macro with its
+LEF, and simulated from the extraction of the whole. Each schematic writes a drawn device as the
+fingers or units that its layout draws, one instance each, so that the kit's mismatch model and
+model bins see what the layout has.
 
 The top cell refbuf takes its trim code in two's complement on trim[5:0]. A combinational
 decoder, refbuf_trimdec, turns it into the DAC's sign and magnitude. It is synthesised to the
@@ -27,9 +29,9 @@ repository, buffers the ramp of the same column ADC from the same cells (see bel
 
 ```
  vref ──5k──► M2 ┐ refbuf_stage1      out1 ──► M6 (PMOS CS) ──┬── vout ──► 2 pF line
- vsense ────► M1 ┘   mir │     │       │           M7 (sink) ──┘     │
-                         │     │       └── Mz (triode) ── Cc (MIM) ──┘   refbuf_comp
-       refbuf_trimdac ───┴─────┘             ▲ vrg
+ vsense ────► M1 ┘   mir │     │       │           M7 (sink) ──┘     │   refbuf_stage2
+                         │     │       └── Mz (triode) ── nz ── Cc (MIM) ──┘
+       refbuf_trimdac ───┴─────┘             ▲ vrg                   refbuf_comp
          ▲ trim_sign, trim_mag[4:0]     MR1 ── r1 ── MR2A..E ── vss      (replica)
  trim[5:0] ──► refbuf_trimdec           MR3 ── e ── sink, MF ── vrg       (servo)
  ibias 10 uA ──► refbuf_bias ──► nbias, ncas to the tail M5, M7, the servo sinks and the DAC units
@@ -47,8 +49,8 @@ sink therefore keeps its headroom even where vrg sits near 30 mV (sf, 1.62 V, -2
 |---|---|---|---|
 | refbuf_bias | spice/refbuf_bias.spice | layout/refbuf_bias.tcl | 10 uA input, low-voltage cascode reference, pd clamps and inverter |
 | refbuf_stage1 | spice/refbuf_stage1.spice | layout/refbuf_stage1.tcl | nfet_01v8_lvt pair and pfet_01v8_lvt mirror as ABBA rows with end dummies, tail |
-| refbuf_comp | spice/refbuf_comp.spice | layout/refbuf_comp.tcl | Mz in deep triode, Cc, replica MR1 and MR2A..E, servo MR3 (MR1 and MR3 as one ABBA quad), MF and its sinks, pd clamps of vrg and e |
-| refbuf_stage2 | spice/refbuf_stage2.spice | layout/refbuf_stage2.tcl | M6 common source, cascoded sink, pd clamp of out1 |
+| refbuf_comp | spice/refbuf_comp.spice | layout/refbuf_comp.tcl | Mz in deep triode, replica MR1 and MR2A..E, servo MR3 (MR1 and MR3 as one ABBA quad), MF and its sinks with the servo capacitor, pd clamps of vrg and e; shared with rampbuf |
+| refbuf_stage2 | spice/refbuf_stage2.spice | layout/refbuf_stage2.tcl | M6 common source, cascoded sink, Cc of four 21 x 21 um MIM plates from nz to vout, pd clamp of out1 |
 | refbuf_trimdac | spice/refbuf_trimdac.spice | layout/refbuf_trimdac.tcl | five binary-weighted bits of matched units in one common-centroid array with a dummy ring, sign pair to out1 or mir, written by spice/make_trimdac.tcl |
 | refbuf_amp | spice/refbuf_amp.spice | layout/refbuf_amp.tcl | the five blocks, placed and wired inside a vdd and vss ring |
 | refbuf_trimdec | rtl/refbuf_trimdec.sv, spice/refbuf_trimdec.spice | flow/ (stock OpenROAD flow) | two's complement trim[5:0] to trim_sign and trim_mag[4:0], -32 read as -31; the SPICE netlist of kit cells is written from the routed DEF by spice/make_trimdec.tcl |
@@ -66,18 +68,19 @@ the block alone.
 | Block | Area | Own row, bench |
 |---|---|---|
 | refbuf_stage1 | 1416 um2 | pair transconductance, stage1_gm |
-| refbuf_comp | 5433 um2, most of it the four Cc plates | nulling resistance, comp_rz |
-| refbuf_stage2 | 1650 um2 | M6 transconductance at a held out1, stage2_gm |
-| refbuf_bias | 458 um2 | nbias copy into a 20/1 test sink, bias_copy |
+| refbuf_comp | 1645 um2 | nulling resistance from out1 to nz, comp_rz |
+| refbuf_stage2 | 4238 um2, most of it the four Cc plates | M6 transconductance at a held out1, stage2_gm |
+| refbuf_bias | 472 um2 | nbias copy into a 20/1 test sink, bias_copy |
 | refbuf_trimdac | 2217 um2 | full-scale current of each sign and bit 4 against bits 0 to 3 plus one unit, trimdac_dc |
-| refbuf_amp | 13,130 um2 (89.93 x 146.0 um) | open-loop UGB into 2 pF at vref 0.9 V, amp_ugb |
-| refbuf | 13,597 um2 (89.93 x 151.2 um), against a 15,000 um2 budget | output move per 16 codes through the decoder, refbuf_code |
+| refbuf_amp | 12,076 um2 (91.0 x 132.7 um) | open-loop UGB into 2 pF at vref 0.9 V, amp_ugb |
+| refbuf | 12,549 um2 (91.0 x 137.9 um), against a 15,000 um2 budget | output move per 16 codes through the decoder, refbuf_code |
 
 ![refbuf](doc/refbuf.png)
 
-refbuf_amp places the five leaves inside a vdd and vss ring, with stage1 on comp's replica
-corner so that out1 stays short and vout in one metal3 strap from stage2 to the plates and the
-pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring beside
+refbuf_amp places the five leaves inside a vdd and vss ring. The DAC sits at the bottom, comp on
+the DAC against the Miller plates of stage2, so that nz is a 2.3 um metal4 jog with 6.5 fF to
+vss in the extraction, and stage1 on comp, so that out1 stays short. The bias block sits between
+stage1 and stage2's rows, and vout runs in one metal3 strap from stage2's bar to the pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring beside
 the DAC on a 29.9 x 40 um die. `make layout` builds the leaves, refbuf_amp, the decoder's GDS
 from the stock flow and then refbuf, whose LEF it writes to build/lef/refbuf.lef.
 doc/datasheet.rst gives the pins' places.
@@ -298,23 +301,24 @@ that ramp from the sensor's ramp generator onto the ramp line that feeds every c
 comparator. It matches refbuf: the same input window of 0.8 to 1.0 V, the same supply and
 temperature ranges, and refbuf's own bias, first stage, trim DAC, decoder and trim procedure,
 used unchanged as cells, so that the two lines' offsets and drifts come from the same devices.
-Only the second stage and the compensation are its own, for a 10 pF line that must stay stable
+It places refbuf_comp too, the nulling device with its replica and servo, because k = Rz gm6 is
+set by Mz, the replica and M6, which both buffers share. Only the second stage with its Miller
+capacitor is its own, for a 10 pF line that must stay stable
 from 5 to 15 pF. The ramp falls from 1.0 to 0.8 V in 2 to 20 us, then resets to 1.0 V and holds
-for at least 1 us while the comparators auto-zero. rampbuf is simulated from the schematics of
-its two new cells, with estimated wire loads, and from the extraction of refbuf's drawn cells. It
-is not drawn yet.
+for at least 1 us while the comparators auto-zero. rampbuf is simulated from the schematic of
+its own second stage, with estimated wire loads, and from the extraction of refbuf's drawn cells.
+It is not drawn yet.
 
 ```
- vramp ──5k──► refbuf_stage1 ── out1 ──► rampbuf_stage2 ──┬── vout ──► 10 pF ramp line ──► comparators
- vsense ─────►        ▲ mir, out1           rampbuf_comp ──┘ (Mz, replica, servo, Cc of ten plates)
+ vramp ──5k──► refbuf_stage1 ── out1 ──► rampbuf_stage2 (M6, M7, Cc of ten plates) ──┬── vout ──► 10 pF ramp line
+ vsense ─────►        ▲ mir, out1  └──── refbuf_comp (Mz, replica, servo) ── nz ───────┘
  trim[5:0] ──► refbuf_trimdec ──► refbuf_trimdac;  ibias 10 uA ──► refbuf_bias ──► nbias (decoupled in stage 2);  pd
 ```
 
 | Block | Schematic | Contents |
 |---|---|---|
-| rampbuf_stage2 | spice/rampbuf_stage2.spice | refbuf's M6 and cascoded sink, about 10 pF of gate capacitance on nbias, pd clamp of out1 |
-| rampbuf_comp | spice/rampbuf_comp.spice | refbuf's Mz, replica and servo, with Cc of ten 21 x 21 um plates (9.0 pF) |
-| rampbuf_amp | spice/rampbuf_amp.spice | refbuf_bias, refbuf_stage1, refbuf_trimdac and the two new cells |
+| rampbuf_stage2 | spice/rampbuf_stage2.spice | refbuf's M6 and cascoded sink, Cc of ten 21 x 21 um plates (9.0 pF) from nz to vout, about 10 pF of gate capacitance on nbias, pd clamp of out1 |
+| rampbuf_amp | spice/rampbuf_amp.spice | refbuf_bias, refbuf_stage1, refbuf_comp, refbuf_trimdac and rampbuf_stage2 |
 | rampbuf | spice/rampbuf.spice | rampbuf_amp and refbuf_trimdec |
 
 Its pins are refbuf's (vdd, vss, ibias, vsense, vout, pd, trim5 to trim0), with vramp in place of
@@ -323,7 +327,7 @@ vref. Tie vsense to the ramp line at its far end.
 The second stage keeps refbuf's sizes, because a wider M6 adds most of out1's capacitance and
 barely moves the second pole at 15 pF. The Miller capacitor grows to ten plates instead, chosen
 against eight and twelve on margin at 5, 10 and 15 pF with 40 mismatch samples, and with k =
-Rz gm6 near 2 and C2/Cc near 1 refbuf's Mz and replica serve unchanged. M7 copies nbias twelve
+Rz gm6 set by Mz, the replica and M6, refbuf's comp serves unchanged. M7 copies nbias twelve
 times into the line, where the loop no longer suppresses it above the crossing, so the second
 stage decouples nbias with about 10 pF of gate capacitance. doc/design_notes.rst gives the
 figures behind both choices.
