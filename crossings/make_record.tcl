@@ -12,6 +12,8 @@ namespace eval record {
         mau_refbuffer_crossings {
             benches {openloop settle trim macro pd servo}
             oppoint oppoint
+            oppoint_netlist "The operating point is always taken on the schematic (``--schematic``),\
+                because its device probes need the schematic's device names."
             pin vref
             figures {
                 vrg_v      "vrg (V)"
@@ -25,10 +27,11 @@ namespace eval record {
         mau_rampbuffer_crossings {
             benches {ramp_openloop ramp_track ramp_macro ramp_pd}
             oppoint ramp_oppoint
+            oppoint_netlist "The operating point reads terminal currents, so it runs on the same\
+                netlists as the benches."
             pin vramp
             figures {
                 vrg_v      "vrg (V)"
-                mz_vov_v   "Mz overdrive (V)"
                 rz_kohm    "Rz (kohm)"
                 gm6_ms     "gm6 (mS)"
                 k_ratio    "k = Rz gm6"
@@ -37,6 +40,7 @@ namespace eval record {
     }
     variable benches {}
     variable oppoint_bench {}
+    variable oppoint_netlist {}
     variable pin {}
     variable figures {}
 }
@@ -56,6 +60,7 @@ proc record::profile {config} {
     dict with profiles $name {
         set record::benches $benches
         set record::oppoint_bench $oppoint
+        set record::oppoint_netlist $oppoint_netlist
         set record::pin $pin
         set record::figures $figures
     }
@@ -367,6 +372,7 @@ proc record::write {config runs record} {
     variable figures
     variable vrefs
     variable oppoint_bench
+    variable oppoint_netlist
     variable pin
 
     set corners [corners $config]
@@ -448,9 +454,8 @@ proc record::write {config runs record} {
         name, which is [words $sources]. signoff names a table ``schematic`` while any block of\
         its bench is still simulated from its schematic. In these runs that was\
         [expr {[llength $cells] ? "[words $cells] (and the kit's standard cells)" : "only the kit's standard cells that drive the code pins"}],\
-        as each run's log says. Every other block was simulated from its extracted layout. The\
-        operating point is always taken on the schematic (``--schematic``), because its device\
-        probes need the schematic's device names."]
+        as each run's log says. Every other block was simulated from its extracted layout.\
+        $oppoint_netlist"]
 
     # Crossings
     lappend lines {*}[heading Crossings -]

@@ -3,7 +3,7 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit 42cfdba. Edit the script or rerun the target, never this file.
+from commit fb6b05a. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
 openloop, settle, trim, macro and pd and ``configured`` for servo. signoff names a table
@@ -107,7 +107,7 @@ Bench openloop
      - at least 60
      - met on the schematic
    * - ff_1v62_hot
-     - 72.25
+     - 72.412
      - dB
      - ff_1v62_hot vref=1.0
      - at least 60
@@ -119,31 +119,31 @@ Bench openloop
      - at least 60
      - met on the schematic
    * - ss_lowrc_hot
-     - 73.927
+     - 73.93
      - dB
      - ss_lowrc_hot vref=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_cold
-     - 75.635
+     - 75.637
      - dB
      - ff_highrc_cold vref=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_hot
-     - 73.922
+     - 74.093
      - dB
      - ff_highrc_hot vref=1.0
      - at least 60
      - met on the schematic
    * - sf_hot
-     - 73.66
+     - 73.661
      - dB
      - sf_hot vref=1.0
      - at least 60
      - met on the schematic
    * - fs_cold
-     - 74.348
+     - 74.358
      - dB
      - fs_cold vref=1.0
      - at least 60
@@ -160,49 +160,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 16.82
+     - 16.822
      - MHz
      - ss_1v98_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_1v62_hot
-     - 16.813
+     - 16.796
      - MHz
      - ff_1v62_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_cold
-     - 21.109
+     - 21.11
      - MHz
      - ss_lowrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ss_lowrc_hot
-     - 16.914
+     - 16.973
      - MHz
      - ss_lowrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_cold
-     - 16.921
+     - 16.922
      - MHz
      - ff_highrc_cold vref=0.8
      - at least 10
      - met on the schematic
    * - ff_highrc_hot
-     - 13.539
+     - 13.492
      - MHz
      - ff_highrc_hot vref=0.8
      - at least 10
      - met on the schematic
    * - sf_hot
-     - 14.078
+     - 14.04
      - MHz
      - sf_hot vref=0.8
      - at least 10
      - met on the schematic
    * - fs_cold
-     - 16.761
+     - 16.757
      - MHz
      - fs_cold vref=0.8
      - at least 10
@@ -219,49 +219,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 79.812
+     - 79.772
      - deg
      - ss_1v98_cold vref=0.8
      - at least 55
      - met on the schematic
    * - ff_1v62_hot
-     - 68.623
+     - 68.105
      - deg
      - ff_1v62_hot vref=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_cold
-     - 72.459
+     - 72.395
      - deg
      - ss_lowrc_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_hot
-     - 71.361
+     - 71.32
      - deg
      - ss_lowrc_hot vref=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_cold
-     - 76.348
+     - 76.298
      - deg
      - ff_highrc_cold vref=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_hot
-     - 76.251
+     - 75.736
      - deg
-     - ff_highrc_hot vref=0.8
+     - ff_highrc_hot vref=1.0
      - at least 55
      - met on the schematic
    * - sf_hot
-     - 80.623
+     - 80.51
      - deg
      - sf_hot vref=0.8
      - at least 55
      - met on the schematic
    * - fs_cold
-     - 75.281
+     - 75.206
      - deg
      - fs_cold vref=1.0
      - at least 55
@@ -284,7 +284,7 @@ Bench openloop
      - at least 70
      - met on the schematic (stretch)
    * - ff_1v62_hot
-     - 72.25
+     - 72.412
      - dB
      - ff_1v62_hot vref=1.0
      - at least 70
@@ -296,31 +296,31 @@ Bench openloop
      - at least 70
      - met on the schematic (stretch)
    * - ss_lowrc_hot
-     - 73.927
+     - 73.93
      - dB
      - ss_lowrc_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_highrc_cold
-     - 75.635
+     - 75.637
      - dB
      - ff_highrc_cold vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - ff_highrc_hot
-     - 73.922
+     - 74.093
      - dB
      - ff_highrc_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - sf_hot
-     - 73.66
+     - 73.661
      - dB
      - sf_hot vref=1.0
      - at least 70
      - met on the schematic (stretch)
    * - fs_cold
-     - 74.348
+     - 74.358
      - dB
      - fs_cold vref=1.0
      - at least 70
@@ -337,49 +337,49 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 79.833
+     - 79.792
      - deg
      - ss_1v98_cold vref=1.0
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 68.895
+     - 68.394
      - deg
      - ff_1v62_hot vref=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 72.805
+     - 72.75
      - deg
      - ss_lowrc_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 71.55
+     - 71.517
      - deg
      - ss_lowrc_hot vref=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 76.478
+     - 76.429
      - deg
      - ff_highrc_cold vref=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 76.253
+     - 75.745
      - deg
-     - ff_highrc_hot vref=1.0
+     - ff_highrc_hot vref=0.8
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 80.649
+     - 80.605
      - deg
      - sf_hot vref=1.0
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 75.57
+     - 75.498
      - deg
      - fs_cold vref=0.8
      - at most 95
@@ -396,51 +396,51 @@ Bench openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 82.705
+     - 83.027
      - deg
-     - ss_1v98_cold vref=1.0 sample 40
+     - ss_1v98_cold vref=1.0 sample 39
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 70.377
+     - 70.302
      - deg
-     - ff_1v62_hot vref=0.8 sample 30
+     - ff_1v62_hot vref=0.8 sample 7
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 75.247
+     - 75.795
      - deg
-     - ss_lowrc_cold vref=0.8 sample 14
+     - ss_lowrc_cold vref=0.8 sample 39
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 73.331
+     - 73.66
      - deg
-     - ss_lowrc_hot vref=0.8 sample 30
+     - ss_lowrc_hot vref=0.8 sample 39
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 78.76
+     - 79.142
      - deg
-     - ff_highrc_cold vref=0.8 sample 30
+     - ff_highrc_cold vref=0.8 sample 39
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 77.949
+     - 77.641
      - deg
-     - ff_highrc_hot vref=1.0 sample 30
+     - ff_highrc_hot vref=0.8 sample 39
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 83.075
+     - 83.236
      - deg
-     - sf_hot vref=1.0 sample 40
+     - sf_hot vref=1.0 sample 39
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 77.728
+     - 78.063
      - deg
-     - fs_cold vref=0.8 sample 30
+     - fs_cold vref=0.8 sample 39
      - at most 95
      - met on the schematic
 
@@ -458,49 +458,49 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 63.358
+     - 63.475
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 59.147
+     - 59.266
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 42.131
+     - 42.245
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 45.098
+     - 45.193
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 59.218
+     - 59.348
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 66.545
+     - 64.916
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
    * - sf_hot
-     - 76.094
+     - 76.282
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 59.407
+     - 59.481
      - ns
      - fs_cold
      - at most 250
@@ -517,49 +517,49 @@ Bench settle
      - Limit
      - Status
    * - ss_1v98_cold
-     - 51.247
+     - 51.187
      - ns
      - ss_1v98_cold
      - at most 250
      - met on the schematic
    * - ff_1v62_hot
-     - 67.963
+     - 67.199
      - ns
      - ff_1v62_hot
      - at most 250
      - met on the schematic
    * - ss_lowrc_cold
-     - 57.383
+     - 57.269
      - ns
      - ss_lowrc_cold
      - at most 250
      - met on the schematic
    * - ss_lowrc_hot
-     - 68.125
+     - 67.962
      - ns
      - ss_lowrc_hot
      - at most 250
      - met on the schematic
    * - ff_highrc_cold
-     - 61.682
+     - 61.625
      - ns
      - ff_highrc_cold
      - at most 250
      - met on the schematic
    * - ff_highrc_hot
-     - 75.133
+     - 75.877
      - ns
      - ff_highrc_hot
      - at most 250
      - met on the schematic
    * - sf_hot
-     - 59.749
+     - 59.725
      - ns
      - sf_hot
      - at most 250
      - met on the schematic
    * - fs_cold
-     - 63.98
+     - 63.969
      - ns
      - fs_cold
      - at most 250
@@ -585,7 +585,7 @@ Bench trim
      - at least 15
      - met on the schematic
    * - ff_1v62_hot
-     - 23.768
+     - 23.747
      - mV
      - ff_1v62_hot
      - at least 15
@@ -597,7 +597,7 @@ Bench trim
      - at least 15
      - met on the schematic
    * - ss_lowrc_hot
-     - 21.153
+     - 21.152
      - mV
      - ss_lowrc_hot
      - at least 15
@@ -609,7 +609,7 @@ Bench trim
      - at least 15
      - met on the schematic
    * - ff_highrc_hot
-     - 24.346
+     - 24.324
      - mV
      - ff_highrc_hot
      - at least 15
@@ -621,7 +621,7 @@ Bench trim
      - at least 15
      - met on the schematic
    * - fs_cold
-     - 17.63
+     - 17.629
      - mV
      - fs_cold
      - at least 15
@@ -644,13 +644,13 @@ Bench trim
      - at least 7, at most 15
      - met on the schematic
    * - ff_1v62_hot
-     - 12.779
+     - 12.783
      - mV
      - ff_1v62_hot
      - at least 7, at most 15
      - met on the schematic
    * - ss_lowrc_cold
-     - 9.306
+     - 9.3059
      - mV
      - ss_lowrc_cold
      - at least 7, at most 15
@@ -668,7 +668,7 @@ Bench trim
      - at least 7, at most 15
      - met on the schematic
    * - ff_highrc_hot
-     - 13.071
+     - 13.076
      - mV
      - ff_highrc_hot
      - at least 7, at most 15
@@ -680,7 +680,7 @@ Bench trim
      - at least 7, at most 15
      - met on the schematic
    * - fs_cold
-     - 9.4067
+     - 9.4069
      - mV
      - fs_cold
      - at least 7, at most 15
@@ -703,7 +703,7 @@ Bench trim
      - at least -15, at most -7
      - met on the schematic
    * - ff_1v62_hot
-     - -12.136
+     - -12.13
      - mV
      - ff_1v62_hot
      - at least -15, at most -7
@@ -727,7 +727,7 @@ Bench trim
      - at least -15, at most -7
      - met on the schematic
    * - ff_highrc_hot
-     - -12.428
+     - -12.422
      - mV
      - ff_highrc_hot
      - at least -15, at most -7
@@ -739,7 +739,7 @@ Bench trim
      - at least -15, at most -7
      - met on the schematic
    * - fs_cold
-     - -8.9971
+     - -8.9969
      - mV
      - fs_cold
      - at least -15, at most -7
@@ -765,7 +765,7 @@ Bench macro
      - at most 2
      - met on the schematic
    * - ff_1v62_hot
-     - 0.3932
+     - 0.038
      - mV
      - ff_1v62_hot
      - at most 2
@@ -777,31 +777,31 @@ Bench macro
      - at most 2
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0171
+     - 0.0107
      - mV
      - ss_lowrc_hot
      - at most 2
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0462
+     - 0.0425
      - mV
      - ff_highrc_cold
      - at most 2
      - met on the schematic
    * - ff_highrc_hot
-     - 0.3314
+     - 0.104
      - mV
      - ff_highrc_hot
      - at most 2
      - met on the schematic
    * - sf_hot
-     - 0.016
+     - 0.0141
      - mV
      - sf_hot
      - at most 2
      - met on the schematic
    * - fs_cold
-     - 0.109
+     - 0.0896
      - mV
      - fs_cold
      - at most 2
@@ -824,7 +824,7 @@ Bench macro
      - at most 3
      - met on the schematic
    * - ff_1v62_hot
-     - 0.3932
+     - 0.038
      - mV
      - ff_1v62_hot
      - at most 3
@@ -836,31 +836,31 @@ Bench macro
      - at most 3
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0171
+     - 0.0107
      - mV
      - ss_lowrc_hot
      - at most 3
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0462
+     - 0.0425
      - mV
      - ff_highrc_cold
      - at most 3
      - met on the schematic
    * - ff_highrc_hot
-     - 0.3314
+     - 0.104
      - mV
      - ff_highrc_hot
      - at most 3
      - met on the schematic
    * - sf_hot
-     - 0.016
+     - 0.0141
      - mV
      - sf_hot
      - at most 3
      - met on the schematic
    * - fs_cold
-     - 0.109
+     - 0.0896
      - mV
      - fs_cold
      - at most 3
@@ -877,49 +877,49 @@ Bench macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 359.71
+     - 359.65
      - ns
      - ss_1v98_cold
      - at most 2000
      - met on the schematic
    * - ff_1v62_hot
-     - 315.58
+     - 313.52
      - ns
      - ff_1v62_hot
      - at most 2000
      - met on the schematic
    * - ss_lowrc_cold
-     - 304.94
+     - 304.45
      - ns
      - ss_lowrc_cold
      - at most 2000
      - met on the schematic
    * - ss_lowrc_hot
-     - 329.57
+     - 327.78
      - ns
      - ss_lowrc_hot
      - at most 2000
      - met on the schematic
    * - ff_highrc_cold
-     - 333.33
+     - 333.35
      - ns
      - ff_highrc_cold
      - at most 2000
      - met on the schematic
    * - ff_highrc_hot
-     - 364.32
+     - 363.5
      - ns
      - ff_highrc_hot
      - at most 2000
      - met on the schematic
    * - sf_hot
-     - 372.1
+     - 370.63
      - ns
      - sf_hot
      - at most 2000
      - met on the schematic
    * - fs_cold
-     - 324.37
+     - 323.66
      - ns
      - fs_cold
      - at most 2000
@@ -942,7 +942,7 @@ Bench macro
      - at least 13, at most 30
      - met on the schematic
    * - ff_1v62_hot
-     - 24.616
+     - 24.634
      - mV
      - ff_1v62_hot
      - at least 13, at most 30
@@ -954,25 +954,25 @@ Bench macro
      - at least 13, at most 30
      - met on the schematic
    * - ss_lowrc_hot
-     - 21.668
+     - 21.669
      - mV
      - ss_lowrc_hot
      - at least 13, at most 30
      - met on the schematic
    * - ff_highrc_cold
-     - 21.097
+     - 21.098
      - mV
      - ff_highrc_cold
      - at least 13, at most 30
      - met on the schematic
    * - ff_highrc_hot
-     - 25.192
+     - 25.21
      - mV
      - ff_highrc_hot
      - at least 13, at most 30
      - met on the schematic
    * - sf_hot
-     - 24.052
+     - 24.053
      - mV
      - sf_hot
      - at least 13, at most 30
@@ -1001,7 +1001,7 @@ Bench macro
      - at least -30, at most -13
      - met on the schematic
    * - ff_1v62_hot
-     - -23.381
+     - -23.361
      - mV
      - ff_1v62_hot
      - at least -30, at most -13
@@ -1013,19 +1013,19 @@ Bench macro
      - at least -30, at most -13
      - met on the schematic
    * - ss_lowrc_hot
-     - -20.803
+     - -20.802
      - mV
      - ss_lowrc_hot
      - at least -30, at most -13
      - met on the schematic
    * - ff_highrc_cold
-     - -20.27
+     - -20.269
      - mV
      - ff_highrc_cold
      - at least -30, at most -13
      - met on the schematic
    * - ff_highrc_hot
-     - -23.957
+     - -23.936
      - mV
      - ff_highrc_hot
      - at least -30, at most -13
@@ -1037,10 +1037,69 @@ Bench macro
      - at least -30, at most -13
      - met on the schematic
    * - fs_cold
-     - -17.295
+     - -17.294
      - mV
      - fs_cold
      - at least -30, at most -13
+     - met on the schematic
+
+.. list-table:: Whole macro, copy error at 0.8, 0.9 and 1.0 V, code 0, no mismatch, worst magnitude
+   :header-rows: 1
+   :widths: 18 12 8 20 20 22
+
+   * - Crossing
+     - Worst
+     - Unit
+     - Where
+     - Limit
+     - Status
+   * - ss_1v98_cold
+     - 0.0389
+     - mV
+     - ss_1v98_cold
+     - at most 0.5
+     - met on the schematic
+   * - ff_1v62_hot
+     - 0.038
+     - mV
+     - ff_1v62_hot
+     - at most 0.5
+     - met on the schematic
+   * - ss_lowrc_cold
+     - 0.0969
+     - mV
+     - ss_lowrc_cold
+     - at most 0.5
+     - met on the schematic
+   * - ss_lowrc_hot
+     - 0.0107
+     - mV
+     - ss_lowrc_hot
+     - at most 0.5
+     - met on the schematic
+   * - ff_highrc_cold
+     - 0.0425
+     - mV
+     - ff_highrc_cold
+     - at most 0.5
+     - met on the schematic
+   * - ff_highrc_hot
+     - 0.104
+     - mV
+     - ff_highrc_hot
+     - at most 0.5
+     - met on the schematic
+   * - sf_hot
+     - 0.0141
+     - mV
+     - sf_hot
+     - at most 0.5
+     - met on the schematic
+   * - fs_cold
+     - 0.0896
+     - mV
+     - fs_cold
+     - at most 0.5
      - met on the schematic
 
 Bench pd
@@ -1057,49 +1116,49 @@ Bench pd
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.00065998
+     - 0.00065976
      - uA
      - ss_1v98_cold
      - at most 1
      - met on the schematic
    * - ff_1v62_hot
-     - 0.042679
+     - 0.042851
      - uA
      - ff_1v62_hot
      - at most 1
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.00052014
+     - 0.00052001
      - uA
      - ss_lowrc_cold
      - at most 1
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.002025
+     - 0.0020388
      - uA
      - ss_lowrc_hot
      - at most 1
      - met on the schematic
    * - ff_highrc_cold
-     - 0.00064257
+     - 0.0006243
      - uA
      - ff_highrc_cold
      - at most 1
      - met on the schematic
    * - ff_highrc_hot
-     - 0.045414
+     - 0.045554
      - uA
      - ff_highrc_hot
      - at most 1
      - met on the schematic
    * - sf_hot
-     - 0.0026335
+     - 0.0028162
      - uA
      - sf_hot
      - at most 1
      - met on the schematic
    * - fs_cold
-     - 0.00082565
+     - 0.0007533
      - uA
      - fs_cold
      - at most 1
@@ -1119,25 +1178,25 @@ Bench servo
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.0061607
+     - 0.0055446
      - %
      - ss_1v98_cold
      - at most 5
      - met
    * - ff_1v62_hot
-     - 0.077061
+     - 0.0070881
      - %
      - ff_1v62_hot
      - at most 5
      - met
    * - ss_lowrc_cold
-     - 0.47767
+     - 0.45555
      - %
      - ss_lowrc_cold
      - at most 5
      - met
    * - ss_lowrc_hot
-     - 0.35393
+     - 0.32965
      - %
      - ss_lowrc_hot
      - at most 5
@@ -1187,129 +1246,129 @@ both ends of the input range (vref).
      - k = Rz gm6
    * - ss_1v98_cold
      - 0.8
-     - 0.483
-     - 0.15559
-     - 53.237
-     - 1.4613
-     - 1.3821
-     - 2.0197
+     - 0.48164
+     - 0.15528
+     - 52.98
+     - 1.4655
+     - 1.3663
+     - 2.0024
    * - ss_1v98_cold
      - 1.0
-     - 0.483
-     - 0.15379
-     - 51.917
-     - 1.4811
-     - 1.3835
-     - 2.0491
+     - 0.48164
+     - 0.15348
+     - 51.665
+     - 1.4854
+     - 1.3678
+     - 2.0316
    * - ff_1v62_hot
      - 0.8
-     - 0.80263
-     - 0.2289
-     - 60.36
-     - 1.8961
-     - 1.026
-     - 1.9455
+     - 0.79965
+     - 0.2322
+     - 62.376
+     - 1.8613
+     - 1.0267
+     - 1.911
    * - ff_1v62_hot
      - 1.0
-     - 0.80263
-     - 0.2269
-     - 59.194
-     - 1.9166
-     - 1.0252
-     - 1.9649
+     - 0.79965
+     - 0.23021
+     - 61.188
+     - 1.8812
+     - 1.0259
+     - 1.9298
    * - ss_lowrc_cold
      - 0.8
-     - 0.12591
-     - 0.14945
-     - 48.823
-     - 1.5305
-     - 1.3841
-     - 2.1184
+     - 0.1245
+     - 0.14919
+     - 48.613
+     - 1.5345
+     - 1.3684
+     - 2.0997
    * - ss_lowrc_cold
      - 1.0
-     - 0.12591
-     - 0.14752
-     - 47.485
-     - 1.5533
-     - 1.3847
-     - 2.1509
+     - 0.1245
+     - 0.14726
+     - 47.28
+     - 1.5573
+     - 1.369
+     - 2.132
    * - ss_lowrc_hot
      - 0.8
-     - 0.45575
-     - 0.19955
-     - 54.33
-     - 1.8365
-     - 1.1092
-     - 2.0371
+     - 0.45428
+     - 0.19934
+     - 54.165
+     - 1.8401
+     - 1.0983
+     - 2.0211
    * - ss_lowrc_hot
      - 1.0
-     - 0.45575
-     - 0.19759
-     - 53.178
-     - 1.8578
-     - 1.1088
-     - 2.0599
+     - 0.45428
+     - 0.19738
+     - 53.018
+     - 1.8615
+     - 1.0979
+     - 2.0437
    * - ff_highrc_cold
      - 0.8
-     - 0.82956
-     - 0.18618
-     - 61.889
-     - 1.5041
-     - 1.2582
-     - 1.8925
+     - 0.82981
+     - 0.1862
+     - 61.962
+     - 1.5025
+     - 1.2584
+     - 1.8908
    * - ff_highrc_cold
      - 1.0
-     - 0.82956
-     - 0.18437
-     - 60.559
-     - 1.5222
-     - 1.2591
-     - 1.9167
+     - 0.82981
+     - 0.1844
+     - 60.632
+     - 1.5206
+     - 1.2593
+     - 1.915
    * - ff_highrc_hot
      - 0.8
-     - 1.1581
-     - 0.23657
-     - 64.964
-     - 1.8208
-     - 1.0265
-     - 1.8691
+     - 1.1553
+     - 0.23965
+     - 66.931
+     - 1.7902
+     - 1.0273
+     - 1.8392
    * - ff_highrc_hot
      - 1.0
-     - 1.1581
-     - 0.23477
-     - 63.865
-     - 1.838
-     - 1.027
-     - 1.8876
+     - 1.1553
+     - 0.23785
+     - 65.812
+     - 1.807
+     - 1.0278
+     - 1.8572
    * - sf_hot
      - 0.8
-     - 0.36474
-     - 0.18507
-     - 51.156
-     - 1.8089
-     - 1.127
-     - 2.0386
+     - 0.36313
+     - 0.18329
+     - 50.166
+     - 1.8268
+     - 1.1272
+     - 2.0591
    * - sf_hot
      - 1.0
-     - 0.36474
-     - 0.18309
-     - 49.991
-     - 1.8312
-     - 1.1267
-     - 2.0632
+     - 0.36313
+     - 0.18131
+     - 49.016
+     - 1.8495
+     - 1.1269
+     - 2.0841
    * - fs_cold
      - 0.8
-     - 0.56958
-     - 0.19662
-     - 61.343
-     - 1.6026
-     - 1.2197
-     - 1.9547
+     - 0.56987
+     - 0.19856
+     - 62.636
+     - 1.585
+     - 1.2056
+     - 1.9109
    * - fs_cold
      - 1.0
-     - 0.56958
-     - 0.19469
-     - 60
-     - 1.6224
-     - 1.2194
-     - 1.9785
+     - 0.56987
+     - 0.19664
+     - 61.278
+     - 1.6045
+     - 1.2053
+     - 1.9339

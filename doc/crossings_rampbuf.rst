@@ -3,14 +3,14 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit 42cfdba. Edit the script or rerun the target, never this file.
+from commit fb6b05a. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
 ramp_openloop, ramp_track, ramp_macro and ramp_pd. signoff names a table ``schematic`` while any
-block of its bench is still simulated from its schematic. In these runs that was rampbuf_comp,
-rampbuf_stage2 and refbuf_trimdec (and the kit's standard cells), as each run's log says. Every
-other block was simulated from its extracted layout. The operating point is always taken on the
-schematic (``--schematic``), because its device probes need the schematic's device names.
+block of its bench is still simulated from its schematic. In these runs that was rampbuf_stage2 and
+refbuf_trimdec (and the kit's standard cells), as each run's log says. Every other block was
+simulated from its extracted layout. The operating point reads terminal currents, so it runs on the
+same netlists as the benches.
 
 Crossings
 ---------
@@ -101,49 +101,49 @@ Bench ramp_openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 75.634
+     - 75.632
      - dB
      - ss_1v98_cold cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - ff_1v62_hot
-     - 72.243
+     - 72.412
      - dB
      - ff_1v62_hot cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - ss_lowrc_cold
-     - 74.171
+     - 74.182
      - dB
      - ss_lowrc_cold cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - ss_lowrc_hot
-     - 73.904
+     - 73.93
      - dB
      - ss_lowrc_hot cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_cold
-     - 75.631
+     - 75.637
      - dB
      - ff_highrc_cold cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - ff_highrc_hot
-     - 73.922
+     - 74.093
      - dB
      - ff_highrc_hot cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - sf_hot
-     - 73.654
+     - 73.661
      - dB
      - sf_hot cload=10p vramp=1.0
      - at least 60
      - met on the schematic
    * - fs_cold
-     - 74.334
+     - 74.358
      - dB
      - fs_cold cload=10p vramp=1.0
      - at least 60
@@ -160,49 +160,49 @@ Bench ramp_openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 6.6048
+     - 6.5959
      - MHz
      - ss_1v98_cold cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - ff_1v62_hot
-     - 6.5415
+     - 6.5109
      - MHz
      - ff_1v62_hot cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - ss_lowrc_cold
-     - 8.2137
+     - 8.1895
      - MHz
      - ss_lowrc_cold cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - ss_lowrc_hot
-     - 6.609
+     - 6.5974
      - MHz
      - ss_lowrc_hot cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - ff_highrc_cold
-     - 6.5922
+     - 6.5864
      - MHz
      - ff_highrc_cold cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - ff_highrc_hot
-     - 5.3105
+     - 5.2941
      - MHz
      - ff_highrc_hot cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - sf_hot
-     - 5.506
+     - 5.5151
      - MHz
      - sf_hot cload=10p vramp=0.8
      - at least 3
      - met on the schematic
    * - fs_cold
-     - 6.5647
+     - 6.519
      - MHz
      - fs_cold cload=10p vramp=0.8
      - at least 3
@@ -219,49 +219,49 @@ Bench ramp_openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 75.4
+     - 75.037
      - deg
      - ss_1v98_cold cload=15p vramp=1.0
      - at least 55
      - met on the schematic
    * - ff_1v62_hot
-     - 65.235
+     - 64.85
      - deg
      - ff_1v62_hot cload=15p vramp=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_cold
-     - 69.181
+     - 68.811
      - deg
      - ss_lowrc_cold cload=15p vramp=1.0
      - at least 55
      - met on the schematic
    * - ss_lowrc_hot
-     - 67.891
+     - 67.564
      - deg
      - ss_lowrc_hot cload=15p vramp=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_cold
-     - 71.882
+     - 71.922
      - deg
      - ff_highrc_cold cload=15p vramp=1.0
      - at least 55
      - met on the schematic
    * - ff_highrc_hot
-     - 71.714
+     - 71.293
      - deg
      - ff_highrc_hot cload=15p vramp=1.0
      - at least 55
      - met on the schematic
    * - sf_hot
-     - 75.405
+     - 75.735
      - deg
      - sf_hot cload=15p vramp=0.8
      - at least 55
      - met on the schematic
    * - fs_cold
-     - 72.195
+     - 71.383
      - deg
      - fs_cold cload=15p vramp=1.0
      - at least 55
@@ -278,51 +278,51 @@ Bench ramp_openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 83.092
+     - 82.798
      - deg
      - ss_1v98_cold cload=10p vramp=1.0
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 73.825
+     - 73.375
      - deg
      - ff_1v62_hot cload=10p vramp=0.8
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 77.652
+     - 77.321
      - deg
      - ss_lowrc_cold cload=10p vramp=1.0
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 76.311
+     - 76.049
      - deg
      - ss_lowrc_hot cload=10p vramp=0.8
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 79.896
+     - 79.936
      - deg
      - ff_highrc_cold cload=10p vramp=1.0
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 79.633
+     - 79.163
      - deg
      - ff_highrc_hot cload=10p vramp=1.0
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 83.286
+     - 83.688
      - deg
      - sf_hot cload=10p vramp=1.0
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 80.335
+     - 79.533
      - deg
-     - fs_cold cload=10p vramp=1.0
+     - fs_cold cload=10p vramp=0.8
      - at most 95
      - met on the schematic
 
@@ -337,51 +337,51 @@ Bench ramp_openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 88.972
+     - 86.262
      - deg
-     - ss_1v98_cold cload=10p vramp=1.0 sample 10
+     - ss_1v98_cold cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
    * - ff_1v62_hot
-     - 75.877
+     - 75.427
      - deg
-     - ff_1v62_hot cload=10p vramp=0.8 sample 10
+     - ff_1v62_hot cload=10p vramp=0.8 sample 26
      - at most 95
      - met on the schematic
    * - ss_lowrc_cold
-     - 82.492
+     - 80.563
      - deg
-     - ss_lowrc_cold cload=10p vramp=1.0 sample 10
+     - ss_lowrc_cold cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
    * - ss_lowrc_hot
-     - 78.897
+     - 78.354
      - deg
-     - ss_lowrc_hot cload=10p vramp=1.0 sample 10
+     - ss_lowrc_hot cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
    * - ff_highrc_cold
-     - 84.401
+     - 83.023
      - deg
-     - ff_highrc_cold cload=10p vramp=1.0 sample 10
+     - ff_highrc_cold cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
    * - ff_highrc_hot
-     - 81.775
+     - 81.424
      - deg
-     - ff_highrc_hot cload=10p vramp=1.0 sample 10
+     - ff_highrc_hot cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
    * - sf_hot
-     - 86.33
+     - 86.43
      - deg
-     - sf_hot cload=10p vramp=1.0 sample 10
+     - sf_hot cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
    * - fs_cold
-     - 83.415
+     - 82.474
      - deg
-     - fs_cold cload=10p vramp=1.0 sample 10
+     - fs_cold cload=10p vramp=1.0 sample 26
      - at most 95
      - met on the schematic
 
@@ -396,51 +396,51 @@ Bench ramp_openloop
      - Limit
      - Status
    * - ss_1v98_cold
-     - 72.792
+     - 72.315
      - deg
-     - ss_1v98_cold cload=15p vramp=1.0 sample 12
+     - ss_1v98_cold cload=15p vramp=0.8 sample 3
      - at least 55
      - met on the schematic
    * - ff_1v62_hot
-     - 63.632
+     - 63.14
      - deg
-     - ff_1v62_hot cload=15p vramp=1.0 sample 20
+     - ff_1v62_hot cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
    * - ss_lowrc_cold
-     - 66.715
+     - 66.099
      - deg
-     - ss_lowrc_cold cload=15p vramp=1.0 sample 20
+     - ss_lowrc_cold cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
    * - ss_lowrc_hot
-     - 66.051
+     - 65.557
      - deg
-     - ss_lowrc_hot cload=15p vramp=1.0 sample 20
+     - ss_lowrc_hot cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
    * - ff_highrc_cold
-     - 67.635
+     - 69.491
      - deg
-     - ff_highrc_cold cload=15p vramp=0.8 sample 13
+     - ff_highrc_cold cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
    * - ff_highrc_hot
-     - 70.07
+     - 69.52
      - deg
-     - ff_highrc_hot cload=15p vramp=1.0 sample 20
+     - ff_highrc_hot cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
    * - sf_hot
-     - 73.29
+     - 73.355
      - deg
-     - sf_hot cload=15p vramp=1.0 sample 20
+     - sf_hot cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
    * - fs_cold
-     - 70.007
+     - 69.084
      - deg
-     - fs_cold cload=15p vramp=1.0 sample 20
+     - fs_cold cload=15p vramp=1.0 sample 3
      - at least 55
      - met on the schematic
 
@@ -458,49 +458,49 @@ Bench ramp_track
      - Limit
      - Status
    * - ss_1v98_cold
-     - 64.4
+     - 64.15
      - uV
      - ss_1v98_cold ramp_us=2
      - at most 100
      - met on the schematic
    * - ff_1v62_hot
-     - 35.471
+     - 46.174
      - uV
      - ff_1v62_hot ramp_us=2
      - at most 100
      - met on the schematic
    * - ss_lowrc_cold
-     - 50.238
+     - 49.71
      - uV
      - ss_lowrc_cold ramp_us=2
      - at most 100
      - met on the schematic
    * - ss_lowrc_hot
-     - 51.761
+     - 51.518
      - uV
      - ss_lowrc_hot ramp_us=2
      - at most 100
      - met on the schematic
    * - ff_highrc_cold
-     - 58.409
+     - 58.406
      - uV
      - ff_highrc_cold ramp_us=2
      - at most 100
      - met on the schematic
    * - ff_highrc_hot
-     - 51.962
+     - 62.67
      - uV
      - ff_highrc_hot ramp_us=2
      - at most 100
      - met on the schematic
    * - sf_hot
-     - 66.174
+     - 67.545
      - uV
      - sf_hot ramp_us=2
      - at most 100
      - met on the schematic
    * - fs_cold
-     - 58.972
+     - 58.301
      - uV
      - fs_cold ramp_us=2
      - at most 100
@@ -517,49 +517,49 @@ Bench ramp_track
      - Limit
      - Status
    * - ss_1v98_cold
-     - 167.87
+     - 167.33
      - ns
      - ss_1v98_cold ramp_us=20
      - at most 500
      - met on the schematic
    * - ff_1v62_hot
-     - 125
+     - 122.1
      - ns
      - ff_1v62_hot ramp_us=20
      - at most 500
      - met on the schematic
    * - ss_lowrc_cold
-     - 121.06
+     - 120.46
      - ns
      - ss_lowrc_cold ramp_us=20
      - at most 500
      - met on the schematic
    * - ss_lowrc_hot
-     - 135.43
+     - 134.41
      - ns
      - ss_lowrc_hot ramp_us=20
      - at most 500
      - met on the schematic
    * - ff_highrc_cold
-     - 157.51
+     - 157.64
      - ns
      - ff_highrc_cold ramp_us=20
      - at most 500
      - met on the schematic
    * - ff_highrc_hot
-     - 185.06
+     - 182.29
      - ns
      - ff_highrc_hot ramp_us=20
      - at most 500
      - met on the schematic
    * - sf_hot
-     - 198.17
+     - 199.93
      - ns
      - sf_hot ramp_us=20
      - at most 500
      - met on the schematic
    * - fs_cold
-     - 161.7
+     - 158.98
      - ns
      - fs_cold ramp_us=20
      - at most 500
@@ -579,25 +579,25 @@ Bench ramp_macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 19.111
+     - 19.113
      - mV
      - ss_1v98_cold
      - at least 14, at most 32
      - met on the schematic
    * - ff_1v62_hot
-     - 25.412
+     - 25.433
      - mV
      - ff_1v62_hot
      - at least 14, at most 32
      - met on the schematic
    * - ss_lowrc_cold
-     - 18.563
+     - 18.564
      - mV
      - ss_lowrc_cold
      - at least 14, at most 32
      - met on the schematic
    * - ss_lowrc_hot
-     - 22.386
+     - 22.388
      - mV
      - ss_lowrc_hot
      - at least 14, at most 32
@@ -609,19 +609,19 @@ Bench ramp_macro
      - at least 14, at most 32
      - met on the schematic
    * - ff_highrc_hot
-     - 26.002
+     - 26.023
      - mV
      - ff_highrc_hot
      - at least 14, at most 32
      - met on the schematic
    * - sf_hot
-     - 24.809
+     - 24.805
      - mV
      - sf_hot
      - at least 14, at most 32
      - met on the schematic
    * - fs_cold
-     - 18.777
+     - 18.784
      - mV
      - fs_cold
      - at least 14, at most 32
@@ -638,49 +638,49 @@ Bench ramp_macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - -18.473
+     - -18.472
      - mV
      - ss_1v98_cold
      - at least -32, at most -14
      - met on the schematic
    * - ff_1v62_hot
-     - -24.207
+     - -24.183
      - mV
      - ff_1v62_hot
      - at least -32, at most -14
      - met on the schematic
    * - ss_lowrc_cold
-     - -17.91
+     - -17.909
      - mV
      - ss_lowrc_cold
      - at least -32, at most -14
      - met on the schematic
    * - ss_lowrc_hot
-     - -21.561
+     - -21.559
      - mV
      - ss_lowrc_hot
      - at least -32, at most -14
      - met on the schematic
    * - ff_highrc_cold
-     - -21.066
+     - -21.065
      - mV
      - ff_highrc_cold
      - at least -32, at most -14
      - met on the schematic
    * - ff_highrc_hot
-     - -24.788
+     - -24.763
      - mV
      - ff_highrc_hot
      - at least -32, at most -14
      - met on the schematic
    * - sf_hot
-     - -23.899
+     - -23.902
      - mV
      - sf_hot
      - at least -32, at most -14
      - met on the schematic
    * - fs_cold
-     - -18.038
+     - -18.032
      - mV
      - fs_cold
      - at least -32, at most -14
@@ -697,49 +697,49 @@ Bench ramp_macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.0539
+     - 0.0389
      - mV
      - ss_1v98_cold
      - at most 2
      - met on the schematic
    * - ff_1v62_hot
-     - 0.4017
+     - 0.038
      - mV
      - ff_1v62_hot
      - at most 2
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.1126
+     - 0.0969
      - mV
      - ss_lowrc_cold
      - at most 2
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0343
+     - 0.0107
      - mV
      - ss_lowrc_hot
      - at most 2
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0523
+     - 0.0425
      - mV
      - ff_highrc_cold
      - at most 2
      - met on the schematic
    * - ff_highrc_hot
-     - 0.3402
+     - 0.104
      - mV
      - ff_highrc_hot
      - at most 2
      - met on the schematic
    * - sf_hot
-     - 0.032
+     - 0.0141
      - mV
      - sf_hot
      - at most 2
      - met on the schematic
    * - fs_cold
-     - 0.1752
+     - 0.0897
      - mV
      - fs_cold
      - at most 2
@@ -756,52 +756,111 @@ Bench ramp_macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.0539
+     - 0.0389
      - mV
      - ss_1v98_cold
      - at most 3
      - met on the schematic
    * - ff_1v62_hot
-     - 0.4017
+     - 0.038
      - mV
      - ff_1v62_hot
      - at most 3
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.1126
+     - 0.0969
      - mV
      - ss_lowrc_cold
      - at most 3
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0343
+     - 0.0107
      - mV
      - ss_lowrc_hot
      - at most 3
      - met on the schematic
    * - ff_highrc_cold
-     - 0.0523
+     - 0.0425
      - mV
      - ff_highrc_cold
      - at most 3
      - met on the schematic
    * - ff_highrc_hot
-     - 0.3402
+     - 0.104
      - mV
      - ff_highrc_hot
      - at most 3
      - met on the schematic
    * - sf_hot
-     - 0.032
+     - 0.0141
      - mV
      - sf_hot
      - at most 3
      - met on the schematic
    * - fs_cold
-     - 0.1752
+     - 0.0897
      - mV
      - fs_cold
      - at most 3
+     - met on the schematic
+
+.. list-table:: Whole macro, copy error at 0.8, 0.9 and 1.0 V, code 0, no mismatch, worst magnitude, 10 pF
+   :header-rows: 1
+   :widths: 18 12 8 20 20 22
+
+   * - Crossing
+     - Worst
+     - Unit
+     - Where
+     - Limit
+     - Status
+   * - ss_1v98_cold
+     - 0.0389
+     - mV
+     - ss_1v98_cold
+     - at most 0.5
+     - met on the schematic
+   * - ff_1v62_hot
+     - 0.038
+     - mV
+     - ff_1v62_hot
+     - at most 0.5
+     - met on the schematic
+   * - ss_lowrc_cold
+     - 0.0969
+     - mV
+     - ss_lowrc_cold
+     - at most 0.5
+     - met on the schematic
+   * - ss_lowrc_hot
+     - 0.0107
+     - mV
+     - ss_lowrc_hot
+     - at most 0.5
+     - met on the schematic
+   * - ff_highrc_cold
+     - 0.0425
+     - mV
+     - ff_highrc_cold
+     - at most 0.5
+     - met on the schematic
+   * - ff_highrc_hot
+     - 0.104
+     - mV
+     - ff_highrc_hot
+     - at most 0.5
+     - met on the schematic
+   * - sf_hot
+     - 0.0141
+     - mV
+     - sf_hot
+     - at most 0.5
+     - met on the schematic
+   * - fs_cold
+     - 0.0897
+     - mV
+     - fs_cold
+     - at most 0.5
      - met on the schematic
 
 .. list-table:: Power-down release to the line within 0.1% of 1.0 V, line starting at 0 V, 10 pF
@@ -815,25 +874,25 @@ Bench ramp_macro
      - Limit
      - Status
    * - ss_1v98_cold
-     - 1061.3
+     - 1061.1
      - ns
      - ss_1v98_cold
      - at most 2000
      - met on the schematic
    * - ff_1v62_hot
-     - 844.87
+     - 840.3
      - ns
      - ff_1v62_hot
      - at most 2000
      - met on the schematic
    * - ss_lowrc_cold
-     - 933.85
+     - 933.16
      - ns
      - ss_lowrc_cold
      - at most 2000
      - met on the schematic
    * - ss_lowrc_hot
-     - 896.22
+     - 892.15
      - ns
      - ss_lowrc_hot
      - at most 2000
@@ -845,19 +904,19 @@ Bench ramp_macro
      - at most 2000
      - met on the schematic
    * - ff_highrc_hot
-     - 959.92
+     - 955.91
      - ns
      - ff_highrc_hot
      - at most 2000
      - met on the schematic
    * - sf_hot
-     - 1009.5
+     - 1007.9
      - ns
      - sf_hot
      - at most 2000
      - met on the schematic
    * - fs_cold
-     - 1006.5
+     - 1003.1
      - ns
      - fs_cold
      - at most 2000
@@ -877,49 +936,49 @@ Bench ramp_pd
      - Limit
      - Status
    * - ss_1v98_cold
-     - 0.00064628
+     - 0.000689
      - uA
      - ss_1v98_cold
      - at most 1
      - met on the schematic
    * - ff_1v62_hot
-     - 0.042676
+     - 0.042937
      - uA
      - ff_1v62_hot
      - at most 1
      - met on the schematic
    * - ss_lowrc_cold
-     - 0.00050517
+     - 0.00054158
      - uA
      - ss_lowrc_cold
      - at most 1
      - met on the schematic
    * - ss_lowrc_hot
-     - 0.0020665
+     - 0.002168
      - uA
      - ss_lowrc_hot
      - at most 1
      - met on the schematic
    * - ff_highrc_cold
-     - 0.00047471
+     - 0.00053931
      - uA
      - ff_highrc_cold
      - at most 1
      - met on the schematic
    * - ff_highrc_hot
-     - 0.045395
+     - 0.045644
      - uA
      - ff_highrc_hot
      - at most 1
      - met on the schematic
    * - sf_hot
-     - 0.0026849
+     - 0.002838
      - uA
      - sf_hot
      - at most 1
      - met on the schematic
    * - fs_cold
-     - 0.00076479
+     - 0.00084348
      - uA
      - fs_cold
      - at most 1
@@ -928,8 +987,8 @@ Bench ramp_pd
 Replica operating point
 -----------------------
 
-The operating-point bench (ramp_oppoint) gives vrg, Mz overdrive, Rz, gm6 and k = Rz gm6, at both
-ends of the input range (vramp).
+The operating-point bench (ramp_oppoint) gives vrg, Rz, gm6 and k = Rz gm6, at both ends of the
+input range (vramp).
 
 .. list-table::
    :header-rows: 1
@@ -938,119 +997,102 @@ ends of the input range (vramp).
    * - Crossing
      - vramp (V)
      - vrg (V)
-     - Mz overdrive (V)
      - Rz (kohm)
      - gm6 (mS)
      - k = Rz gm6
    * - ss_1v98_cold
      - 0.8
-     - 0.483
-     - 0.15559
-     - 1.4613
-     - 1.3821
-     - 2.0197
+     - 0.48164
+     - 1.485
+     - 1.3642
+     - 2.0258
    * - ss_1v98_cold
      - 1.0
-     - 0.483
-     - 0.15379
-     - 1.4811
-     - 1.3835
-     - 2.0491
+     - 0.48164
+     - 1.5049
+     - 1.3656
+     - 2.055
    * - ff_1v62_hot
      - 0.8
-     - 0.80263
-     - 0.2289
-     - 1.8961
-     - 1.026
-     - 1.9455
+     - 0.79965
+     - 1.8838
+     - 1.0255
+     - 1.9319
    * - ff_1v62_hot
      - 1.0
-     - 0.80263
-     - 0.2269
-     - 1.9166
-     - 1.0252
-     - 1.9649
+     - 0.79965
+     - 1.9037
+     - 1.0248
+     - 1.9508
    * - ss_lowrc_cold
      - 0.8
-     - 0.12591
-     - 0.14945
-     - 1.5305
-     - 1.3841
-     - 2.1184
+     - 0.1245
+     - 1.5549
+     - 1.3662
+     - 2.1244
    * - ss_lowrc_cold
      - 1.0
-     - 0.12591
-     - 0.14752
-     - 1.5533
-     - 1.3847
-     - 2.1509
+     - 0.1245
+     - 1.5778
+     - 1.3669
+     - 2.1567
    * - ss_lowrc_hot
      - 0.8
-     - 0.45575
-     - 0.19955
-     - 1.8365
-     - 1.1092
-     - 2.0371
+     - 0.45428
+     - 1.862
+     - 1.097
+     - 2.0426
    * - ss_lowrc_hot
      - 1.0
-     - 0.45575
-     - 0.19759
-     - 1.8578
-     - 1.1088
-     - 2.0599
+     - 0.45428
+     - 1.8834
+     - 1.0965
+     - 2.0652
    * - ff_highrc_cold
      - 0.8
-     - 0.82956
-     - 0.18618
-     - 1.5041
-     - 1.2582
-     - 1.8925
+     - 0.82981
+     - 1.5226
+     - 1.2566
+     - 1.9132
    * - ff_highrc_cold
      - 1.0
-     - 0.82956
-     - 0.18437
-     - 1.5222
-     - 1.2591
-     - 1.9167
+     - 0.82981
+     - 1.5407
+     - 1.2575
+     - 1.9375
    * - ff_highrc_hot
      - 0.8
-     - 1.1581
-     - 0.23657
-     - 1.8208
-     - 1.0265
-     - 1.8691
+     - 1.1553
+     - 1.8113
+     - 1.0262
+     - 1.8587
    * - ff_highrc_hot
      - 1.0
-     - 1.1581
-     - 0.23477
-     - 1.838
-     - 1.027
-     - 1.8876
+     - 1.1553
+     - 1.8281
+     - 1.0266
+     - 1.8768
    * - sf_hot
      - 0.8
-     - 0.36474
-     - 0.18507
-     - 1.8089
-     - 1.127
-     - 2.0386
+     - 0.36313
+     - 1.8473
+     - 1.1257
+     - 2.0795
    * - sf_hot
      - 1.0
-     - 0.36474
-     - 0.18309
-     - 1.8312
-     - 1.1267
-     - 2.0632
+     - 0.36313
+     - 1.8699
+     - 1.1255
+     - 2.1046
    * - fs_cold
      - 0.8
-     - 0.56958
-     - 0.19662
-     - 1.6026
-     - 1.2197
-     - 1.9547
+     - 0.56987
+     - 1.6055
+     - 1.204
+     - 1.9329
    * - fs_cold
      - 1.0
-     - 0.56958
-     - 0.19469
-     - 1.6224
-     - 1.2194
-     - 1.9785
+     - 0.56987
+     - 1.6249
+     - 1.2037
+     - 1.956

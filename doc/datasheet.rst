@@ -50,7 +50,7 @@ trim[5:0]  input     static trim code, two's complement, trim5 is the sign bit
 Physical
 --------
 
-refbuf is 89.93 um wide and 151.20 um high (13,597 um2), with its origin at the lower left corner.
+refbuf is 91.00 um wide and 137.90 um high (12,549 um2), with its origin at the lower left corner.
 Its LEF (build/lef/refbuf.lef, written by Magic from the layout by ``make layout``) holds the pins
 below and one obstruction on each layer over the rest of the macro. The analog pins leave on
 the top edge and the trim pins on the right edge, next to the decoder.
@@ -66,7 +66,7 @@ vsense       top    met3  x 12.70 to 13.30
 vref         top    met3  x 17.10 to 17.70
 pd           top    met3  x 31.66 to 32.26
 ibias        top    met3  x 37.69 to 38.29
-vout         top    met3  x 51.02 to 53.02
+vout         top    met3  x 85.60 to 87.60
 trim4        right  met3  y 23.30 to 23.70
 trim3        right  met3  y 24.66 to 25.06
 trim2        right  met3  y 26.02 to 26.42
@@ -98,15 +98,14 @@ Electrical characteristics
 .. include:: electrical.rst
 
 In the same sign-off run every binding row of the specification is met at every corner, and so
-are both stretch rows. The lowest DC gain is 70.9 dB, at fs_hot (fast PMOS, slow NMOS, 1.62 V,
+are both stretch rows. The lowest DC gain is 71.2 dB, at fs_hot (fast PMOS, slow NMOS, 1.62 V,
 85 C) and vref 1.0 V.
 
 The offset drift after trim is the change of the offset of a part trimmed at 27 C when it runs
-at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.34 mV or less at tt, 0.36 mV
-at ss_cold and 0.60 mV at ff_hot, and 1.00 mV at fs_hot, where one sample reaches the 1 mV window
-(drift bench in the sign-off run above, on the whole extraction). At fs_hot the offset of a part
-trimmed at 27 C moves by about 0.6 mV at 85 C even without mismatch, which the drift row lists
-as open. These drift figures take the trim at 27 C.
+at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.41 mV or less at tt and
+ss_cold, 0.38 mV at ff_hot and 0.49 mV at fs_hot (drift bench in the sign-off run above, on the
+whole extraction), inside the 1 mV window that the part is trimmed into. These drift figures
+take the trim at 27 C.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate

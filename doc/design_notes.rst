@@ -554,7 +554,8 @@ Decoder outputs walled off inside the ring
 Inside refbuf_amp the decoder's outputs cannot reach the DAC's trim inputs: mir runs across the
 bottom of the DAC in metal4, out1 rises in metal4 at the DAC's right end, and the trim_mag4
 column sits too close to the inner vdd ring for a via. refbuf therefore adds a 5.2 um channel of
-metal4 tracks under refbuf_amp (about 470 um2), and the macro is 151.2 um high. Raising mir's run
+metal4 tracks under refbuf_amp (about 470 um2), and the macro was 151.2 um high (137.9 um since
+the Miller plates moved to refbuf_stage2, with the channel kept). Raising mir's run
 and out1's jog, and ending the six trim inputs inside the free space, would remove the channel.
 
 LEF of the flattened copy
@@ -749,3 +750,47 @@ bin below a 10 um device, and writing them as drawn moved the untrimmed offset a
 27 C by -0.17 mV on the schematic (see Leaks of the off devices). LVS merges the parallel fingers, so it
 matches either way. The DAC's switches stay one line each.
 
+
+Miller plates moved to the second stage
+---------------------------------------
+
+rampbuf_comp repeated refbuf_comp's replica and servo line for line, with ten plates in place of
+four, so a fix to the replica would have been made and drawn twice. The plates now belong to each
+second stage (four in refbuf_stage2, ten in rampbuf_stage2), refbuf_comp keeps Mz, the replica
+and the servo, and both buffers place it. The node nz between Mz and the plates became a port of
+both cells, and its wire to ground adds a pole at 1/(2 pi Rz C_nz). refbuf_comp was redrawn
+without the plates (37.7 x 43.7 um against 85.2 x 63.8 um), and refbuf_amp places it against
+stage2's plates, so that nz is a 2.3 um metal4 jog with 6.5 fF to vss in the extraction, against
+the 30 fF budget (``signoff extract signoff/refbuf_amp.toml``). The macro shrank from 13,597 to
+12,549 um2. On the whole extraction the move shifts the UGB by 0.6% or less and the margin by
+0.1 deg or less where nothing else changed (README, before and after the move).
+
+With no Miller capacitor in refbuf_comp, its own bench reads Rz as the real part of the
+impedance from out1 to nz at 1 MHz, with nz held at out1's level so that Mz passes no DC
+current, as the plates make it do in the amplifier. The first run of it read 1.93 kohm at tt
+against 1.67 kohm in the closed buffer (``make oppoint``), because the bench held out1 at the level
+that the closed buffer had before M6 went to 210/1.5 (0.653 V below vdd against 0.637 V now). Mz
+runs at about 0.19 V of overdrive, so 16 mV of VSG moves Rz by about 10%. The corners' out1_drop
+in signoff/refbuf_comp.toml now come from ``make oppoint`` at this commit, and the bench reads 1.74
+kohm at tt (1.65 to 1.82 kohm at its three corners, schematic).
+
+k of the ramp buffer from terminal currents
+-------------------------------------------
+
+rampbuf's k row read Mz's conductance and M6's transconductance with device probes, which stop
+ngspice once refbuf_comp is simulated from its extraction. The ramp_oppoint bench now places
+rampbuf_amp's leaves itself, with 0 V sources in nz and in stage 2's supply, and injects a small
+current into the line. At 1 kHz the loop holds the line and out1 moves to carry the current, so
+gm6 is stage 2's supply current over out1's swing; at 1 MHz Rz is the voltage across Mz over the
+current through nz. On the schematic at tt the terminal readings give gm6 of 1.176 mS and Rz of
+1.692 kohm against 1.178 mS and 1.672 kohm from the probes, so k reads 1.0% high (1.99 against
+1.97). Over the seven corners on the extraction k is 1.73 to 2.24 (``make signoff`` at fb6b05a).
+
+The lowest k is at fs_hot, 1.73, against its floor of 1.7. There the follower MF (slow NMOS)
+needs a large VGS, so e sits high and MR3 runs at the edge of triode (Vds minus Vdsat of -13 mV,
+and k of 1.71 by the probes, ``make oppoint CORNER=fs_hot`` on the schematic). MR3 then copies
+about 0.9 of the replica
+current, the replica runs about 11% above the sink's 10 uA, and r1 falls below out1, which gives
+Mz more overdrive. The lvt clamps of vrg and e used to raise k there by 3.7%, which hid this.
+Every row holds, and refbuf's margin at fs_hot is 72.8 deg. A wider MF or a lower replica
+density in MR3 would give MR3 back its headroom.

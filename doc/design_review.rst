@@ -318,8 +318,9 @@ or run that covers it. No limit of the specification was eased.
      - The leaves and the decoder do not fit a 12,000 um2 macro once the dummy rings and the
        supply ring are counted.
      - minor
-     - The area budget is 15,000 um2. The five leaves take 11,173 um2, refbuf_amp 13,130 um2,
-       and refbuf 13,597 um2 with the decoder inside refbuf_amp's ring on a 29.9 x 40 um die.
+     - The area budget is 15,000 um2. refbuf first came to 13,597 um2 with the decoder inside
+       refbuf_amp's ring on a 29.9 x 40 um die. With the Miller plates in refbuf_stage2 and comp
+       redrawn around them, refbuf_amp is 12,076 um2 and refbuf 12,549 um2.
      - Row macro_area (refbuf.area_um2).
    * - L7
      - A capacitance-only extraction cannot check a resistance budget for the vout strap.

@@ -105,7 +105,7 @@ bench, the run that doc/curve_runs.rst names).
 
 ## Results
 
-The extracted columns come from `make signoff` at commit f4a0e78, where the whole macro is
+The extracted columns come from `make signoff` at commit fb6b05a, where the whole macro is
 simulated from its extraction (capacitance only): the five analog blocks, the wiring between
 them and the routed decoder, and only the kit inverters that drive the code pins in the benches
 from their schematics. Benches on refbuf_amp simulate its extraction, and benches on refbuf the
@@ -114,53 +114,50 @@ because the bench's code drivers are schematics; its notes and the run folders' 
 the extraction. The worst-corner column covers the seven sign-off corners: tt (1.8 V, 27 C), ss
 at 1.62 V and ff at 1.98 V, each at -20 and 85 C, fs at 1.62 V and 85 C, and sf at 1.62 V and
 -20 C. Where a row has bounds on both sides, that column gives the range. The schematic column
-comes from `signoff sim signoff/mau_refbuffer.toml BENCH --corner tt --schematic` at commit
-e306124, where every block is its schematic without wire loads (the circuits are the same at
-both commits).
+comes from `signoff sim signoff/mau_refbuffer.toml BENCH --corner tt --schematic` at the same
+commit, where every block is its schematic, written as the fingers that the layout draws.
 
 | Figure | Bench | Schematic, tt | Extracted, tt | Extracted, worst corner | Specification |
 |---|---|---|---|---|---|
-| DC gain, vref 0.8 / 1.0 V | openloop | 76.0 / 75.5 dB | 75.6 / 75.2 dB | 70.9 dB (fs_hot) | 60 dB or more, stretch 70 dB |
-| UGB, vref 0.8 / 1.0 V | openloop | 18.3 / 19.0 MHz | 17.2 / 17.8 MHz | 13.2 MHz (fs_hot) | 10 MHz or more |
-| Phase margin, vref 0.8 / 1.0 V | openloop | 75.1 / 74.8 deg | 74.5 / 74.3 deg | 67.6 to 82.7 deg | 55 deg or more, 95 deg or less (project row) |
-| Phase margin, worst of 40 samples at ss_cold and sf_cold | openloop | | | 86.1 deg (sf_cold) | 95 deg or less (project row) |
-| Settling to 0.1%, rise / fall | settle | 54.6 / 57.9 ns | 53.3 / 65.2 ns | 76.9 ns (fs_hot, fall) | 250 ns or less |
-| Trim range, smaller sign | trim | 20.3 mV | 20.6 mV | 17.5 mV (ss_cold) | 15 mV or more |
-| Output shift at code +16 / -16 | trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
-| Output shift at code +16 / -16 through the decoder | code_trim | +10.8 / -10.4 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
-| Offset at code 0, no mismatch (`--samples 0`) | offset | +0.15 mV | -0.02 mV | | |
-| Offset sigma before trim, 40 samples | offset | 2.26 mV | 1.48 mV | | 2 mV or less (stretch) |
+| DC gain, vref 0.8 / 1.0 V | openloop | 75.6 / 75.2 dB | 75.6 / 75.2 dB | 71.2 dB (fs_hot) | 60 dB or more, stretch 70 dB |
+| UGB, vref 0.8 / 1.0 V | openloop | 18.1 / 18.9 MHz | 17.1 / 17.8 MHz | 13.1 MHz (fs_hot) | 10 MHz or more |
+| Phase margin, vref 0.8 / 1.0 V | openloop | 74.7 / 74.5 deg | 74.4 / 74.2 deg | 67.4 to 82.7 deg | 55 deg or more, 95 deg or less (project row) |
+| Phase margin, worst of 40 samples at ss_cold and sf_cold | openloop | | | 86.5 deg (sf_cold) | 95 deg or less (project row) |
+| Settling to 0.1%, rise / fall | settle | 54.4 / 58.3 ns | 53.4 / 65.1 ns | 77.6 ns (fs_hot, fall) | 250 ns or less |
+| Trim range, smaller sign | trim | 20.6 mV | 20.6 mV | 17.5 mV (ss_cold) | 15 mV or more |
+| Output shift at code +16 / -16 | trim | +10.9 / -10.5 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
+| Output shift at code +16 / -16 through the decoder | code_trim | +10.9 / -10.5 mV | +10.9 / -10.5 mV | +9.3 to +13.1 / -8.9 to -12.4 mV | +7 to +15 / -15 to -7 mV (project rows) |
+| Offset sigma before trim, 40 samples | offset | 1.37 mV | 1.73 mV | | 2 mV or less (stretch) |
+| Offset sigma before trim, 200 samples | offset, `--samples 200` | 1.46 mV | 1.59 mV | | |
 | Share within 1 mV after trim, 40 samples | trim_search | | | 1.0 (ss_cold) | 0.95 or more at ss_cold |
-| Offset drift after trim, 27 C to -20 and 85 C, worst of 40 samples | drift | | 0.34 mV | 0.60 mV (ff_hot) | 1 mV or less (project row) |
-| Power, bench current included | power | 0.399 mW | 0.397 mW | | 0.6 mW or less |
-| Copy error, worst of 0.8, 0.9 and 1.0 V | macro | 0.16 mV | 0.03 mV | 0.84 mV (fs_hot) | 2 mV at tt, 3 mV |
-| Wake from pd release | macro | 316 ns | 342 ns | 366 ns (ss_hot) | 2000 ns or less |
-| Line moved by code +31 / -31 | macro | +20.7 / -20.0 mV | +21.1 / -20.2 mV | +17.9 to +25.2 / -17.2 to -24.0 mV | +13 to +30 / -30 to -13 mV (project rows) |
-| Supply current in power-down, worst of codes 0, +31 and -31 | pd | 0.0004 uA | 0.0008 uA | 0.13 uA (fs_hot) | 1 uA or less (project row) |
-| Replica servo overshoot on vrg | servo | 0% | 0.003% | 0.06% (ff_hot) | 5% or less (project row) |
-| Macro area | layout | | 13,597 um2 | | 15,000 um2 or less (project row) |
+| Offset drift after trim, 27 C to -20 and 85 C, worst of 40 samples | drift | | 0.41 mV | 0.49 mV (fs_hot) | 1 mV or less (project row) |
+| Power, bench current included | power | 0.396 mW | 0.396 mW | | 0.6 mW or less |
+| Copy error without mismatch, worst of 0.8, 0.9 and 1.0 V | macro | 0.03 mV | 0.03 mV | 0.10 mV (ff_hot) | 2 mV at tt, 3 mV; 0.5 mV (project row) |
+| Wake from pd release | macro | 316 ns | 341 ns | 365 ns (ss_hot) | 2000 ns or less |
+| Line moved by code +31 / -31 | macro | +21.1 / -20.2 mV | +21.1 / -20.2 mV | +17.9 to +25.2 / -17.2 to -23.9 mV | +13 to +30 / -30 to -13 mV (project rows) |
+| Supply current in power-down, worst of codes 0, +31 and -31 | pd | 0.0007 uA | 0.0008 uA | 0.13 uA (fs_hot) | 1 uA or less (project row) |
+| Replica servo overshoot on vrg | servo | 0% | 0.002% | 0.03% (ff_cold) | 5% or less (project row) |
+| Macro area | layout | | 12,549 um2 | | 15,000 um2 or less (project row) |
 
-The offset at code 0 comes from `--samples 0` runs at commit e306124 with the five blocks
-extracted apart, which is a DC figure and so the same on the whole extraction.
-
-The schematic's offset sigma is higher than the extracted one because the kit's mismatch model
-spreads one wide device more than the fingers it is drawn as. With the pair and mirror of the
-schematic split into the drawn fingers (two of 15 um and two of 5 um each), the same 40 samples
-give 1.66 mV (a scratch copy, doc/design_notes.rst). The extraction keeps each finger as its own
-device, so the sign-off figure follows the layout.
+The DC figures (gain, trim, copy error, power) now read the same on the schematic and on the
+extraction, because the schematic writes each drawn finger as its own device in the same model
+bin. The offset sigma differs by its draws. The kit's threshold mismatch follows the area law for
+each instance, so the schematic and the extraction have the same expected spread, and they draw
+their samples in a different order of instances. The 200-sample runs (commit fb6b05a) show how far
+40 samples can stray. The stretch row, judged on the extraction, is met on both.
 
 ### Model, decoder and flow
 
-The figures come from `make signoff` at commit f4a0e78 unless the run column names another.
+The figures come from `make signoff` at commit fb6b05a unless the run column names another.
 
 | Figure | Bench | Value | Specification |
 |---|---|---|---|
-| Model UGB against the transistors, magnitude of the error | model | 0.21% (ss_hot) to 1.77% (ff_cold) | 10% or less |
-| Model phase margin against the transistors | model | 0.07 to 0.53 deg | 2 deg or less (project row) |
-| Model DC gain against the transistors, vref 0.9 V | model | 0.002 dB or less | 1 dB or less (project row) |
-| Model offset against the transistors, codes 0, +31 and -31 | model | 0.16 to 0.25 mV | 0.5 mV or less (project row) |
+| Model UGB against the transistors, magnitude of the error | model | 0.23% (ss_hot) to 1.81% (ff_cold) | 10% or less |
+| Model phase margin against the transistors | model | 0.06 to 0.47 deg | 2 deg or less (project row) |
+| Model DC gain against the transistors, vref 0.9 V | model | 0.001 dB or less | 1 dB or less (project row) |
+| Model offset against the transistors, codes 0, +31 and -31 | model | 0.16 to 0.24 mV | 0.5 mV or less (project row) |
 | Model's smallest and largest trim step, codes -31 to 31 | model | 0.53 to 0.76 mV, 0.59 to 0.82 mV | 0.3 mV or more, 1.4 mV or less (project rows) |
-| Model and transistor wake at tt | model | 343.0 and 342.2 ns | |
+| Model and transistor wake at tt | model | 341.0 and 341.5 ns | |
 | Decoder netlist, wrong output bits over 64 codes | decoder, every corner | 0 | 0 (project row) |
 | Logic bench failures, unknown outputs after power-up | logic | 0 and 0 | 0 and 0 |
 | Setup and hold slack, four views, 5% derate | flow | 1.67 and 0.35 ns | 0 ns or more |
@@ -194,77 +191,81 @@ hold, because the code is static after trim.
 
 ### Before and after extraction
 
-UGB and phase margin at each corner and both ends of the reference range. The schematic figures
-come from `signoff sim signoff/mau_refbuffer.toml openloop --schematic` at commit e306124, every
-block its schematic without wire loads, and the extracted ones from `make signoff` at the same
-commit, with the five analog blocks extracted.
+UGB and phase margin at each corner and both ends of the reference range (vref 0.8 / 1.0 V). The
+schematic figures come from `signoff sim signoff/mau_refbuffer.toml openloop --schematic` at
+commit fb6b05a, every block its schematic, and the extracted ones from `make signoff` at the same
+commit, on the whole extraction.
 
 | Corner | UGB, schematic (MHz) | UGB, extracted (MHz) | Margin, schematic (deg) | Margin, extracted (deg) |
 |---|---|---|---|---|
-| tt | 18.3 / 19.0 | 17.2 / 17.9 | 75.1 / 74.8 | 75.2 / 75.0 |
-| ss_cold | 18.4 / 19.3 | 17.2 / 18.0 | 81.8 / 81.8 | 81.5 / 81.5 |
-| ss_hot | 14.8 / 15.4 | 13.9 / 14.4 | 80.3 / 80.4 | 80.3 / 80.3 |
-| ff_cold | 22.1 / 23.0 | 20.7 / 21.6 | 68.4 / 67.9 | 68.8 / 68.3 |
-| ff_hot | 17.8 / 18.4 | 16.6 / 17.2 | 68.4 / 68.1 | 68.8 / 68.6 |
-| fs_hot | 14.2 / 14.8 | 13.3 / 13.8 | 75.1 / 74.9 | 74.7 / 74.6 |
-| sf_cold | 18.6 / 19.4 | 17.7 / 18.6 | 83.1 / 83.2 | 83.3 / 83.4 |
+| tt | 18.1 / 18.9 | 17.1 / 17.8 | 74.7 / 74.5 | 74.4 / 74.2 |
+| ss_cold | 18.1 / 18.9 | 17.2 / 17.9 | 81.4 / 81.3 | 80.8 / 80.8 |
+| ss_hot | 14.5 / 15.1 | 13.8 / 14.4 | 79.8 / 79.9 | 79.5 / 79.6 |
+| ff_cold | 22.0 / 22.9 | 20.6 / 21.5 | 68.1 / 67.7 | 68.0 / 67.5 |
+| ff_hot | 17.5 / 18.2 | 16.5 / 17.1 | 67.7 / 67.4 | 67.7 / 67.4 |
+| fs_hot | 13.8 / 14.3 | 13.1 / 13.6 | 73.3 / 73.1 | 73.0 / 72.8 |
+| sf_cold | 18.6 / 19.5 | 17.6 / 18.4 | 83.3 / 83.5 | 82.6 / 82.7 |
 
-The extraction lowers the UGB by 4.1 to 6.7% and moves the margin by -0.3 to +0.5 deg. Most of
-the UGB's share is the 170 fF of fringe capacitance between nz and vout that Magic finds around
-the four Cc plates (`signoff extract signoff/refbuf_comp.toml`), which the kit's MIM model,
-counting area only, leaves out. The same shift, 5.0 to 6.6%, was seen when only the first stage
-and refbuf_comp were drawn (commit cc4ab46, against the schematic with estimated wire loads at
-65ef63b).
+The extraction lowers the UGB by 4.7 to 6.1% and the margin by 0.8 deg or less. Most of the UGB's
+share is the 170 fF of fringe capacitance between nz and vout that Magic finds around the four
+Cc plates, which the kit's MIM model, counting area only, leaves out. nz itself has 6.5 fF to
+vss (`signoff extract signoff/refbuf_amp.toml`), well under the 30 fF at which its pole would
+start to reach the crossing.
 
-### Leaves apart and the whole macro
+### Before and after the move of the Miller plates
 
-Each cell gives the figure with the five leaves extracted apart, from `make signoff` at commit
-e306124 (the last run before the assembly), then the figure on the whole extraction from `make
-signoff` at commit f4a0e78. UGB and margin are at vref 0.8 V. Power comes from the power bench
-run at every corner with `signoff sim --corner` at each commit, which the sign-off holds at tt
-only.
+The Miller plates moved from refbuf_comp to refbuf_stage2, so that rampbuf can place refbuf's
+comp with its own plates, and in the same step the off devices were made standard-threshold and
+the schematics written as drawn. Each cell gives the figure on the whole extraction before, from
+`signoff sim signoff/mau_refbuffer.toml openloop settle macro drift` at commit e295c76, and
+after, from `make signoff` at commit fb6b05a. UGB and margin are at vref 0.8 V, and the copy
+error is without mismatch.
 
-| Corner | UGB (MHz) | Margin (deg) | Rise (ns) | Fall (ns) | Copy error (mV) | Trim range (mV) | Power (mW) |
-|---|---|---|---|---|---|---|---|
-| tt | 17.2 / 17.2 | 75.2 / 74.5 | 55.4 / 53.3 | 63.1 / 65.2 | 0.03 / 0.03 | 20.6 / 20.6 | 0.396 / 0.396 |
-| ss_cold | 17.2 / 17.2 | 81.5 / 80.9 | 66.9 / 65.6 | 56.6 / 54.0 | 0.10 / 0.10 | 17.5 / 17.5 | 0.352 / 0.352 |
-| ss_hot | 13.9 / 13.8 | 80.3 / 79.6 | 77.6 / 75.3 | 62.9 / 59.9 | 0.02 / 0.02 | 21.2 / 21.2 | 0.353 / 0.353 |
-| ff_cold | 20.7 / 20.7 | 68.8 / 68.0 | 37.0 / 45.6 | 54.6 / 54.9 | 0.05 / 0.05 | 20.6 / 20.6 | 0.442 / 0.442 |
-| ff_hot | 16.6 / 16.6 | 68.8 / 68.1 | 59.8 / 61.3 | 66.8 / 67.6 | 0.33 / 0.33 | 24.3 / 24.3 | 0.442 / 0.442 |
-| fs_hot | 13.3 / 13.2 | 74.7 / 74.1 | 66.8 / 63.8 | 74.1 / 76.9 | 0.84 / 0.84 | 21.3 / 21.3 | 0.356 / 0.356 |
-| sf_cold | 17.7 / 17.7 | 83.3 / 82.7 | 68.7 / 67.5 | 59.7 / 57.3 | 0.09 / 0.09 | 19.8 / 19.8 | 0.354 / 0.354 |
+| Corner | UGB (MHz) | Margin (deg) | Rise (ns) | Fall (ns) | Copy error (mV) | Drift, worst of 40 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 17.2 / 17.1 | 74.5 / 74.4 | 53.3 / 53.4 | 65.2 / 65.1 | 0.03 / 0.03 | 0.34 / 0.41 |
+| ss_cold | 17.2 / 17.2 | 80.9 / 80.8 | 65.6 / 65.7 | 54.0 / 54.0 | 0.10 / 0.10 | 0.36 / 0.41 |
+| ss_hot | 13.8 / 13.8 | 79.6 / 79.5 | 75.3 / 75.4 | 59.9 / 59.8 | 0.02 / 0.01 | |
+| ff_cold | 20.7 / 20.6 | 68.0 / 68.0 | 45.6 / 44.9 | 54.9 / 54.6 | 0.05 / 0.04 | |
+| ff_hot | 16.6 / 16.5 | 68.1 / 67.7 | 61.3 / 61.1 | 67.6 / 66.7 | 0.33 / 0.10 | 0.60 / 0.38 |
+| fs_hot | 13.2 / 13.1 | 74.1 / 73.0 | 63.8 / 59.9 | 76.9 / 77.6 | 0.84 / 0.09 | 1.00 / 0.49 |
+| sf_cold | 17.7 / 17.6 | 82.7 / 82.6 | 67.5 / 67.6 | 57.3 / 57.3 | 0.09 / 0.09 | |
 
-The assembly moves the UGB by 0.1 to 0.7% and takes 0.6 to 0.7 deg of margin, against a budget
-of 5%. The copy error, the trim range and the power are DC figures, which a capacitance-only
-extraction leaves unchanged. Settling moves by 5% or less except for the rising step at ff_cold,
-37.0 to 45.6 ns. The assembly adds 27.6 fF to mir, which runs about 160 um from the DAC to stage1,
-and 24.2 fF to out1 (`signoff extract signoff/refbuf_amp.toml`, against the leaves extracted
-alone). With either capacitance added to the leaves-apart run at ff_cold the margin falls by
-0.45 and 0.21 deg. Together they lift the small overshoot of the rising step from 0.15 to
-0.22 mV, just past the 0.2 mV band of 0.1%, so the last crossing of the band moves from the
-approach to the return of that overshoot.
+The move itself shifts the UGB by 0.6% or less and the margin by 0.1 deg or less where the clamps
+did not leak (tt, ss_hot and the cold corners). At the fast hot corners the old lvt clamps of vrg and
+e leaked enough to raise k by up to 3.7% (fs_hot), and with them gone the margin there falls by
+0.4 and 1.1 deg. The copy error and the drift at ff_hot and fs_hot fell with the clamp of out1.
+At tt and ss_cold the worst drift rose by about 0.06 mV. The 40 samples are drawn anew over the
+new extraction's instances, and the old clamp's leak at 85 C had partly cancelled the rest of the
+circuit's drift, which runs the other way (doc/design_notes.rst).
 
 ### Replica
 
 `make oppoint` lists the replica's operating point on the schematic. Over the seven sign-off
-corners and the eight crossings, at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.81 to 2.19 against
-its budget of 1.7 to 2.3, and Mz's square-law saturation current is 43 uA or more against the
-40 uA tail. With 40 mismatch samples (`signoff sim signoff/mau_refbuffer.toml oppoint
---schematic --samples 40`, commit e306124) k spans 1.94 to 2.25 at ss_cold, 1.98 to 2.30 at
-sf_cold and 1.72 to 1.89 at fs_hot. MR1 and MR3, whose match sets the replica current, are one
-ABBA quad at M6's channel length. The first cut spread k from 1.85 to 3.61 over the five corners,
-and the first rebuilt replica reached 2.59 with mismatch. doc/design_notes.rst gives the
-failures met on the way.
+corners at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.71 to 2.22 against its budget of 1.7 to 2.3,
+and 1.84 to 2.13 over the eight crossings (`make crossings` at fb6b05a). Mz's square-law
+saturation current is 42 uA or more against the 40 uA tail. With 40 mismatch samples
+(`signoff sim signoff/mau_refbuffer.toml oppoint --schematic --samples 40 --at vref=0.8,1.0`,
+commit fb6b05a) k spans 1.87 to 2.34 at ss_cold, 1.93 to 2.45 at sf_cold and 1.60 to 1.79 at
+fs_hot. The samples' phase margin stays within 95 deg at the cold corners (the sampled ceiling
+row, 86.5 deg worst on the whole extraction) and reads 71.7 to 74.3 deg at fs_hot over 40
+samples on the whole extraction (`signoff sim ... openloop --corner fs_hot --samples 40`). fs_hot
+sits lowest because MR3 runs at the edge of triode there (doc/design_notes.rst, k of the ramp
+buffer from terminal currents), and the lvt clamps of vrg and e had lifted it by 3.7% until they
+were made standard-threshold. MR1 and MR3, whose match sets the replica current, are one ABBA
+quad at M6's channel length. The first cut spread k from 1.85 to 3.61 over the five corners, and
+the first rebuilt replica reached 2.59 with mismatch. doc/design_notes.rst gives the failures met
+on the way.
 
 ### Offset before and after trim
 
 | Figure | Run | Value |
 |---|---|---|
-| Offset before trim, tt, 40 samples | offset bench in `make signoff` at f4a0e78 | sigma 1.48 mV, worst 3.55 mV |
-| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.54 mV, worst 3.55 mV |
+| Offset before trim, tt, 40 samples | offset bench in `make signoff` at fb6b05a | sigma 1.73 mV, worst 3.70 mV |
+| Offset before trim, ss_cold, 40 samples | offset_mv of trim_search in the same run | sigma 1.83 mV, worst 3.82 mV |
 | Residual after trim, ss_cold, 40 samples | residual_mv of trim_search in the same run | worst 0.30 mV, every sample within 1 mV |
-| Drift after trim, 40 samples trimmed at 27 C, read at -20 and 85 C | drift bench in the same run, tt, ss_cold and ff_hot | worst 0.34, 0.36 and 0.60 mV |
-| Offset of a trimmed part at -20 and 85 C, 40 samples | the same runs | worst 0.59, 0.56 and 0.76 mV |
+| Drift after trim, 40 samples trimmed at 27 C, read at -20 and 85 C | drift bench in the same run, tt, ss_cold, ff_hot and fs_hot | worst 0.41, 0.41, 0.38 and 0.49 mV |
+| Offset of a trimmed part at -20 and 85 C, 40 samples | the same runs | worst 0.73, 0.63, 0.59 and 0.74 mV |
 
 The drift bench trims each sample with tcl/trim.tcl at 27 C, as the tester does, and then reads
 the offset at the same code at -20 and 85 C in the same ngspice session. It runs on the corner's
@@ -274,25 +275,25 @@ process and supply, and sets its own temperatures.
 
 `make crossings` runs openloop, settle, trim, macro, pd, servo and the operating point once at
 eight crossings of the specification's ranges, outside CI, with the whole macro extracted, and
-writes doc/crossings.rst (generated, from commit 42cfdba). Every binding and project row is
+writes doc/crossings.rst (generated, from commit fb6b05a). Every binding and project row is
 met at every crossing. The crossing fs at 1.62 V and 85 C first missed the power-down row
 (1.37 uA), so the pd inverter was mended and that corner became a sign-off corner. sf at 1.62 V
 and -20 C became one where the replica's mismatch spread most.
 
 ### Open items
 
-signoff/pending lists what is open. Every binding and stretch row is met at every sign-off
-corner. The project's drift row misses at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C), where one
-of 40 samples drifts 1.00 mV between 27 and 85 C (1.18 mV in rampbuf, which shares the first
-stage, DAC and bias). The trimmed offset there moves by about 0.6 mV even without mismatch, with
-the systematic offset that the copy error shows (0.84 mV at fs_hot). Three recorded attempts at
-M6 did not bring it inside 1 mV (doc/design_notes.rst), so the row is listed with its figure. One
-internal budget is missed, though every row is met: the trim range
-is 17.5 mV at ss_cold against the 18 mV budget. The longer M6 cost phase margin, which is now
-75 deg at tt and 68.3 deg at ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the
-budgets of 65 and 60 deg. The trim pins leave the macro in the decoder's own pin order, not in
-bit order, and refbuf keeps a 5.2 um channel under refbuf_amp for the decoder's outputs (see
-doc/design_notes.rst).
+signoff/pending is empty: every binding, stretch and project row is met at every sign-off
+corner, on the whole extraction. The drift row at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C),
+which three attempts at M6 had not closed, was the pd clamp of out1 leaking into out1, and it
+reads 0.49 mV worst of 40 samples with the clamps made standard-threshold (doc/design_notes.rst).
+One internal budget is missed, though every row is met: the trim range is 17.5 mV at ss_cold
+against the 18 mV budget. The longer M6 cost phase margin, which is 74 deg at tt and 67.5 deg at
+ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the budgets of 65 and 60 deg. At
+fs_hot MR3 runs at the edge of triode (e sits high, with the slow NMOS follower's VGS), so it
+copies about 0.9 of the replica current and k there is the lowest of the corners, 1.73 to 1.75
+on rampbuf's row against its floor of 1.7. The trim pins leave the macro in the decoder's own
+pin order, not in bit order, and refbuf keeps a 5.2 um channel under refbuf_amp for the
+decoder's outputs (see doc/design_notes.rst).
 
 ## rampbuf, the ramp-generator buffer
 
@@ -334,38 +335,41 @@ figures behind both choices.
 
 ### Results by corner
 
-The figures come from `make signoff` at commit 42cfdba (signoff/mau_rampbuffer.toml), with
-refbuf's drawn cells extracted and the new cells from their schematics with estimated wire
-loads. Each cell is the worst of the rows' points at that corner: vramp 0.8 and 1.0 V for the
-loop, both slopes (0.1 and 0.01 V/us) for the tracking and the reset, codes 0, +31 and -31 for
-the power-down current.
+The figures come from `make signoff` at commit fb6b05a (signoff/mau_rampbuffer.toml), with
+refbuf's drawn cells, refbuf_comp among them, extracted and rampbuf_stage2 from its schematic
+with estimated wire loads. Each cell is the worst of the rows' points at that corner: vramp 0.8
+and 1.0 V for the loop, both slopes (0.1 and 0.01 V/us) for the tracking and the reset, codes 0,
++31 and -31 for the power-down current. k comes from terminal currents in the closed buffer (gm6
+from stage 2's supply current at 1 kHz, Rz from the current through nz at 1 MHz), because device
+probes do not reach the extracted comp.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | fs_hot | sf_cold | Limit |
 |---|---|---|---|---|---|---|---|---|
-| UGB into 10 pF (MHz) | 6.7 | 6.7 | 5.4 | 8.0 | 6.5 | 5.2 | 6.9 | 3 MHz or more |
-| Margin, 5 / 10 / 15 pF (deg) | 89.0 / 78.5 / 70.2 | 93.5 / 84.2 / 76.6 | 92.2 / 82.9 / 75.3 | 84.5 / 72.9 / 64.4 | 84.3 / 72.7 / 64.3 | 88.1 / 78.4 / 70.6 | 94.4 / 85.0 / 77.2 | 55 deg or more; 95 deg or less at 10 pF |
-| DC gain, 10 pF (dB) | 75.2 | 74.2 | 73.9 | 75.6 | 73.9 | 71.0 | 73.6 | 60 dB or more |
-| Tracking error variation, worst slope (uV) | 55 | 67 | 69 | 43 | 35 | 47 | 64 | 100 uV or less |
-| Reset settling to 0.2 mV (ns) | 148 | 172 | 199 | 104 | 119 | 181 | 173 | 500 ns or less |
-| Output noise, 10 pF (uV rms, estimate) | 71 | 62 | 77 | 66 | 81 | 80 | 61 | 100 uV or less |
-| k = Rz gm6 | 1.98 to 2.00 | 2.12 to 2.15 | 2.04 to 2.06 | 1.89 to 1.92 | 1.87 to 1.89 | 1.82 to 1.84 | 2.15 to 2.19 | 1.7 to 2.3 |
+| UGB into 10 pF (MHz) | 6.7 | 6.7 | 5.4 | 8.0 | 6.4 | 5.1 | 6.9 | 3 MHz or more |
+| Margin, 5 / 10 / 15 pF (deg) | 89.0 / 78.3 / 70.1 | 93.4 / 84.0 / 76.2 | 92.1 / 82.7 / 74.9 | 84.6 / 72.9 / 64.4 | 83.8 / 72.3 / 64.0 | 86.3 / 76.6 / 68.8 | 95.0 / 85.5 / 77.7 | 55 deg or more; 95 deg or less at 10 pF |
+| DC gain, 10 pF (dB) | 75.2 | 74.2 | 73.9 | 75.6 | 74.1 | 71.2 | 73.6 | 60 dB or more |
+| Tracking error variation, worst slope (uV) | 55 | 66 | 69 | 43 | 46 | 58 | 66 | 100 uV or less |
+| Reset settling to 0.2 mV (ns) | 147 | 172 | 198 | 105 | 116 | 170 | 175 | 500 ns or less |
+| Output noise, 10 pF (uV rms, estimate) | 71 | 61 | 76 | 65 | 81 | 79 | 61 | 100 uV or less |
+| k = Rz gm6 | 1.99 to 2.02 | 2.12 to 2.16 | 2.04 to 2.06 | 1.91 to 1.94 | 1.86 to 1.88 | 1.73 to 1.75 | 2.21 to 2.24 | 1.7 to 2.3 |
 | Trim range (mV) | 20.6 | 17.5 | 21.2 | 20.6 | 24.3 | 21.3 | 19.8 | 15 mV or more |
-| Copy error, untrimmed (mV) | 0.04 | 0.11 | 0.03 | 0.05 | 0.34 | 0.93 | 0.06 | 3 mV or less |
-| Wake (ns) | 951 | 1060 | 1022 | 884 | 844 | 964 | 1053 | 2000 ns or less |
-| Power-down current (uA) | 0.001 | 0.001 | 0.002 | 0.000 | 0.045 | 0.129 | 0.000 | 1 uA or less |
+| Copy error, untrimmed, no mismatch (mV) | 0.03 | 0.10 | 0.01 | 0.04 | 0.10 | 0.09 | 0.09 | 3 mV or less; 0.5 mV (project row) |
+| Wake (ns) | 949 | 1059 | 1018 | 884 | 840 | 955 | 1054 | 2000 ns or less |
+| Power-down current (uA) | 0.001 | 0.001 | 0.002 | 0.001 | 0.046 | 0.129 | 0.000 | 1 uA or less |
 
 | Figure | Value | Limit (project row) |
 |---|---|---|
-| Phase margin into 10 pF, worst of 40 samples at sf_cold | 89.6 deg | 95 deg or less |
-| Phase margin into 15 pF, worst of 40 samples at ff_cold | 58.8 deg | 55 deg or more |
+| Phase margin into 10 pF, worst of 40 samples at sf_cold | 89.8 deg | 95 deg or less |
+| Phase margin into 15 pF, worst of 40 samples at ff_cold | 62.3 deg | 55 deg or more |
 | Share within 1 mV after the trim search, 40 samples at ss_cold (tcl/trim.tcl unchanged) | 1.0 | 0.95 or more |
-| Drift after trim, 27 C to -20 and 85 C, worst of 40 samples at tt, ss_cold, ff_hot and fs_hot | 0.36, 0.39, 0.72 and 1.18 mV | 1 mV or less, missed at fs_hot and listed |
-| Power at 1.8 V, 27 C, bench current included | 0.400 mW | 1 mW or less |
+| Drift after trim, 27 C to -20 and 85 C, worst of 40 samples at tt, ss_cold, ff_hot and fs_hot | 0.35, 0.36, 0.31 and 0.43 mV | 1 mV or less |
+| Power at 1.8 V, 27 C, bench current included | 0.396 mW | 1 mW or less |
 | Line moved by code +31 / -31 at 0.8 V | +18.6 to +26.0 / -17.9 to -24.8 mV | +14 to +32 / -32 to -14 mV |
 
 The output noise is a small-signal estimate from `.noise` from 10 Hz to 100 MHz at vramp 0.9 V,
 with the ramp source's own noise left out. The planted fault ramp_cc_four_plates, refbuf's four
-Miller plates left in rampbuf_comp, fails the margin row (about 36 deg into 15 pF). `make
+Miller plates left in rampbuf_stage2, fails the margin row, and ramp_ms4_lvt_clamp, the pd clamp
+of out1 put back to lvt 1/0.35, fails ramp_systematic_offset. `make
 crossings` runs ramp_openloop, ramp_track, ramp_macro, ramp_pd and the operating point at the
 same eight crossings as refbuf's and writes doc/crossings_rampbuf.rst.
 
