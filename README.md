@@ -400,9 +400,9 @@ signoff/pending.
 | `make datasheet` | writes doc/electrical.rst and the datasheet's curves from the last `make signoff` and `make datasheet-data` (installs matplotlib from PyPI into build/venv) |
 
 CI runs `.ci/run`, which checks the tools and calls `make check`. It routes the decoder, builds
-every layout and runs `signoff run` on the nine configurations in signoff/, which took 12 to 13
-minutes on 8 cores (`make signoff` at 42cfdba), most of it the planted faults on the whole
-extraction and the sampled rows.
+every layout and runs `signoff run` on the nine configurations in signoff/. On a clean clone of
+commit 76dcad5 with an empty HOME it took 16 minutes on 8 cores, most of it the planted faults on
+the whole extraction and the sampled rows.
 
 ## Trim procedure
 
