@@ -27,7 +27,7 @@ namespace eval record {
         mau_rampbuffer_crossings {
             benches {ramp_openloop ramp_track ramp_macro ramp_pd}
             oppoint ramp_oppoint
-            oppoint_netlist "The operating point reads terminal currents, so it runs on the same\
+            oppoint_netlist "The operating point reads node voltages, so it runs on the same\
                 netlists as the benches."
             pin vramp
             figures {
