@@ -3,7 +3,7 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit fb6b05a. Edit the script or rerun the target, never this file.
+from commit 1071a6a. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
 openloop, settle, trim, macro and pd and ``configured`` for servo. signoff names a table

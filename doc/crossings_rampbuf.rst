@@ -3,14 +3,14 @@ Crossings record
 
 This record is generated. ``make crossings`` runs the benches with ``signoff sim`` and then
 crossings/make_record.tcl, which writes this file from the tables that signoff leaves. It was made
-from commit fb6b05a. Edit the script or rerun the target, never this file.
+from commit 1071a6a. Edit the script or rerun the target, never this file.
 
 Each bench figure comes from the netlist that signoff's tables name, which is ``schematic`` for
 ramp_openloop, ramp_track, ramp_macro and ramp_pd. signoff names a table ``schematic`` while any
 block of its bench is still simulated from its schematic. In these runs that was rampbuf_stage2 and
 refbuf_trimdec (and the kit's standard cells), as each run's log says. Every other block was
-simulated from its extracted layout. The operating point reads terminal currents, so it runs on the
-same netlists as the benches.
+simulated from its extracted layout. The operating point reads node voltages, so it runs on the same
+netlists as the benches.
 
 Crossings
 ---------
@@ -1003,96 +1003,96 @@ input range (vramp).
    * - ss_1v98_cold
      - 0.8
      - 0.48164
-     - 1.485
+     - 1.4815
      - 1.3642
-     - 2.0258
+     - 2.0211
    * - ss_1v98_cold
      - 1.0
      - 0.48164
-     - 1.5049
+     - 1.5014
      - 1.3656
-     - 2.055
+     - 2.0503
    * - ff_1v62_hot
      - 0.8
      - 0.79965
-     - 1.8838
+     - 1.8773
      - 1.0255
-     - 1.9319
+     - 1.9253
    * - ff_1v62_hot
      - 1.0
      - 0.79965
-     - 1.9037
+     - 1.8972
      - 1.0248
-     - 1.9508
+     - 1.9442
    * - ss_lowrc_cold
      - 0.8
      - 0.1245
-     - 1.5549
+     - 1.5505
      - 1.3662
-     - 2.1244
+     - 2.1183
    * - ss_lowrc_cold
      - 1.0
      - 0.1245
-     - 1.5778
+     - 1.5734
      - 1.3669
-     - 2.1567
+     - 2.1506
    * - ss_lowrc_hot
      - 0.8
      - 0.45428
-     - 1.862
+     - 1.8562
      - 1.097
-     - 2.0426
+     - 2.0361
    * - ss_lowrc_hot
      - 1.0
      - 0.45428
-     - 1.8834
+     - 1.8775
      - 1.0965
-     - 2.0652
+     - 2.0588
    * - ff_highrc_cold
      - 0.8
      - 0.82981
-     - 1.5226
+     - 1.5186
      - 1.2566
-     - 1.9132
+     - 1.9082
    * - ff_highrc_cold
      - 1.0
      - 0.82981
-     - 1.5407
+     - 1.5367
      - 1.2575
-     - 1.9375
+     - 1.9324
    * - ff_highrc_hot
      - 0.8
      - 1.1553
-     - 1.8113
+     - 1.8063
      - 1.0262
-     - 1.8587
+     - 1.8536
    * - ff_highrc_hot
      - 1.0
      - 1.1553
-     - 1.8281
+     - 1.823
      - 1.0266
-     - 1.8768
+     - 1.8716
    * - sf_hot
      - 0.8
      - 0.36313
-     - 1.8473
+     - 1.8428
      - 1.1257
-     - 2.0795
+     - 2.0746
    * - sf_hot
      - 1.0
      - 0.36313
-     - 1.8699
+     - 1.8655
      - 1.1255
-     - 2.1046
+     - 2.0996
    * - fs_cold
      - 0.8
      - 0.56987
-     - 1.6055
+     - 1.6011
      - 1.204
-     - 1.9329
+     - 1.9276
    * - fs_cold
      - 1.0
      - 0.56987
-     - 1.6249
+     - 1.6205
      - 1.2037
-     - 1.956
+     - 1.9507

@@ -774,17 +774,21 @@ runs at about 0.19 V of overdrive, so 16 mV of VSG moves Rz by about 10%. The co
 in signoff/refbuf_comp.toml now come from ``make oppoint`` at this commit, and the bench reads 1.74
 kohm at tt (1.65 to 1.82 kohm at its three corners, schematic).
 
-k of the ramp buffer from terminal currents
--------------------------------------------
+k of the ramp buffer from node voltages
+---------------------------------------
 
 rampbuf's k row read Mz's conductance and M6's transconductance with device probes, which stop
-ngspice once refbuf_comp is simulated from its extraction. The ramp_oppoint bench now places
-rampbuf_amp's leaves itself, with 0 V sources in nz and in stage 2's supply, and injects a small
-current into the line. At 1 kHz the loop holds the line and out1 moves to carry the current, so
-gm6 is stage 2's supply current over out1's swing; at 1 MHz Rz is the voltage across Mz over the
-current through nz. On the schematic at tt the terminal readings give gm6 of 1.176 mS and Rz of
-1.692 kohm against 1.178 mS and 1.672 kohm from the probes, so k reads 1.0% high (1.99 against
-1.97). Over the seven corners on the extraction k is 1.73 to 2.24 (``make signoff`` at fb6b05a).
+ngspice once refbuf_comp is simulated from its extraction. The first repair placed rampbuf_amp's
+leaves in the bench itself, with 0 V sources in nz and in stage 2's supply, but that copied
+rampbuf_amp's netlist into a bench, where a change to the amplifier would not follow. The
+ramp_oppoint bench now places rampbuf_amp as it is and reads node voltages, as the model bench
+does with out1. A 1 uA current into the line at 1 kHz is carried by M6, because the loop holds
+the line, so gm6 is that current over out1's swing. A 1 uA current into nz at 1 Hz flows through
+Mz into out1, because the Miller plates pass under 1e-7 of it there, so Rz is the voltage across
+Mz over that current. On the schematic at tt this gives gm6 of 1.176 mS and Rz of 1.688 kohm
+against 1.178 mS and 1.672 kohm from the probes (``make oppoint``), so k reads 0.8% high (1.99
+against 1.97). Over the seven corners on the extraction k is 1.73 to 2.24 (``signoff sim
+signoff/mau_refbuffer.toml ramp_oppoint`` at commit 1071a6a).
 
 The lowest k is at fs_hot, 1.73, against its floor of 1.7. There the follower MF (slow NMOS)
 needs a large VGS, so e sits high and MR3 runs at the edge of triode (Vds minus Vdsat of -13 mV,
@@ -792,5 +796,25 @@ and k of 1.71 by the probes, ``make oppoint CORNER=fs_hot`` on the schematic). M
 about 0.9 of the replica
 current, the replica runs about 11% above the sink's 10 uA, and r1 falls below out1, which gives
 Mz more overdrive. The lvt clamps of vrg and e used to raise k there by 3.7%, which hid this.
-Every row holds, and refbuf's margin at fs_hot is 72.8 deg. A wider MF or a lower replica
-density in MR3 would give MR3 back its headroom.
+Every row holds, and refbuf's margin at fs_hot is 72.8 deg.
+
+The copy ratio of MR3 to MR1 is not one at the other corners either, because MR1 is a diode and
+MR3 sits at whatever Vds the follower leaves it: 1.00 at tt, 1.03 at ss_cold and 1.04 at sf_cold
+with MR3 0.5 to 1.1 V past saturation (``make oppoint``). A wider follower moves e down but does not fix
+that. Scratch copies of the schematic at vref 0.8 V:
+
+=============================== ================== ================== ===============
+Change                          MR3 margin, fs_hot MR3 ratio, fs_hot  k, fs_hot / sf_cold
+=============================== ================== ================== ===============
+As drawn, MF 40/1 at 2 uA       -13 mV             0.905              1.71 / 2.18
+MF 80/1                         +11 mV             0.930              1.78 / 2.20
+MF 160/1                        +35 mV             0.949              1.82 / 2.21
+MFS halved, MF at 1 uA          +12 mV             0.931              1.78 / 2.20
+=============================== ================== ================== ===============
+
+A fourfold follower buys 35 mV and 0.1 of k at fs_hot and none at the cold corners, where the
+ratio stays above one, so none was kept. The repair at the right depth is to hold MR3 at MR1's
+Vds (a cascode, or e servoed to r1), which is a change to the replica servo and its layout. It
+is left for the work on the low-power mode, which changes the replica's neighbours anyway, and
+k meets its budget of 1.7 to 2.3 at every corner and crossing meanwhile.
+

@@ -34,7 +34,9 @@ XMR2E_2 vss vrg s4 r1 sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=2
 * MR3 copies the stack current and holds it against a 10 uA sink at e. A sink at vrg itself
 * would sit in triode at about 30 mV (sf, -20 C), so e drives vrg through a follower and
 * stays 0.35 V or more above it.
-* MR3 matched to MR1, so it copies the stack current one to one
+* MR3 matched to MR1, so it copies the stack current one to one where its Vds is MR1's. The
+* follower's VGS leaves it at the edge of saturation at fs, 1.62 V, 85 C (ratio 0.90), and far
+* past it at sf, -20 C (1.04).
 XMR3A e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.75 L=1.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08
 XMR3B e r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.75 L=1.5 ad=2.5375 as=2.5375 pd=18.08 ps=18.08
 * 10 uA sink, two series pairs of 20 um nbias units for less drain-voltage dependence than one

@@ -80,7 +80,8 @@ the block alone.
 refbuf_amp places the five leaves inside a vdd and vss ring. The DAC sits at the bottom, comp on
 the DAC against the Miller plates of stage2, so that nz is a 2.3 um metal4 jog with 6.5 fF to
 vss in the extraction, and stage1 on comp, so that out1 stays short. The bias block sits between
-stage1 and stage2's rows, and vout runs in one metal3 strap from stage2's bar to the pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring beside
+stage1 and stage2's rows, and vout runs in one metal3 strap from stage2's bar to the pin.
+refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring beside
 the DAC on a 29.9 x 40 um die. `make layout` builds the leaves, refbuf_amp, the decoder's GDS
 from the stock flow and then refbuf, whose LEF it writes to build/lef/refbuf.lef.
 doc/datasheet.rst gives the pins' places.
@@ -242,8 +243,9 @@ circuit's drift, which runs the other way (doc/design_notes.rst).
 ### Replica
 
 `make oppoint` lists the replica's operating point on the schematic. Over the seven sign-off
-corners at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.71 to 2.22 against its budget of 1.7 to 2.3,
-and 1.84 to 2.13 over the eight crossings (`make crossings` at fb6b05a). Mz's square-law
+corners at vref 0.8 and 1.0 V, k = Rz gm6 spans 1.71 to 2.22 against its budget of 1.7 to 2.3
+(`make oppoint` at each corner, commit fb6b05a), and 1.84 to 2.13 over the eight crossings
+(`make crossings` at 1071a6a). Mz's square-law
 saturation current is 42 uA or more against the 40 uA tail. With 40 mismatch samples
 (`signoff sim signoff/mau_refbuffer.toml oppoint --schematic --samples 40 --at vref=0.8,1.0`,
 commit fb6b05a) k spans 1.87 to 2.34 at ss_cold, 1.93 to 2.45 at sf_cold and 1.60 to 1.79 at
@@ -251,7 +253,7 @@ fs_hot. The samples' phase margin stays within 95 deg at the cold corners (the s
 row, 86.5 deg worst on the whole extraction) and reads 71.7 to 74.3 deg at fs_hot over 40
 samples on the whole extraction (`signoff sim ... openloop --corner fs_hot --samples 40`). fs_hot
 sits lowest because MR3 runs at the edge of triode there (doc/design_notes.rst, k of the ramp
-buffer from terminal currents), and the lvt clamps of vrg and e had lifted it by 3.7% until they
+buffer from node voltages), and the lvt clamps of vrg and e had lifted it by 3.7% until they
 were made standard-threshold. MR1 and MR3, whose match sets the replica current, are one ABBA
 quad at M6's channel length. The first cut spread k from 1.85 to 3.61 over the five corners, and
 the first rebuilt replica reached 2.59 with mismatch. doc/design_notes.rst gives the failures met
@@ -275,7 +277,7 @@ process and supply, and sets its own temperatures.
 
 `make crossings` runs openloop, settle, trim, macro, pd, servo and the operating point once at
 eight crossings of the specification's ranges, outside CI, with the whole macro extracted, and
-writes doc/crossings.rst (generated, from commit fb6b05a). Every binding and project row is
+writes doc/crossings.rst (generated, from commit 1071a6a). Every binding and project row is
 met at every crossing. The crossing fs at 1.62 V and 85 C first missed the power-down row
 (1.37 uA), so the pd inverter was mended and that corner became a sign-off corner. sf at 1.62 V
 and -20 C became one where the replica's mismatch spread most.
@@ -285,14 +287,17 @@ and -20 C became one where the replica's mismatch spread most.
 signoff/pending is empty: every binding, stretch and project row is met at every sign-off
 corner, on the whole extraction. The drift row at fs_hot (fast PMOS, slow NMOS, 1.62 V, 85 C),
 which three attempts at M6 had not closed, was the pd clamp of out1 leaking into out1, and it
-reads 0.49 mV worst of 40 samples with the clamps made standard-threshold (doc/design_notes.rst).
+reads 0.49 mV worst of 40 samples on the whole extraction with the clamps made standard-threshold
+(`make signoff` at fb6b05a, doc/design_notes.rst).
 One internal budget is missed, though every row is met: the trim range is 17.5 mV at ss_cold
 against the 18 mV budget. The longer M6 cost phase margin, which is 74 deg at tt and 67.5 deg at
-ff_cold (82.6 and 76.8 deg with M6 at L = 1), still above the budgets of 65 and 60 deg. At
+ff_cold on the whole extraction (`make signoff` at fb6b05a; 82.6 and 76.8 deg with M6 at L = 1),
+still above the budgets of 65 and 60 deg. At
 fs_hot MR3 runs at the edge of triode (e sits high, with the slow NMOS follower's VGS), so it
-copies about 0.9 of the replica current and k there is the lowest of the corners, 1.73 to 1.75
-on rampbuf's row against its floor of 1.7. The trim pins leave the macro in the decoder's own
-pin order, not in bit order, and refbuf keeps a 5.2 um channel under refbuf_amp for the
+copies about 0.9 of the replica current and k there is the lowest of the corners, 1.73 to 1.74
+on rampbuf's row against its floor of 1.7 (ramp_oppoint at 1071a6a, extracted comp;
+doc/design_notes.rst gives the attempts at it). The trim pins leave the macro in the decoder's
+own pin order, not in bit order, and refbuf keeps a 5.2 um channel under refbuf_amp for the
 decoder's outputs (see doc/design_notes.rst).
 
 ## rampbuf, the ramp-generator buffer
@@ -339,9 +344,11 @@ The figures come from `make signoff` at commit fb6b05a (signoff/mau_rampbuffer.t
 refbuf's drawn cells, refbuf_comp among them, extracted and rampbuf_stage2 from its schematic
 with estimated wire loads. Each cell is the worst of the rows' points at that corner: vramp 0.8
 and 1.0 V for the loop, both slopes (0.1 and 0.01 V/us) for the tracking and the reset, codes 0,
-+31 and -31 for the power-down current. k comes from terminal currents in the closed buffer (gm6
-from stage 2's supply current at 1 kHz, Rz from the current through nz at 1 MHz), because device
-probes do not reach the extracted comp.
++31 and -31 for the power-down current. k comes from node voltages in the closed buffer (gm6
+from out1's swing under a current into the line at 1 kHz, Rz from the voltage across Mz under a
+current into nz at 1 Hz), because device probes do not reach the extracted comp. Its row is from
+`signoff sim signoff/mau_rampbuffer.toml ramp_oppoint` at commit 1071a6a, where the bench took
+that form.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | fs_hot | sf_cold | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -351,7 +358,7 @@ probes do not reach the extracted comp.
 | Tracking error variation, worst slope (uV) | 55 | 66 | 69 | 43 | 46 | 58 | 66 | 100 uV or less |
 | Reset settling to 0.2 mV (ns) | 147 | 172 | 198 | 105 | 116 | 170 | 175 | 500 ns or less |
 | Output noise, 10 pF (uV rms, estimate) | 71 | 61 | 76 | 65 | 81 | 79 | 61 | 100 uV or less |
-| k = Rz gm6 | 1.99 to 2.02 | 2.12 to 2.16 | 2.04 to 2.06 | 1.91 to 1.94 | 1.86 to 1.88 | 1.73 to 1.75 | 2.21 to 2.24 | 1.7 to 2.3 |
+| k = Rz gm6 | 1.99 to 2.01 | 2.12 to 2.15 | 2.04 to 2.06 | 1.91 to 1.93 | 1.85 to 1.87 | 1.73 to 1.74 | 2.20 to 2.24 | 1.7 to 2.3 |
 | Trim range (mV) | 20.6 | 17.5 | 21.2 | 20.6 | 24.3 | 21.3 | 19.8 | 15 mV or more |
 | Copy error, untrimmed, no mismatch (mV) | 0.03 | 0.10 | 0.01 | 0.04 | 0.10 | 0.09 | 0.09 | 3 mV or less; 0.5 mV (project row) |
 | Wake (ns) | 949 | 1059 | 1018 | 884 | 840 | 955 | 1054 | 2000 ns or less |
