@@ -4,7 +4,7 @@ refbuf nulling resistance
 * replica sink bias from one diode at the nbias density, so that the row holds the drawn block alone
 XMB ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* out1 held where the closed buffer puts it (0.65 V below vdd at tt), and driven for AC
+* out1 held where the closed buffer puts it (0.64 V below vdd at tt), and driven for AC
 * nz held at the same level, as the Miller plates hold it with no DC current through Mz
 Xcomp vdd 0 out1 nz ibias vdd refbuf_comp
 Vout1 out1 hold 0 ac 1

@@ -124,8 +124,9 @@ near twice the unity-gain frequency.
 .. image:: datasheet_psrr.png
 
 Supply rejection at the seven sign-off corners (psrr bench), the ripple on the shared supply of
-the analog blocks, the decoder and the code drivers. It falls from about 70 dB at 1 kHz with
-the loop gain, and above the crossing the Miller capacitor carries vdd to the line.
+the analog blocks, the decoder and the code drivers. It falls from about 75 dB at 1 kHz with
+the loop gain to about 0 dB near 30 MHz, where the Miller capacitor carries vdd to the line
+with no loop gain left to oppose it.
 
 .. image:: datasheet_settle.png
 
@@ -181,7 +182,8 @@ Supply decoupling
    The macro holds no decoupling capacitor of its own. The line's charge comes from vdd through
    M6, and the Miller capacitor couples vdd through M6 to the line above the crossing, so the
    supply rejection falls to about 22 dB at 1 MHz (table above and the curve below) and supply
-   noise near the crossing reaches the line almost undivided. Decouple vdd to vss right at the macro's
+   noise near the crossing reaches the line almost undivided. Decouple vdd to vss right at the
+   macro's
    pins, and keep the line's ground return on the same vss as the macro.
 
 Static trim code
@@ -242,7 +244,8 @@ Layout
 refbuf_stage1 holds the pair and the mirror as ABBA rows with dummies at each end.
 refbuf_comp holds the nulling device, its replica and servo with MR1 and MR3 as one ABBA quad,
 and the servo capacitor. refbuf_stage2 holds M6 and the cascoded sink as finger rows joined by
-one vout bar, and under them the four Miller capacitor plates. refbuf_bias holds the input and PMOS mirrors, each pair
+one vout bar, and under them the four Miller capacitor plates. refbuf_bias holds the input and
+PMOS mirrors, each pair
 interdigitated. refbuf_trimdac holds the 31 DAC units in one common-centroid array inside a ring
 of dummy units, with the switches and input inverters in one row below it.
 
@@ -251,6 +254,7 @@ of dummy units, with the switches and input inverters in one row below it.
 refbuf_amp places the five blocks inside a vdd and vss ring. The DAC sits at the bottom,
 refbuf_comp on it against stage2's Miller plates, so that the node between Mz and the plates is
 a short jog, and stage1 on refbuf_comp, so that out1 stays short. The bias block sits between
-stage1 and stage2, and vout runs in one metal3 strap from stage2 to the pin. refbuf places refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring
+stage1 and stage2, and vout runs in one metal3 strap from stage2 to the pin. refbuf places
+refbuf_amp and the routed decoder, which sits inside refbuf_amp's ring
 beside the DAC, and brings the decoder's outputs to the DAC's inputs through a metal4 channel
 under the ring.

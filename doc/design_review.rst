@@ -356,7 +356,8 @@ or run that covers it. No limit of the specification was eased.
      - Every device that is off in normal mode and touches out1, mir, nz, vrg, e, r1, nbias,
        ncas or pg is standard-threshold and 0.5 um long (MS1A, MS1B, MS2 to MS6). The offset was
        taken apart device by device and each off device's leak at fs_hot and ff_hot is tabled in
-       the design notes (Leaks of the off devices). MS4 gave -0.72 mV of the -0.54 mV drift.
+       the design notes (Leaks of the off devices). MS4 gave -0.72 mV of the -0.54 mV drift
+       (scratch copies of the schematic at e295c76).
      - Rows drift_after_trim and ramp_drift_after_trim at fs_hot with 40 samples; project rows
        systematic_offset and ramp_systematic_offset (copy error without mismatch, 0.5 mV or less
        at every corner), which the planted faults ms4_lvt_clamp and ramp_ms4_lvt_clamp fail.
@@ -366,9 +367,10 @@ or run that covers it. No limit of the specification was eased.
        the layout draws two fingers.
      - serious
      - Every device whose match sets a figure is written as the fingers or units that the
-       layout draws. Over 200 samples the gap was mostly the 40-sample draw (1.62 mV), since the
-       kit's mismatch follows the area law per instance, and writing the fingers also puts the
-       mirror in the model bin that the extraction uses.
+       layout draws. The gap was mostly the 40-sample draw: the same schematic reads 1.62 mV over
+       200 samples (offset bench, e295c76), since the kit's mismatch follows the area law per
+       instance. Writing the fingers also puts the mirror in the model bin that the extraction
+       uses.
      - The offset bench on the schematic and on the extraction, both in the README.
    * - F3
      - rampbuf_comp repeats refbuf_comp's replica and servo line for line, so a replica fix must be

@@ -95,7 +95,7 @@ XM7_23 x7 nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 
 XM7_24 x7 nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller capacitor, ten 21 x 21 MIM plates (about 9 pF), bottom plate on vout
-* 2.5 times refbuf's Cc holds 58 deg or more at 15 pF and 90 deg or less at 10 pF over 40
+* 2.5 times refbuf's Cc holds 62 deg or more at 15 pF and 90 deg or less at 10 pF over 40
 * samples, with the UGB near 6 MHz into 10 pF. Eight plates leave 57.2 deg at 15 pF (ff, -20 C).
 XCC1 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCC2 nz vout sky130_fd_pr__cap_mim_m3_1 W=21 L=21
