@@ -89,7 +89,8 @@ The offset drift after trim is the change of the offset of a part trimmed at 27 
 at -20 or 85 C with the same code. Over 40 mismatch samples it is 0.41 mV or less at tt and
 ss_cold, 0.38 mV at ff_hot and 0.49 mV at fs_hot (drift bench in the sign-off run above, on the
 whole extraction), inside the 1 mV window that the part is trimmed into. These drift figures
-take the trim at 27 C.
+take the trim at 27 C. A part trimmed cold, as in Trim on the tester, drifts further when hot
+and can leave the 1 mV window at 85 C. Trim at 27 C if the window must hold from -20 to 85 C.
 
 The noise figures are estimates from an ngspice ``.noise`` analysis of the closed buffer with
 the reference source's own noise left out. The macro has no clocked circuit, so the estimate
@@ -142,9 +143,10 @@ Power-down
 
 Take pd high to power the macro down. The bias lines are clamped to vss, ibias is shunted to vss
 so that the pin stays defined while your current source still drives it, out1 and the replica
-gate are pulled to vdd, and vout is left at high impedance. The line then keeps its charge until
-something else drives it. The decoder stays powered, so the code on trim[5:0] needs no rewrite
-after a power-down.
+gate are pulled to vdd, and the loop releases vout. The line does not keep its charge. It steps
+up as pd rises, and M6's leakage then pulls it toward vdd, fastest at hot corners. If the line's
+level matters while pd is high, drive it from elsewhere. The decoder stays powered, so the code
+on trim[5:0] needs no rewrite after a power-down.
 
 After pd falls, the bias, the replica servo and then the loop start up. The wake time in the
 table is from the pd edge to the line within 0.1% of its final value, with the line starting at
@@ -203,7 +205,9 @@ simulation. Its pins are refbuf_amp's, with vref, vsense and vout as reals and p
 trim_mag[4:0] as logic, so you drive it through refbuf_trimdec as on silicon. It holds the DC
 gain, the two poles and the zero of the Miller loop with the pole of Rz and the first-stage
 node, the mirror's pole-zero pair and an excess pole of the pair, the slew limits in both
-directions, the offset against code with its bit weights, and power-down with its wake. It runs in Icarus with a fixed step.
+directions, the offset against code with its bit weights, and power-down with its wake. In
+power-down the model holds the line, which the transistors do not. It runs in Icarus with a
+fixed step.
 An unknown or floating logic input makes vout a NaN until the input is known.
 
 The model's parameters come from transistor runs at each corner (the model bench). Its
@@ -315,4 +319,6 @@ source's own noise left out. The ramp's noise is common to every column, so it s
 noise.
 
 To trim rampbuf, follow refbuf's procedure (Trim on the tester) with the 10 pF line connected
-and vramp held at 0.9 V in place of vref. Code, sign and polarity are as on refbuf.
+and vramp held at 0.9 V in place of vref. Code, sign and polarity are as on refbuf. A part
+trimmed cold, as in Trim on the tester, drifts further when hot and can leave the 1 mV window at
+85 C. Trim at 27 C if the window must hold from -20 to 85 C.

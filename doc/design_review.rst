@@ -425,3 +425,8 @@ or run that covers it. No limit of the specification was eased.
        metal2 cover on vss. rampbuf is 91.0 x 209.9 um, 19,101 um2, with the ten plates' column
        setting its height.
      - The row ramp_macro_area of signoff/mau_rampbuffer.toml, judged on the drawn macro.
+   * - D1
+     - The documents held the line in power-down and gave drift only for a 27 C trim.
+     - minor
+     - Corrected: the line drifts toward vdd; a part trimmed cold can leave the 1 mV window hot.
+     - No bench reads either case.

@@ -114,7 +114,8 @@ module refbuf_model #(
         // Miller branch from out1 to vout, cut in power-down because Mz's gate is at vdd
         ic = pd ? 0.0 : (v1 - v2 - vc) / RZ;
 
-        // node equations, out1 then vout; the line holds its charge in power-down
+        // node equations, out1 then vout; in power-down the model holds the line,
+        // which the transistors do not
         dv1 = (-i1 - GO1 * v1 - ic) / C1 * STEP;
         dv2 = (i6 - bias * GO2 * v2 + ic) / C2 * STEP;
         vc  = vc + ic / CC * STEP;

@@ -100,7 +100,7 @@ build/lef/refbuf.lef and build/lef/rampbuf.lef. doc/datasheet.rst gives the pins
 | vref | input | reference, 0.8 to 1.0 V |
 | vsense | input | feedback, tied to the line |
 | vout | output | line driver, 2 pF |
-| pd | input | power-down, active high. The bias is clamped, ibias is shunted to vss and vout is left at high impedance |
+| pd | input | power-down, active high. The bias is clamped, ibias is shunted to vss and vout is released, and the line drifts toward vdd |
 | trim5 to trim0 | input | static trim code in two's complement, trim5 the sign bit |
 
 These are refbuf's pins. refbuf_amp and the model take the decoded code as trim_sign and
@@ -276,9 +276,9 @@ on the way.
 | Drift after trim, 40 samples trimmed at 27 C, read at -20 and 85 C | drift bench in the same run, tt, ss_cold, ff_hot and fs_hot | worst 0.41, 0.41, 0.38 and 0.49 mV |
 | Offset of a trimmed part at -20 and 85 C, 40 samples | the same runs | worst 0.73, 0.63, 0.59 and 0.74 mV |
 
-The drift bench trims each sample with tcl/trim.tcl at 27 C, as the tester does, and then reads
-the offset at the same code at -20 and 85 C in the same ngspice session. It runs on the corner's
-process and supply, and sets its own temperatures.
+The drift bench trims each sample with tcl/trim.tcl at 27 C and then reads the offset at the
+same code at -20 and 85 C in the same ngspice session. It runs on the corner's process and
+supply, and sets its own temperatures.
 
 ### Crossings
 
