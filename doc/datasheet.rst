@@ -319,6 +319,6 @@ source's own noise left out. The ramp's noise is common to every column, so it s
 noise.
 
 To trim rampbuf, follow refbuf's procedure (Trim on the tester) with the 10 pF line connected
-and vramp held at 0.9 V in place of vref. Code, sign and polarity are as on refbuf. A part
-trimmed cold, as in Trim on the tester, drifts further when hot and can leave the 1 mV window at
-85 C. Trim at 27 C if the window must hold from -20 to 85 C.
+and vramp held at 0.9 V in place of vref. Code, sign and polarity are as on refbuf. rampbuf
+trims with refbuf's first stage and trim DAC, so refbuf's note on the trim temperature, under
+its Electrical characteristics, applies to it as well.

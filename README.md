@@ -100,7 +100,7 @@ build/lef/refbuf.lef and build/lef/rampbuf.lef. doc/datasheet.rst gives the pins
 | vref | input | reference, 0.8 to 1.0 V |
 | vsense | input | feedback, tied to the line |
 | vout | output | line driver, 2 pF |
-| pd | input | power-down, active high. The bias is clamped, ibias is shunted to vss and vout is released, and the line drifts toward vdd |
+| pd | input | power-down, active high. The bias is clamped, ibias is shunted to vss, vout is released, and the line drifts toward vdd |
 | trim5 to trim0 | input | static trim code in two's complement, trim5 the sign bit |
 
 These are refbuf's pins. refbuf_amp and the model take the decoded code as trim_sign and
